@@ -1,4 +1,4 @@
-CELLS   := doric_startup doric_core doric_ota doric_trim doric_buffer
+CELLS   := doric_startup doric_core doric_ota doric_trim doric_buffer doric_gain
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 export PDK_ROOT ?= /opt/pdk

@@ -1,6 +1,7 @@
 doric_buffer follower, 10 mV input step into 20 pF || 40 kOhm
 .include header.sp
 .include build/xschem/doric_buffer.spice
+.include build/xschem/doric_gain.spice
 .options method=gear reltol=1e-4
 
 * SUPPLY
@@ -19,7 +20,8 @@ vstep step 0 pwl(0 1.042 2u 1.042 2.01u 1.052)
 rsource step inp 1k
 
 * BUFFER IN FOLLOWER
-xbuffer vdd 0 inp out fb out ibias doric_buffer
+xbuffer vdd 0 inp out out ibias doric_buffer
+xgain vdd 0 out fb doric_gain
 cload out 0 20p
 rload out 0 40k
 

@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -199,3 +200,29 @@ def settle_time(time, output, crossing, band=0.01):
         return 0.0
     last_outside = float(time[np.nonzero(outside)[0][-1]])
     return max(0.0, last_outside - crossing)
+
+
+# SIMULATION LOGS
+
+ANALYSIS_TEMPERATURE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
+
+
+def analysis_temperatures(log_text):
+    """Temperatures in C of each analysis that an ngspice log reports, in order."""
+    found = []
+    for match in ANALYSIS_TEMPERATURE.finditer(log_text):
+        try:
+            found.append(float(match.group(1)))
+        except ValueError:
+            raise MeasureError(f"unreadable analysis temperature {match.group(0)!r}") from None
+    return found
+
+
+def check_first_analysis_at(log_text, temperature, name="run"):
+    """The first analysis of a log ran at this temperature, to 0.01 C."""
+    found = analysis_temperatures(log_text)
+    if not found:
+        raise MeasureError(f"{name}: the log names no analysis temperature")
+    if abs(found[0] - temperature) > 0.01:
+        raise MeasureError(f"{name}: the first analysis ran at {found[0]:g} C, not {temperature:g} C")
+    return found[0]

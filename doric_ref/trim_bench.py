@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from doric_ref import trim
-from doric_ref.measure import MeasureError, read_wrdata
+from doric_ref.measure import MeasureError, check_first_analysis_at, read_wrdata
 
 TRIM_SUPPLY = 3.3
 TRIM_TEMPERATURE = 27
@@ -25,7 +25,10 @@ DECK = """doric-ref production trim, {title}
 .include {root}/spice/doric_ref.spice
 .include {root}/benches/fixture.spice
 .param vsupply={supply} code=16
-.options method=gear reltol=1e-4 temp={temperature}
+.options method=gear reltol=1e-4
+* The header sets .temp to the corner's temperature, and .options temp does
+* not override it. This line does, because it comes after the header.
+.temp {temperature}
 
 vsupply supply 0 {{vsupply}}
 rsupply supply vdd 1
@@ -63,6 +66,7 @@ def simulate(folder, name, text):
     failed = [line for line in (result.stdout + result.stderr).splitlines() if FAILURE.search(line)]
     if result.returncode != 0 or failed:
         raise BenchError(f"ngspice failed on {deck.name} ({failed[0] if failed else result.returncode}), see {name}.log")
+    return result.stdout + result.stderr
 
 
 def read_reading(folder):
@@ -88,7 +92,8 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
 
     # TRIM READING
-    simulate(folder, "untrimmed", deck("reading at mid code", TRIM_SUPPLY, ""))
+    log = simulate(folder, "untrimmed", deck("reading at mid code", TRIM_SUPPLY, ""))
+    reading_c = check_first_analysis_at(log, TRIM_TEMPERATURE, "untrimmed.log")
     untrimmed = read_reading(folder)
     result = trim.trim_code(untrimmed)
 
@@ -96,7 +101,8 @@ def main():
     start, stop, step = TEMPERATURES
     sweeps = "".join(SWEEP.format(code=result.code, supply=supply, start=start, stop=stop, step=step, index=index)
                      for index, supply in enumerate(SUPPLIES))
-    simulate(folder, "trimmed", deck(f"code {result.code}", TRIM_SUPPLY, sweeps))
+    log = simulate(folder, "trimmed", deck(f"code {result.code}", TRIM_SUPPLY, sweeps))
+    check_first_analysis_at(log, TRIM_TEMPERATURE, "trimmed.log")
     repeated = read_reading(folder)
     if abs(repeated - untrimmed) > MATCH_V:
         raise BenchError(f"the second run drew another part: {untrimmed:.7f} V, then {repeated:.7f} V")
@@ -111,6 +117,7 @@ def main():
         worst = max(worst, float(np.max(error)))
         print(f"sweep {supply} V: {np.min(output):.5f} to {np.max(output):.5f} V")
 
+    print(f"reading_temp_c = {reading_c:g}")
     print(f"vref_untrimmed_v = {untrimmed:.6f}")
     print(f"code = {result.code}")
     print(f"clamped = {int(result.clamped)}")

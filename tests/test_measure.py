@@ -218,3 +218,33 @@ def test_wrdata_refuses_garbled_files(tmp_path, text):
 def test_wrdata_refuses_a_missing_file(tmp_path):
     with pytest.raises(MeasureError):
         measure.read_wrdata(tmp_path / "absent.txt")
+
+
+# SIMULATION LOGS
+
+LOG_AT_27 = """Circuit: doric-ref production trim, reading at mid code
+
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+Doing analysis at TEMP = 125.000000 and TNOM = 27.000000
+"""
+
+
+def test_analysis_temperatures_in_order():
+    assert measure.analysis_temperatures(LOG_AT_27) == [27.0, 125.0]
+
+
+def test_first_analysis_at_the_trim_temperature():
+    assert measure.check_first_analysis_at(LOG_AT_27, 27) == 27.0
+
+
+def test_first_analysis_at_the_corner_temperature_fails():
+    hot_first = LOG_AT_27.replace("TEMP = 27.000000", "TEMP = -40.000000")
+    with pytest.raises(measure.MeasureError, match="-40 C, not 27 C"):
+        measure.check_first_analysis_at(hot_first, 27)
+
+
+@pytest.mark.parametrize("text", ["", "Doing analysis at TNOM = 27\n", "no convergence\n"])
+def test_log_without_an_analysis_temperature_fails(text):
+    with pytest.raises(measure.MeasureError, match="no analysis temperature"):
+        measure.check_first_analysis_at(text, 27)

@@ -9,12 +9,10 @@ C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=inp}
 C {ipin.sym} -400 -340 0 0 {name=p4 lab=inn}
-C {opin.sym} -400 -320 0 0 {name=p5 lab=fb}
-C {opin.sym} -400 -300 0 0 {name=p6 lab=out}
-C {ipin.sym} -400 -280 0 0 {name=p7 lab=ibias}
+C {opin.sym} -400 -320 0 0 {name=p5 lab=out}
+C {ipin.sym} -400 -300 0 0 {name=p6 lab=ibias}
 T {BIAS} -60 -180 0 0 0.4 0.4 {}
 T {FIRST STAGE AND OUTPUT} -60 70 0 0 0.4 0.4 {}
-T {DIVIDER} -60 870 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=MB0 l=12u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 sig_type=std_logic lab=ibias}
@@ -151,135 +149,15 @@ C {sg13g2_pr/cap_cmim.sym} 1920 500 0 0 {name=CC model=cap_cmim w=45u l=45u m=1 
 C {lab_pin.sym} 1920 470 0 1 {name=l89 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1920 530 0 1 {name=l90 sig_type=std_logic lab=fold_inp}
 T {45u x 45u: Cc 3.0 pF into the cascode source, no Miller cap on stage1} 1860 550 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cmim.sym} 2240 500 0 0 {name=CF model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {lab_pin.sym} 2240 470 0 1 {name=l91 sig_type=std_logic lab=out}
-C {lab_pin.sym} 2240 530 0 1 {name=l92 sig_type=std_logic lab=fb}
-T {26u x 26u: 1.0 pF across the upper leg, phase lead in the macro loop} 2180 550 0 0 0.12 0.12 {}
 C {sg13g2_pr/cap_cpara.sym} 0 750 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 0 720 0 1 {name=l93 sig_type=std_logic lab=out}
-C {lab_pin.sym} 0 780 0 1 {name=l94 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 720 0 1 {name=l91 sig_type=std_logic lab=out}
+C {lab_pin.sym} 0 780 0 1 {name=l92 sig_type=std_logic lab=vss}
 T {50f: wire load} -60 800 0 0 0.12 0.12 {}
 C {sg13g2_pr/cap_cpara.sym} 320 750 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 320 720 0 1 {name=l95 sig_type=std_logic lab=stage1}
-C {lab_pin.sym} 320 780 0 1 {name=l96 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 720 0 1 {name=l93 sig_type=std_logic lab=stage1}
+C {lab_pin.sym} 320 780 0 1 {name=l94 sig_type=std_logic lab=vss}
 T {30f: wire load} 260 800 0 0 0.12 0.12 {}
 C {sg13g2_pr/cap_cpara.sym} 640 750 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 640 720 0 1 {name=l97 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 640 780 0 1 {name=l98 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 720 0 1 {name=l95 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 640 780 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {30f: wire load} 580 800 0 0 0.12 0.12 {}
-C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=RU1 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 970 0 1 {name=l99 sig_type=std_logic lab=out}
-C {lab_pin.sym} 0 1030 0 1 {name=l100 sig_type=std_logic lab=upper1}
-T {1u/20u: upper leg, 5 units of 5.24 kOhm} -60 1050 0 0 0.12 0.12 {}
-C {sg13g2_pr/rppd.sym} 120 1000 0 0 {name=RU2 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 120 970 0 1 {name=l101 sig_type=std_logic lab=upper1}
-C {lab_pin.sym} 120 1030 0 1 {name=l102 sig_type=std_logic lab=upper2}
-C {sg13g2_pr/rppd.sym} 240 1000 0 0 {name=RU3 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 240 970 0 1 {name=l103 sig_type=std_logic lab=upper2}
-C {lab_pin.sym} 240 1030 0 1 {name=l104 sig_type=std_logic lab=upper3}
-C {sg13g2_pr/rppd.sym} 360 1000 0 0 {name=RU4 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 360 970 0 1 {name=l105 sig_type=std_logic lab=upper3}
-C {lab_pin.sym} 360 1030 0 1 {name=l106 sig_type=std_logic lab=upper4}
-C {sg13g2_pr/rppd.sym} 480 1000 0 0 {name=RU5 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 480 970 0 1 {name=l107 sig_type=std_logic lab=upper4}
-C {lab_pin.sym} 480 1030 0 1 {name=l108 sig_type=std_logic lab=fb}
-C {sg13g2_pr/rppd.sym} 0 1180 0 0 {name=RL1 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1150 0 1 {name=l109 sig_type=std_logic lab=fb}
-C {lab_pin.sym} 0 1210 0 1 {name=l110 sig_type=std_logic lab=lower1}
-T {1u/20u: lower leg, 33 units, gain 38/33 = 1.1515} -60 1230 0 0 0.12 0.12 {}
-C {sg13g2_pr/rppd.sym} 120 1180 0 0 {name=RL2 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 120 1150 0 1 {name=l111 sig_type=std_logic lab=lower1}
-C {lab_pin.sym} 120 1210 0 1 {name=l112 sig_type=std_logic lab=lower2}
-C {sg13g2_pr/rppd.sym} 240 1180 0 0 {name=RL3 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 240 1150 0 1 {name=l113 sig_type=std_logic lab=lower2}
-C {lab_pin.sym} 240 1210 0 1 {name=l114 sig_type=std_logic lab=lower3}
-C {sg13g2_pr/rppd.sym} 360 1180 0 0 {name=RL4 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 360 1150 0 1 {name=l115 sig_type=std_logic lab=lower3}
-C {lab_pin.sym} 360 1210 0 1 {name=l116 sig_type=std_logic lab=lower4}
-C {sg13g2_pr/rppd.sym} 480 1180 0 0 {name=RL5 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 480 1150 0 1 {name=l117 sig_type=std_logic lab=lower4}
-C {lab_pin.sym} 480 1210 0 1 {name=l118 sig_type=std_logic lab=lower5}
-C {sg13g2_pr/rppd.sym} 600 1180 0 0 {name=RL6 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 1150 0 1 {name=l119 sig_type=std_logic lab=lower5}
-C {lab_pin.sym} 600 1210 0 1 {name=l120 sig_type=std_logic lab=lower6}
-C {sg13g2_pr/rppd.sym} 720 1180 0 0 {name=RL7 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 720 1150 0 1 {name=l121 sig_type=std_logic lab=lower6}
-C {lab_pin.sym} 720 1210 0 1 {name=l122 sig_type=std_logic lab=lower7}
-C {sg13g2_pr/rppd.sym} 840 1180 0 0 {name=RL8 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 840 1150 0 1 {name=l123 sig_type=std_logic lab=lower7}
-C {lab_pin.sym} 840 1210 0 1 {name=l124 sig_type=std_logic lab=lower8}
-C {sg13g2_pr/rppd.sym} 960 1180 0 0 {name=RL9 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 960 1150 0 1 {name=l125 sig_type=std_logic lab=lower8}
-C {lab_pin.sym} 960 1210 0 1 {name=l126 sig_type=std_logic lab=lower9}
-C {sg13g2_pr/rppd.sym} 1080 1180 0 0 {name=RL10 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1080 1150 0 1 {name=l127 sig_type=std_logic lab=lower9}
-C {lab_pin.sym} 1080 1210 0 1 {name=l128 sig_type=std_logic lab=lower10}
-C {sg13g2_pr/rppd.sym} 1200 1180 0 0 {name=RL11 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 1150 0 1 {name=l129 sig_type=std_logic lab=lower10}
-C {lab_pin.sym} 1200 1210 0 1 {name=l130 sig_type=std_logic lab=lower11}
-C {sg13g2_pr/rppd.sym} 0 1360 0 0 {name=RL12 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1330 0 1 {name=l131 sig_type=std_logic lab=lower11}
-C {lab_pin.sym} 0 1390 0 1 {name=l132 sig_type=std_logic lab=lower12}
-C {sg13g2_pr/rppd.sym} 120 1360 0 0 {name=RL13 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 120 1330 0 1 {name=l133 sig_type=std_logic lab=lower12}
-C {lab_pin.sym} 120 1390 0 1 {name=l134 sig_type=std_logic lab=lower13}
-C {sg13g2_pr/rppd.sym} 240 1360 0 0 {name=RL14 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 240 1330 0 1 {name=l135 sig_type=std_logic lab=lower13}
-C {lab_pin.sym} 240 1390 0 1 {name=l136 sig_type=std_logic lab=lower14}
-C {sg13g2_pr/rppd.sym} 360 1360 0 0 {name=RL15 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 360 1330 0 1 {name=l137 sig_type=std_logic lab=lower14}
-C {lab_pin.sym} 360 1390 0 1 {name=l138 sig_type=std_logic lab=lower15}
-C {sg13g2_pr/rppd.sym} 480 1360 0 0 {name=RL16 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 480 1330 0 1 {name=l139 sig_type=std_logic lab=lower15}
-C {lab_pin.sym} 480 1390 0 1 {name=l140 sig_type=std_logic lab=lower16}
-C {sg13g2_pr/rppd.sym} 600 1360 0 0 {name=RL17 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 1330 0 1 {name=l141 sig_type=std_logic lab=lower16}
-C {lab_pin.sym} 600 1390 0 1 {name=l142 sig_type=std_logic lab=lower17}
-C {sg13g2_pr/rppd.sym} 720 1360 0 0 {name=RL18 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 720 1330 0 1 {name=l143 sig_type=std_logic lab=lower17}
-C {lab_pin.sym} 720 1390 0 1 {name=l144 sig_type=std_logic lab=lower18}
-C {sg13g2_pr/rppd.sym} 840 1360 0 0 {name=RL19 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 840 1330 0 1 {name=l145 sig_type=std_logic lab=lower18}
-C {lab_pin.sym} 840 1390 0 1 {name=l146 sig_type=std_logic lab=lower19}
-C {sg13g2_pr/rppd.sym} 960 1360 0 0 {name=RL20 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 960 1330 0 1 {name=l147 sig_type=std_logic lab=lower19}
-C {lab_pin.sym} 960 1390 0 1 {name=l148 sig_type=std_logic lab=lower20}
-C {sg13g2_pr/rppd.sym} 1080 1360 0 0 {name=RL21 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1080 1330 0 1 {name=l149 sig_type=std_logic lab=lower20}
-C {lab_pin.sym} 1080 1390 0 1 {name=l150 sig_type=std_logic lab=lower21}
-C {sg13g2_pr/rppd.sym} 1200 1360 0 0 {name=RL22 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 1330 0 1 {name=l151 sig_type=std_logic lab=lower21}
-C {lab_pin.sym} 1200 1390 0 1 {name=l152 sig_type=std_logic lab=lower22}
-C {sg13g2_pr/rppd.sym} 0 1540 0 0 {name=RL23 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1510 0 1 {name=l153 sig_type=std_logic lab=lower22}
-C {lab_pin.sym} 0 1570 0 1 {name=l154 sig_type=std_logic lab=lower23}
-C {sg13g2_pr/rppd.sym} 120 1540 0 0 {name=RL24 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 120 1510 0 1 {name=l155 sig_type=std_logic lab=lower23}
-C {lab_pin.sym} 120 1570 0 1 {name=l156 sig_type=std_logic lab=lower24}
-C {sg13g2_pr/rppd.sym} 240 1540 0 0 {name=RL25 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 240 1510 0 1 {name=l157 sig_type=std_logic lab=lower24}
-C {lab_pin.sym} 240 1570 0 1 {name=l158 sig_type=std_logic lab=lower25}
-C {sg13g2_pr/rppd.sym} 360 1540 0 0 {name=RL26 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 360 1510 0 1 {name=l159 sig_type=std_logic lab=lower25}
-C {lab_pin.sym} 360 1570 0 1 {name=l160 sig_type=std_logic lab=lower26}
-C {sg13g2_pr/rppd.sym} 480 1540 0 0 {name=RL27 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 480 1510 0 1 {name=l161 sig_type=std_logic lab=lower26}
-C {lab_pin.sym} 480 1570 0 1 {name=l162 sig_type=std_logic lab=lower27}
-C {sg13g2_pr/rppd.sym} 600 1540 0 0 {name=RL28 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 1510 0 1 {name=l163 sig_type=std_logic lab=lower27}
-C {lab_pin.sym} 600 1570 0 1 {name=l164 sig_type=std_logic lab=lower28}
-C {sg13g2_pr/rppd.sym} 720 1540 0 0 {name=RL29 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 720 1510 0 1 {name=l165 sig_type=std_logic lab=lower28}
-C {lab_pin.sym} 720 1570 0 1 {name=l166 sig_type=std_logic lab=lower29}
-C {sg13g2_pr/rppd.sym} 840 1540 0 0 {name=RL30 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 840 1510 0 1 {name=l167 sig_type=std_logic lab=lower29}
-C {lab_pin.sym} 840 1570 0 1 {name=l168 sig_type=std_logic lab=lower30}
-C {sg13g2_pr/rppd.sym} 960 1540 0 0 {name=RL31 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 960 1510 0 1 {name=l169 sig_type=std_logic lab=lower30}
-C {lab_pin.sym} 960 1570 0 1 {name=l170 sig_type=std_logic lab=lower31}
-C {sg13g2_pr/rppd.sym} 1080 1540 0 0 {name=RL32 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1080 1510 0 1 {name=l171 sig_type=std_logic lab=lower31}
-C {lab_pin.sym} 1080 1570 0 1 {name=l172 sig_type=std_logic lab=lower32}
-C {sg13g2_pr/rppd.sym} 1200 1540 0 0 {name=RL33 w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 1510 0 1 {name=l173 sig_type=std_logic lab=lower32}
-C {lab_pin.sym} 1200 1570 0 1 {name=l174 sig_type=std_logic lab=vss}

@@ -3,8 +3,6 @@ from pathlib import Path
 items = []
 def mos(kind, name, d, g, s, b, w, l, ng, reason, x, y):
     items.append((kind, name, dict(D=d, G=g, S=s, B=b), dict(w=w, l=l, ng=ng), reason, x, y))
-def res(name, a, bb, reason, x, y):
-    items.append(('rppd', name, dict(P=a, M=bb), dict(w='1u', l='20u'), reason, x, y))
 def cmim(name, a, bb, side, reason, x, y):
     items.append(('cmim', name, dict(c0=a, c1=bb), dict(w=side, l=side), reason, x, y))
 def cpara(name, a, c, reason, x, y):
@@ -39,48 +37,30 @@ mos(P, 'ML2', 'load_inn', 'mirror', 'vdd', 'vdd', '30u', '3u', 2, 'load 15 uA, m
 mos(P, 'MO', 'out', 'stage1', 'vdd', 'vdd', '80u', '1u', 8, 'about 56 uA with the load, sized for gm and for stage1 headroom at ff hot', 4, 2)
 mos(N, 'MK', 'out', 'ibias', 'vss', 'vss', '40u', '12u', 20, 'output sink 20 uA', 5, 2)
 cmim('CC', 'out', 'fold_inp', '45u', 'Cc 3.0 pF into the cascode source, no Miller cap on stage1', 6, 2)
-cmim('CF', 'out', 'fb', '26u', '1.0 pF across the upper leg, phase lead in the macro loop', 7, 2)
 
 # wire loads
 cpara('CW1', 'out', '50f', 'wire load', 0, 3)
 cpara('CW2', 'stage1', '30f', 'wire load', 1, 3)
 cpara('CW3', 'ibias', '30f', 'wire load', 2, 3)
 
-# divider: 5 upper and 33 lower units of 5.24 kOhm, gain 38/33
-upper, lower = 5, 33
-for i in range(upper):
-    res(f'RU{i+1}', 'out' if i == 0 else f'upper{i}', 'fb' if i == upper-1 else f'upper{i+1}',
-        'upper leg unit' if i else 'upper leg, 5 units of 5.24 kOhm', i, 4)
-for i in range(lower):
-    res(f'RL{i+1}', 'fb' if i == 0 else f'lower{i}', 'vss' if i == lower-1 else f'lower{i+1}',
-        'lower leg unit' if i else 'lower leg, 33 units, gain 38/33 = 1.1515', i % 11, 5 + i // 11)
-
 out = ['v {xschem version=3.4.7 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
 out.append('T {Written by xschem/gen/doric_buffer_gen.py, not by hand} -400 -500 0 0 0.2 0.2 {}')
-ports = [('iopin', 'vdd'), ('iopin', 'vss'), ('ipin', 'inp'), ('ipin', 'inn'), ('opin', 'fb'), ('opin', 'out'), ('ipin', 'ibias')]
+ports = [('iopin', 'vdd'), ('iopin', 'vss'), ('ipin', 'inp'), ('ipin', 'inn'), ('opin', 'out'), ('ipin', 'ibias')]
 for i, (k, n) in enumerate(ports):
     out.append(f'C {{{k}.sym}} -400 {-400 + 20*i} 0 0 {{name=p{i+1} lab={n}}}')
 out.append('T {BIAS} -60 -180 0 0 0.4 0.4 {}')
 out.append('T {FIRST STAGE AND OUTPUT} -60 70 0 0 0.4 0.4 {}')
-out.append('T {DIVIDER} -60 870 0 0 0.4 0.4 {}')
 count = 0
 def label(x, y, net, right):
     global count
     count += 1
     out.append(f'C {{lab_pin.sym}} {x} {y} 0 {1 if right else 0} {{name=l{count} sig_type=std_logic lab={net}}}')
 for kind, name, pins, par, reason, col, row in items:
-    if kind == 'rppd':
-        x, y = 120*col, 1000 + 180*(row - 4)
-    else:
-        x, y = 320*col, -100 + 250*row + (row >= 1)*100
+    x, y = 320*col, -100 + 250*row + (row >= 1)*100
     if kind in ('nmos', 'pmos'):
         off = dict(D=(20, -30), G=(-20, 0), S=(20, 30), B=(20, 0)) if kind == 'nmos' else dict(D=(20, 30), G=(-20, 0), S=(20, -30), B=(20, 0))
         out.append(f'C {{sg13g2_pr/sg13_hv_{kind}.sym}} {x} {y} 0 0 {{name={name} l={par["l"]} w={par["w"]} ng={par["ng"]} m=1 model=sg13_hv_{kind} spiceprefix=X}}')
         text = f'{par["w"]}/{par["l"]}: {reason}'
-    elif kind == 'rppd':
-        off = dict(P=(0, -30), M=(0, 30))
-        out.append(f'C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={name} w={par["w"]} l={par["l"]} model=rppd body=vss spiceprefix=X b=0 m=1}}')
-        text = f'{par["w"]}/{par["l"]}: {reason}' if not reason.endswith('unit') else ''
     elif kind == 'cmim':
         off = dict(c0=(0, -30), c1=(0, 30))
         out.append(f'C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name} model=cap_cmim w={par["w"]} l={par["l"]} m=1 spiceprefix=X}}')
