@@ -180,6 +180,15 @@ def final_value(time, output):
     return final
 
 
+def peak_value(time, output):
+    """Highest output over the whole run."""
+    time = np.asarray(time, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if time.size < 10 or time.size != output.size:
+        raise MeasureError("a peak needs matching time and output of ten points or more")
+    return float(np.max(output))
+
+
 def settle_time(time, output, crossing, band=0.01):
     """Last time outside the band around the final value, after the crossing (s).
 

@@ -143,7 +143,7 @@ def untrimmed_window(path=LIMITS):
 
 
 def settle():
-    """Settling after the supply crosses 2.7 V, against the final value.
+    """Settling after the supply crosses 2.7 V, against the final value, and the peak from zero supply on.
 
     A final value outside the vref_untrimmed limits means the reference
     never started, or hangs at a fraction of its current, or sits near the
@@ -152,6 +152,7 @@ def settle():
     time, output, start, ramp, vdd = columns_in_order(run_folder() / "settle.txt", 5)[:5]
     final_v = measure.final_value(time, output)
     figure("vref_final_v", final_v)
+    figure("vref_peak_v", measure.peak_value(time, output))
     low_v, high_v = untrimmed_window()
     if not low_v <= final_v <= high_v:
         raise MeasureError(f"final vref {final_v:.4f} V lies outside {low_v} to {high_v} V: "

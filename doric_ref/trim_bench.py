@@ -1,8 +1,6 @@
 """Production trim of one sample: read at mid code, trim, then sweep supply and temperature."""
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +8,7 @@ import numpy as np
 
 from doric_ref import trim
 from doric_ref.measure import MeasureError, check_first_analysis_at, read_wrdata
+from doric_ref.ngspice import BenchError, run_folder, simulate
 
 TRIM_SUPPLY = 3.3
 TRIM_TEMPERATURE = 27
@@ -17,7 +16,6 @@ SUPPLIES = (2.7, 3.3, 3.6)
 TEMPERATURES = (-40, 125, 5)
 MATCH_V = 1e-6
 ROOT = Path(__file__).resolve().parent.parent
-FAILURE = re.compile(r"^\s*error|simulation\(s\) aborted|timestep too small|no convergence", re.IGNORECASE)
 
 DECK = """doric-ref production trim, {title}
 .include {header}
@@ -54,21 +52,6 @@ wrdata sweep_{index}.txt v(vref)
 """
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-def simulate(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    failed = [line for line in (result.stdout + result.stderr).splitlines() if FAILURE.search(line)]
-    if result.returncode != 0 or failed:
-        raise BenchError(f"ngspice failed on {deck.name} ({failed[0] if failed else result.returncode}), see {name}.log")
-    return result.stdout + result.stderr
-
-
 def read_reading(folder):
     path = folder / "reading.txt"
     if not path.is_file():
@@ -85,11 +68,7 @@ def deck(title, supply, sweeps):
 
 
 def main():
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        if name not in os.environ:
-            print(f"error: {name} is not set", file=sys.stderr)
-            return 2
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder = run_folder()
 
     # TRIM READING
     log = simulate(folder, "untrimmed", deck("reading at mid code", TRIM_SUPPLY, ""))

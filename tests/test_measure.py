@@ -193,6 +193,13 @@ def test_settling_needs_a_waveform():
         measure.settle_time([0, 1], [0, 1], 0.5)
 
 
+def test_peak_needs_a_waveform():
+    with pytest.raises(MeasureError):
+        measure.peak_value([0, 1], [0, 2.5])
+    with pytest.raises(MeasureError):
+        measure.peak_value(np.arange(20), np.arange(19))
+
+
 # WRDATA
 
 def test_wrdata_reads_real_and_complex_columns(tmp_path):

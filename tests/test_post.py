@@ -114,6 +114,23 @@ def test_settle_inside_the_untrimmed_window_passes(folder, capsys, final_v):
     assert printed["vref_final_v"] == pytest.approx(final_v, rel=1e-4)
 
 
+@pytest.mark.parametrize("first_v, second_v", [(2.49, 1.40), (1.40, 2.49)])
+def test_settle_prints_the_higher_of_two_excursions(folder, capsys, first_v, second_v):
+    time = np.linspace(0, 1.2e-3, 2401)
+    output = np.where(time < 20e-6, 0.0, 1.2)
+    output[(time > 5e-6) & (time < 6e-6)] = first_v
+    output[(time > 30e-6) & (time < 31e-6)] = second_v
+    write_settle_file(folder, output, time)
+    assert post.main(["settle"]) == 0
+    assert figures(capsys)["vref_peak_v"] == pytest.approx(2.49, abs=1e-9)
+
+
+def test_settle_peak_of_a_clean_start_is_its_final_value(folder, capsys):
+    write_flat_settle_file(folder, 1.2)
+    assert post.main(["settle"]) == 0
+    assert figures(capsys)["vref_peak_v"] == pytest.approx(1.2, abs=1e-9)
+
+
 def test_untrimmed_window_is_the_specification_row():
     assert post.untrimmed_window() == (1.164, 1.236)
 

@@ -1,0 +1,159 @@
+"""Least vds - vdsat over the macro's MOS devices meant to be saturated, at one operating point."""
+
+import fnmatch
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from doric_ref.measure import MeasureError, check_first_analysis_at
+from doric_ref.ngspice import BenchError, run_folder, simulate
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# TRIODE OR OFF BY DESIGN
+# Matched on the block's instance, then the drain and gate nets inside it, so
+# that a rule holds on an extracted block, whose devices are renumbered but
+# whose nets keep the schematic's names.
+EXEMPT = (
+    ("xtrim", "*", "*", "selector switches carry no current, and the code inverters are logic"),
+    ("xbuffer", "ncasc_low", "ncasc", "MB5 biases the NMOS cascodes as a resistor, in triode"),
+    ("xbuffer", "pcasc_high", "pcasc", "MB8 biases the PMOS cascodes as a resistor, in triode"),
+    ("xstartup", "kick", "sense", "MN2 holds kick low while the core runs, in triode"),
+    ("xstartup", "kick", "0", "MU is the weak pull-up of kick, in triode"),
+    ("xstartup", "vpg", "kick", "MK is off once the core runs"),
+)
+
+# n.xdut.xopen.xcore.xmpa.nsg13_hv_pmos d g s b model ...
+LISTING_LINE = re.compile(r"^\s*\d+\s*:\s*(n\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)")
+VALUE_LINE = re.compile(r"^@(n\.\S+)\[vsat\]\s*=\s*(\S+)\s*$")
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    drain: str
+    gate: str
+
+    @property
+    def block(self):
+        parts = self.name.split(".")
+        return parts[3] if len(parts) > 4 else ""
+
+
+def local_net(node):
+    return node.split(".")[-1]
+
+
+def read_listing(text):
+    """PSP devices of an expanded ngspice listing, with their drain and gate nets."""
+    devices = []
+    for line in text.splitlines():
+        match = LISTING_LINE.match(line)
+        if match and "psp" in match.group(6):
+            name, drain, gate = match.group(1), match.group(2), match.group(3)
+            devices.append(Device(name, drain, gate))
+    if not devices:
+        raise MeasureError("the listing holds no PSP device")
+    return devices
+
+
+def exempt_reason(device, rules=EXEMPT):
+    for block, drain, gate, reason in rules:
+        if (device.block == block and fnmatch.fnmatchcase(local_net(device.drain), drain)
+                and fnmatch.fnmatchcase(local_net(device.gate), gate)):
+            return reason
+    return None
+
+
+def read_values(text):
+    values = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = VALUE_LINE.match(line.strip())
+        if not match:
+            raise MeasureError(f"unreadable value line {line!r}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"unreadable value line {line!r}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{match.group(1)}: vsat is not finite")
+        values[match.group(1)] = value
+    return values
+
+
+def least_headroom(devices, values, rules=EXEMPT):
+    """(least vsat, its device, count of devices judged) over the devices meant to be saturated."""
+    judged = [device for device in devices if exempt_reason(device, rules) is None]
+    if not judged:
+        raise MeasureError("no device is meant to be saturated")
+    missing = [device.name for device in judged if device.name not in values]
+    if missing:
+        raise MeasureError(f"no vsat for {len(missing)} devices, first {missing[0]}")
+    worst = min(judged, key=lambda device: values[device.name])
+    return values[worst.name], worst, len(judged)
+
+
+# BENCH
+
+DECK = """doric-ref operating point, {title}
+.include {header}
+.include {netlist}
+.include {root}/spice/doric_ref.spice
+.include {root}/benches/fixture.spice
+.options method=gear reltol=1e-4
+
+vsupply supply 0 {{vdd}}
+rsupply supply vdd 1
+xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 doric_ref
+xpins vdd 0 vref trim0 trim1 trim2 trim3 trim4 doric_pins code=16
+
+.control
+{control}
+.endc
+.end
+"""
+
+
+def deck(title, control):
+    return DECK.format(title=title, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                       root=ROOT, control=control)
+
+
+def main():
+    folder = run_folder()
+
+    # DEVICES
+    # batch ngspice stops a deck that runs no analysis
+    simulate(folder, "listing", deck("device listing", "op\nlisting e > listing.txt"))
+    devices = read_listing((folder / "listing.txt").read_text())
+
+    # OPERATING POINT
+    prints = "\n".join(f"print @{device.name}[vsat] >> vsat.txt" for device in devices)
+    log = simulate(folder, "operating_point", deck("vds less vdsat", "op\n" + prints))
+    if "SIGNOFF_TEMP" in os.environ:
+        check_first_analysis_at(log, float(os.environ["SIGNOFF_TEMP"]), "operating_point.log")
+    values = read_values((folder / "vsat.txt").read_text())
+
+    headroom, worst, judged = least_headroom(devices, values)
+    reasons = [exempt_reason(device) for device in devices]
+    for reason in dict.fromkeys(reason for reason in reasons if reason):
+        print(f"not judged, {reasons.count(reason)} devices: {reason}")
+    ranked = sorted((values[device.name], device.name) for device, reason in zip(devices, reasons) if not reason)
+    for value, name in ranked[:5]:
+        print(f"lowest: {name} at {value:.4f} V")
+    print(f"saturated_devices = {judged}")
+    print(f"vsat_min_v = {headroom:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, MeasureError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

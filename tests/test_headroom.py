@@ -1,0 +1,66 @@
+from pathlib import Path
+
+import pytest
+
+from doric_ref import headroom
+from doric_ref.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+SOURCE = "n.xdut.xopen.xcore.xmpa.nsg13_hv_pmos"
+LOAD = "n.xdut.xopen.xbuffer.xml1.nsg13_hv_pmos"
+CASCODE_BIAS = "n.xdut.xopen.xbuffer.x17.nsg13_hv_nmos"
+SWITCH = "n.xdut.xopen.xtrim.xma0.nsg13_hv_nmos"
+
+
+@pytest.fixture
+def devices():
+    return headroom.read_listing((CASES / "headroom_listing.txt").read_text())
+
+
+def values_text(values):
+    return "\n".join(f"@{name}[vsat] = {value:.10e}" for name, value in values.items()) + "\n"
+
+
+def test_listing_gives_psp_devices_with_their_nets(devices):
+    assert [device.name for device in devices] == [SOURCE, LOAD, CASCODE_BIAS, SWITCH]
+    assert devices[0].drain == "xdut.xopen.xcore.sa"
+    assert devices[0].gate == "xdut.xopen.vpg"
+    assert devices[1].block == "xbuffer"
+
+
+def test_renumbered_cascode_bias_device_is_found_by_its_nets(devices):
+    assert headroom.exempt_reason(devices[2]).startswith("MB5")
+    assert headroom.exempt_reason(devices[3]).startswith("selector")
+    assert headroom.exempt_reason(devices[0]) is None
+
+
+@pytest.mark.parametrize("source_v, load_v, expected", [(0.076, 0.25, SOURCE), (0.25, 0.069, LOAD)])
+def test_least_headroom_in_either_order(devices, source_v, load_v, expected):
+    values = headroom.read_values(values_text({SOURCE: source_v, LOAD: load_v, CASCODE_BIAS: -0.5, SWITCH: -0.9}))
+    least, worst, judged = headroom.least_headroom(devices, values)
+    assert worst.name == expected
+    assert least == pytest.approx(min(source_v, load_v))
+    assert judged == 2
+
+
+def test_device_in_triode_by_mistake_sets_the_figure(devices):
+    values = headroom.read_values(values_text({SOURCE: -0.02, LOAD: 0.3, CASCODE_BIAS: 0.4, SWITCH: 0.5}))
+    least, worst, _ = headroom.least_headroom(devices, values)
+    assert (least, worst.name) == (-0.02, SOURCE)
+
+
+def test_missing_value_fails(devices):
+    values = headroom.read_values(values_text({SOURCE: 0.3, CASCODE_BIAS: -0.5}))
+    with pytest.raises(MeasureError, match="no vsat"):
+        headroom.least_headroom(devices, values)
+
+
+@pytest.mark.parametrize("text", ["@n.x.y[vsat] = 0.1v\n", "vsat of n.x.y is 0.1\n", f"@{SOURCE}[vsat] = nan\n"])
+def test_garbled_value_fails(text):
+    with pytest.raises(MeasureError):
+        headroom.read_values(text)
+
+
+def test_listing_without_devices_fails():
+    with pytest.raises(MeasureError, match="no PSP device"):
+        headroom.read_listing("   120 : rdrive0 xpins.drive0 trim0 1k\n")
