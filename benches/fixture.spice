@@ -18,3 +18,17 @@ rdrive4 drive4 trim4 1k
 cload vref vss 20p
 rload vref vss 40k
 .ends doric_pins
+
+* CORE BIAS OUTPUT FOR A BLOCK ALONE
+* ibias comes through a copy of the core's ibias branch (5u/3u source under
+* a 10u/1u cascode), so that it sees the core's output impedance. The master,
+* at half that width, carries a PTAT 4.05 uA, which gives 8.1 uA at 27 C.
+.subckt core_ibias_copy vdd ibias
+bmaster vpg 0 i=4.05u*(temper + 273.15)/300.15
+xmaster_source master vpg vdd vdd sg13_hv_pmos w=2.5u l=3u ng=1
+xmaster_cascode vpg vpc master vdd sg13_hv_pmos w=5u l=1u ng=1
+ibench_cascode vpc 0 0.5u
+xcascode_diode vpc vpc vdd vdd sg13_hv_pmos w=1u l=10u ng=1
+xibias_source source vpg vdd vdd sg13_hv_pmos w=5u l=3u ng=1
+xibias_cascode ibias vpc source vdd sg13_hv_pmos w=10u l=1u ng=1
+.ends core_ibias_copy

@@ -1,5 +1,6 @@
 doric_buffer alone in follower connection, loop gain
 .include build/xschem/doric_gain.spice
+.include benches/fixture.spice
 .options method=gear reltol=1e-4
 
 vsupply supply 0 {vdd}
@@ -12,16 +13,7 @@ vtap tap_source 0 1.042
 rtap tap_source inp 45k
 
 * BIAS
-* ibias comes through a copy of the core's ibias branch (5u/3u source under
-* a 10u/1u cascode), so that it sees the core's output impedance. The master,
-* at half that width, carries a PTAT 4.05 uA, which gives 8.1 uA at 27 C.
-bmaster vpg_b 0 i=4.05u*(temper + 273.15)/300.15
-xmaster_source master_s vpg_b vdd vdd sg13_hv_pmos w=2.5u l=3u ng=1
-xmaster_cascode vpg_b vpc_b master_s vdd sg13_hv_pmos w=5u l=1u ng=1
-ibench_cascode vpc_b 0 0.5u
-xcascode_diode vpc_b vpc_b vdd vdd sg13_hv_pmos w=1u l=10u ng=1
-xibias_source ibias_s vpg_b vdd vdd sg13_hv_pmos w=5u l=3u ng=1
-xibias_cascode ibias vpc_b ibias_s vdd sg13_hv_pmos w=10u l=1u ng=1
+xbias vdd ibias core_ibias_copy
 
 * BUFFER IN FOLLOWER
 * Loaded as in the macro: its feedback divider and 20 pF || 40 kOhm.

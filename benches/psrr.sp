@@ -8,10 +8,21 @@ rsupply supply vdd 1
 xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 doric_ref
 xpins vdd 0 vref trim0 trim1 trim2 trim3 trim4 doric_pins code=16
 
+* BUFFER ALONE
+* The same buffer and divider from the same vdd, with a quiet input behind the
+* tap's 45 kOhm, so that the buffer's own share is seen apart from the tap's.
+vquiet quiet 0 1.042
+rquiet quiet inp_alone 45k
+xbias_alone vdd ibias_alone core_ibias_copy
+xbuffer_alone vdd 0 inp_alone fb_alone vref_alone ibias_alone doric_buffer
+xgain_alone vdd 0 vref_alone fb_alone doric_gain
+cload_alone vref_alone 0 20p
+rload_alone vref_alone 0 40k
+
 .control
 set wr_singlescale
 set wr_vecnames
 ac dec 20 1k 100meg
-wrdata psrr.txt v(vref) v(vdd) v(xdut.xopen.tap)
+wrdata psrr.txt v(vref) v(vdd) v(xdut.xopen.tap) v(vref_alone)
 .endc
 .end

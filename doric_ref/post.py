@@ -55,10 +55,11 @@ def loop(pairs):
 # SUPPLY REJECTION
 
 def psrr():
-    frequency, output, supply, tap = columns_in_order(run_folder() / "psrr.txt", 4)[:4]
+    frequency, output, supply, tap, alone = columns_in_order(run_folder() / "psrr.txt", 5)[:5]
     for label, at in (("100k", 1e5), ("3meg", 3e6)):
         figure(f"psrr_{label}_db", measure.rejection_db(frequency, output, supply, at))
         figure(f"tap_psrr_{label}_db", measure.rejection_db(frequency, tap, supply, at))
+        figure(f"buffer_psrr_{label}_db", measure.rejection_db(frequency, alone, supply, at))
 
 
 # NOISE

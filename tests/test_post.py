@@ -151,14 +151,23 @@ def test_settle_without_file_fails(folder):
 # SUPPLY REJECTION AND LOOP
 
 def test_psrr_file(folder, capsys):
-    rows = [" frequency v(vref) v(vref) v(vdd) v(vdd) v(tap) v(tap)"]
+    rows = [" frequency v(vref) v(vref) v(vdd) v(vdd) v(tap) v(tap) v(vref_alone) v(vref_alone)"]
     for frequency in np.logspace(3, 8, 51):
-        rows.append(f" {frequency:.6e} 0.01 0 1 0 0.001 0")
+        rows.append(f" {frequency:.6e} 0.01 0 1 0 0.001 0 0 0.0001")
     (folder / "psrr.txt").write_text("\n".join(rows) + "\n")
     assert post.main(["psrr"]) == 0
     printed = figures(capsys)
     assert printed["psrr_100k_db"] == pytest.approx(40, abs=1e-6)
     assert printed["tap_psrr_3meg_db"] == pytest.approx(60, abs=1e-6)
+    assert printed["buffer_psrr_100k_db"] == pytest.approx(80, abs=1e-6)
+
+
+def test_psrr_file_without_the_buffer_alone_fails(folder):
+    rows = [" frequency v(vref) v(vref) v(vdd) v(vdd) v(tap) v(tap)"]
+    for frequency in np.logspace(3, 8, 51):
+        rows.append(f" {frequency:.6e} 0.01 0 1 0 0.001 0")
+    (folder / "psrr.txt").write_text("\n".join(rows) + "\n")
+    assert post.main(["psrr"]) == 1
 
 
 def test_loop_files(folder, capsys):
