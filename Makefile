@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM   := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 TYPICAL  := --corner tt --at temp=27 --at vdd=3.3
 
-.PHONY: all netlist typical check test signoff pending core-tempco npn-mismatch buffer-step sweeps clean
+.PHONY: all netlist typical check test signoff pending core-tempco npn-mismatch buffer-step crossings sweeps clean
 
 all: typical
 
@@ -58,7 +58,18 @@ buffer-step: netlist
 	benches/run_deck.sh tt benches/buffer_step.sp
 	benches/run_deck.sh ff_hot benches/buffer_step.sp
 
-sweeps: core-tempco npn-mismatch buffer-step
+# Each block's shortest bench at the crossings of the specification's ranges,
+# one bench at a time over every corner of benches/crossings.toml.
+CROSSING_BENCHES := dc ladder core_loop follower psrr startup_1us headroom
+
+crossings: netlist
+	@mkdir -p build/crossings; status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench >build/crossings/$$bench.txt 2>&1 || status=1; \
+	  grep -E '^row ' build/crossings/$$bench.txt || { tail -5 build/crossings/$$bench.txt; status=1; }; \
+	done; exit $$status
+
+sweeps: core-tempco npn-mismatch buffer-step crossings
 
 clean:
 	rm -rf build spec
