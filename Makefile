@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM   := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 TYPICAL  := --corner tt --at temp=27 --at vdd=3.3
 
-.PHONY: all netlist typical check test signoff pending core-tempco npn-mismatch buffer-step sweeps clean
+.PHONY: all netlist typical check test signoff pending core-tempco npn-mismatch buffer-step buffer-hold sweeps clean
 
 all: typical
 
@@ -58,7 +58,11 @@ buffer-step: netlist
 	benches/run_deck.sh tt benches/buffer_step.sp
 	benches/run_deck.sh ff_hot benches/buffer_step.sp
 
-sweeps: core-tempco npn-mismatch buffer-step
+buffer-hold: netlist
+	benches/run_deck.sh ss_cold benches/buffer_hold.sp
+	benches/run_deck.sh ff_hot benches/buffer_hold.sp
+
+sweeps: core-tempco npn-mismatch buffer-step buffer-hold
 
 clean:
 	rm -rf build spec

@@ -20,7 +20,7 @@ vstep step 0 pwl(0 1.042 2u 1.042 2.01u 1.052)
 rsource step inp 1k
 
 * BUFFER IN FOLLOWER
-xbuffer vdd 0 inp out out ibias doric_buffer
+xbuffer vdd 0 inp out out ibias vdd doric_buffer
 xgain vdd 0 out fb doric_gain
 cload out 0 20p
 rload out 0 40k

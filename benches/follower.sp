@@ -25,7 +25,7 @@ xibias_cascode ibias vpc_b ibias_s vdd sg13_hv_pmos w=10u l=1u ng=1
 
 * BUFFER IN FOLLOWER
 * Loaded as in the macro: its feedback divider and 20 pF || 40 kOhm.
-xbuffer vdd 0 inp inn out ibias doric_buffer
+xbuffer vdd 0 inp inn out ibias vdd doric_buffer
 xgain vdd 0 out fb doric_gain
 cload out 0 20p
 rload out 0 40k

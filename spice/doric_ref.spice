@@ -14,6 +14,7 @@ xstartup vdd vss vpg doric_startup
 xcore vdd vss vpg vdrv ina inb top bot ibias doric_core
 xota vdd vss ina inb ota_out vpg doric_ota
 xtrim vdd vss top bot tap trim0 trim1 trim2 trim3 trim4 doric_trim
-xbuffer vdd vss tap inn vref ibias doric_buffer
+* The hold is released (enable at vdd) until the start-up drives it.
+xbuffer vdd vss tap inn vref ibias vdd doric_buffer
 xgain vdd vss vref fb doric_gain
 .ends doric_ref_open

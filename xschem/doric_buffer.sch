@@ -11,8 +11,10 @@ C {ipin.sym} -400 -360 0 0 {name=p3 lab=inp}
 C {ipin.sym} -400 -340 0 0 {name=p4 lab=inn}
 C {opin.sym} -400 -320 0 0 {name=p5 lab=out}
 C {ipin.sym} -400 -300 0 0 {name=p6 lab=ibias}
+C {ipin.sym} -400 -280 0 0 {name=p7 lab=enable}
 T {BIAS} -60 -180 0 0 0.4 0.4 {}
 T {FIRST STAGE AND OUTPUT} -60 70 0 0 0.4 0.4 {}
+T {HOLD} -60 680 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=MB0 l=12u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 sig_type=std_logic lab=ibias}
@@ -61,12 +63,12 @@ C {lab_pin.sym} 2220 -100 0 0 {name=l30 sig_type=std_logic lab=pcasc}
 C {lab_pin.sym} 2260 -130 0 1 {name=l31 sig_type=std_logic lab=pcasc_high}
 C {lab_pin.sym} 2260 -100 0 1 {name=l32 sig_type=std_logic lab=vdd}
 T {8u/1u: PMOS cascode replica at its current density} 2180 -50 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2560 -100 0 0 {name=MB8 l=4u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2560 -100 0 0 {name=MB8 l=5.5u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2580 -70 0 1 {name=l33 sig_type=std_logic lab=pcasc_high}
 C {lab_pin.sym} 2540 -100 0 0 {name=l34 sig_type=std_logic lab=pcasc}
 C {lab_pin.sym} 2580 -130 0 1 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2580 -100 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {2.5u/4u: in triode, shares the room under stage1 between load and cascode at ss cold and ff hot} 2500 -50 0 0 0.12 0.12 {}
+T {2.5u/5.5u: in triode, sets the loads 0.1 V or more above saturation at ss cold and leaves the cascodes as much at ff hot} 2500 -50 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 250 0 0 {name=MT l=2u w=20u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 280 0 1 {name=l37 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 250 0 0 {name=l38 sig_type=std_logic lab=pbias}
@@ -133,12 +135,12 @@ C {lab_pin.sym} 940 500 0 0 {name=l78 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 980 470 0 1 {name=l79 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 500 0 1 {name=l80 sig_type=std_logic lab=vdd}
 T {30u/3u: load 15 uA, matches ML1} 900 550 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 500 0 0 {name=MO l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 500 0 0 {name=MO l=1u w=24u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 530 0 1 {name=l81 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1260 500 0 0 {name=l82 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 1300 470 0 1 {name=l83 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1300 500 0 1 {name=l84 sig_type=std_logic lab=vdd}
-T {80u/1u: about 56 uA with the load, sized for gm and for stage1 headroom at ff hot} 1220 550 0 0 0.12 0.12 {}
+T {24u/1u: about 56 uA with the load, narrow so that its Vsg leaves room for load and cascode at ff hot} 1220 550 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 500 0 0 {name=MK l=12u w=40u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 470 0 1 {name=l85 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1580 500 0 0 {name=l86 sig_type=std_logic lab=ibias}
@@ -149,15 +151,39 @@ C {sg13g2_pr/cap_cmim.sym} 1920 500 0 0 {name=CC model=cap_cmim w=45u l=45u m=1 
 C {lab_pin.sym} 1920 470 0 1 {name=l89 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1920 530 0 1 {name=l90 sig_type=std_logic lab=fold_inp}
 T {45u x 45u: Cc 3.0 pF into the cascode source, no Miller cap on stage1} 1860 550 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cpara.sym} 0 750 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 0 720 0 1 {name=l91 sig_type=std_logic lab=out}
-C {lab_pin.sym} 0 780 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {50f: wire load} -60 800 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cpara.sym} 320 750 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 320 720 0 1 {name=l93 sig_type=std_logic lab=stage1}
-C {lab_pin.sym} 320 780 0 1 {name=l94 sig_type=std_logic lab=vss}
-T {30f: wire load} 260 800 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cpara.sym} 640 750 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 640 720 0 1 {name=l95 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 640 780 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {30f: wire load} 580 800 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 750 0 0 {name=MEP l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 780 0 1 {name=l91 sig_type=std_logic lab=hold}
+C {lab_pin.sym} -20 750 0 0 {name=l92 sig_type=std_logic lab=enable}
+C {lab_pin.sym} 20 720 0 1 {name=l93 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 750 0 1 {name=l94 sig_type=std_logic lab=vdd}
+T {1u/1u: enable inverter, off when released} -60 800 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 750 0 0 {name=MEN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 720 0 1 {name=l95 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 300 750 0 0 {name=l96 sig_type=std_logic lab=enable}
+C {lab_pin.sym} 340 780 0 1 {name=l97 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 750 0 1 {name=l98 sig_type=std_logic lab=vss}
+T {1u/1u: enable inverter, in triode at zero current when released} 260 800 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 750 0 0 {name=MH1 l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 780 0 1 {name=l99 sig_type=std_logic lab=stage1}
+C {lab_pin.sym} 620 750 0 0 {name=l100 sig_type=std_logic lab=enable}
+C {lab_pin.sym} 660 720 0 1 {name=l101 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 750 0 1 {name=l102 sig_type=std_logic lab=vdd}
+T {8u/0.5u: off when released; held, it holds the output stage off against the whole folding current from 1 V of supply on} 580 800 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 750 0 0 {name=MH2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 720 0 1 {name=l103 sig_type=std_logic lab=out}
+C {lab_pin.sym} 940 750 0 0 {name=l104 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 980 780 0 1 {name=l105 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 750 0 1 {name=l106 sig_type=std_logic lab=vss}
+T {2u/1u: off when released; held, it keeps vref near 0 V with a light load} 900 800 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1000 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 0 970 0 1 {name=l107 sig_type=std_logic lab=out}
+C {lab_pin.sym} 0 1030 0 1 {name=l108 sig_type=std_logic lab=vss}
+T {50f: wire load} -60 1050 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cpara.sym} 320 1000 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 320 970 0 1 {name=l109 sig_type=std_logic lab=stage1}
+C {lab_pin.sym} 320 1030 0 1 {name=l110 sig_type=std_logic lab=vss}
+T {30f: wire load} 260 1050 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cpara.sym} 640 1000 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 640 970 0 1 {name=l111 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 640 1030 0 1 {name=l112 sig_type=std_logic lab=vss}
+T {30f: wire load} 580 1050 0 0 0.12 0.12 {}

@@ -18,7 +18,7 @@ mos(N, 'MB4', 'ncasc', 'ncasc', 'ncasc_low', 'vss', '12u', '1u', 1, 'NMOS cascod
 mos(N, 'MB5', 'ncasc_low', 'ncasc', 'vss', 'vss', '1u', '8u', 1, 'in triode, keeps the sinks 0.18 V or more above saturation', 5, 0)
 mos(N, 'MB6', 'pcasc', 'ibias', 'vss', 'vss', '6u', '12u', 3, '3 uA out of the pcasc stack', 6, 0)
 mos(P, 'MB7', 'pcasc', 'pcasc', 'pcasc_high', 'vdd', '8u', '1u', 1, 'PMOS cascode replica at its current density', 7, 0)
-mos(P, 'MB8', 'pcasc_high', 'pcasc', 'vdd', 'vdd', '2.5u', '4u', 1, 'in triode, shares the room under stage1 between load and cascode at ss cold and ff hot', 8, 0)
+mos(P, 'MB8', 'pcasc_high', 'pcasc', 'vdd', 'vdd', '2.5u', '5.5u', 1, 'in triode, sets the loads 0.1 V or more above saturation at ss cold and leaves the cascodes as much at ff hot', 8, 0)
 
 # first stage, rows 1 and 2
 mos(P, 'MT', 'tail', 'pbias', 'vdd', 'vdd', '20u', '2u', 10, 'tail 10 uA', 0, 1)
@@ -34,22 +34,29 @@ mos(P, 'ML1', 'load_inp', 'mirror', 'vdd', 'vdd', '30u', '3u', 2, 'load 15 uA, a
 mos(P, 'ML2', 'load_inn', 'mirror', 'vdd', 'vdd', '30u', '3u', 2, 'load 15 uA, matches ML1', 3, 2)
 
 # output stage
-mos(P, 'MO', 'out', 'stage1', 'vdd', 'vdd', '80u', '1u', 8, 'about 56 uA with the load, sized for gm and for stage1 headroom at ff hot', 4, 2)
+mos(P, 'MO', 'out', 'stage1', 'vdd', 'vdd', '24u', '1u', 3, 'about 56 uA with the load, narrow so that its Vsg leaves room for load and cascode at ff hot', 4, 2)
 mos(N, 'MK', 'out', 'ibias', 'vss', 'vss', '40u', '12u', 20, 'output sink 20 uA', 5, 2)
 cmim('CC', 'out', 'fold_inp', '45u', 'Cc 3.0 pF into the cascode source, no Miller cap on stage1', 6, 2)
 
+# hold while enable is low
+mos(P, 'MEP', 'hold', 'enable', 'vdd', 'vdd', '1u', '1u', 1, 'enable inverter, off when released', 0, 3)
+mos(N, 'MEN', 'hold', 'enable', 'vss', 'vss', '1u', '1u', 1, 'enable inverter, in triode at zero current when released', 1, 3)
+mos(P, 'MH1', 'stage1', 'enable', 'vdd', 'vdd', '8u', '0.5u', 1, 'off when released; held, it holds the output stage off against the whole folding current from 1 V of supply on', 2, 3)
+mos(N, 'MH2', 'out', 'hold', 'vss', 'vss', '2u', '1u', 1, 'off when released; held, it keeps vref near 0 V with a light load', 3, 3)
+
 # wire loads
-cpara('CW1', 'out', '50f', 'wire load', 0, 3)
-cpara('CW2', 'stage1', '30f', 'wire load', 1, 3)
-cpara('CW3', 'ibias', '30f', 'wire load', 2, 3)
+cpara('CW1', 'out', '50f', 'wire load', 0, 4)
+cpara('CW2', 'stage1', '30f', 'wire load', 1, 4)
+cpara('CW3', 'ibias', '30f', 'wire load', 2, 4)
 
 out = ['v {xschem version=3.4.7 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
 out.append('T {Written by xschem/gen/doric_buffer_gen.py, not by hand} -400 -500 0 0 0.2 0.2 {}')
-ports = [('iopin', 'vdd'), ('iopin', 'vss'), ('ipin', 'inp'), ('ipin', 'inn'), ('opin', 'out'), ('ipin', 'ibias')]
+ports = [('iopin', 'vdd'), ('iopin', 'vss'), ('ipin', 'inp'), ('ipin', 'inn'), ('opin', 'out'), ('ipin', 'ibias'), ('ipin', 'enable')]
 for i, (k, n) in enumerate(ports):
     out.append(f'C {{{k}.sym}} -400 {-400 + 20*i} 0 0 {{name=p{i+1} lab={n}}}')
 out.append('T {BIAS} -60 -180 0 0 0.4 0.4 {}')
 out.append('T {FIRST STAGE AND OUTPUT} -60 70 0 0 0.4 0.4 {}')
+out.append('T {HOLD} -60 680 0 0 0.4 0.4 {}')
 count = 0
 def label(x, y, net, right):
     global count
