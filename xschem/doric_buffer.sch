@@ -175,15 +175,3 @@ C {lab_pin.sym} 940 750 0 0 {name=l104 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 980 780 0 1 {name=l105 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 750 0 1 {name=l106 sig_type=std_logic lab=vss}
 T {2u/1u: off when released; held, it keeps vref near 0 V with a light load} 900 800 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1000 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 0 970 0 1 {name=l107 sig_type=std_logic lab=out}
-C {lab_pin.sym} 0 1030 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {50f: wire load} -60 1050 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cpara.sym} 320 1000 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 320 970 0 1 {name=l109 sig_type=std_logic lab=stage1}
-C {lab_pin.sym} 320 1030 0 1 {name=l110 sig_type=std_logic lab=vss}
-T {30f: wire load} 260 1050 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cpara.sym} 640 1000 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 640 970 0 1 {name=l111 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 640 1030 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {30f: wire load} 580 1050 0 0 0.12 0.12 {}

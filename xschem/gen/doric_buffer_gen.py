@@ -5,8 +5,6 @@ def mos(kind, name, d, g, s, b, w, l, ng, reason, x, y):
     items.append((kind, name, dict(D=d, G=g, S=s, B=b), dict(w=w, l=l, ng=ng), reason, x, y))
 def cmim(name, a, bb, side, reason, x, y):
     items.append(('cmim', name, dict(c0=a, c1=bb), dict(w=side, l=side), reason, x, y))
-def cpara(name, a, c, reason, x, y):
-    items.append(('cpara', name, dict(c0=a, c1='vss'), dict(C=c), reason, x, y))
 N, P = 'nmos', 'pmos'
 
 # bias, row 0
@@ -44,11 +42,6 @@ mos(N, 'MEN', 'hold', 'enable', 'vss', 'vss', '1u', '1u', 1, 'enable inverter, i
 mos(P, 'MH1', 'stage1', 'enable', 'vdd', 'vdd', '8u', '0.5u', 1, 'off when released; held, it holds the output stage off against the whole folding current from 1 V of supply on', 2, 3)
 mos(N, 'MH2', 'out', 'hold', 'vss', 'vss', '2u', '1u', 1, 'off when released; held, it keeps vref near 0 V with a light load', 3, 3)
 
-# wire loads
-cpara('CW1', 'out', '50f', 'wire load', 0, 4)
-cpara('CW2', 'stage1', '30f', 'wire load', 1, 4)
-cpara('CW3', 'ibias', '30f', 'wire load', 2, 4)
-
 out = ['v {xschem version=3.4.7 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
 out.append('T {Written by xschem/gen/doric_buffer_gen.py, not by hand} -400 -500 0 0 0.2 0.2 {}')
 ports = [('iopin', 'vdd'), ('iopin', 'vss'), ('ipin', 'inp'), ('ipin', 'inn'), ('opin', 'out'), ('ipin', 'ibias'), ('ipin', 'enable')]
@@ -68,14 +61,10 @@ for kind, name, pins, par, reason, col, row in items:
         off = dict(D=(20, -30), G=(-20, 0), S=(20, 30), B=(20, 0)) if kind == 'nmos' else dict(D=(20, 30), G=(-20, 0), S=(20, -30), B=(20, 0))
         out.append(f'C {{sg13g2_pr/sg13_hv_{kind}.sym}} {x} {y} 0 0 {{name={name} l={par["l"]} w={par["w"]} ng={par["ng"]} m=1 model=sg13_hv_{kind} spiceprefix=X}}')
         text = f'{par["w"]}/{par["l"]}: {reason}'
-    elif kind == 'cmim':
+    else:
         off = dict(c0=(0, -30), c1=(0, 30))
         out.append(f'C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name} model=cap_cmim w={par["w"]} l={par["l"]} m=1 spiceprefix=X}}')
         text = f'{par["w"]} x {par["l"]}: {reason}'
-    else:
-        off = dict(c0=(0, -30), c1=(0, 30))
-        out.append(f'C {{sg13g2_pr/cap_cpara.sym}} {x} {y} 0 0 {{name={name} model=cparasitic C={par["C"]} spiceprefix=X}}')
-        text = f'{par["C"]}: {reason}'
     for pin, (dx, dy) in off.items():
         label(x + dx, y + dy, pins[pin], dx >= 0 and pin != 'G')
     if text:
