@@ -168,10 +168,10 @@ C {lab_pin.sym} 660 780 0 1 {name=l99 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 620 750 0 0 {name=l100 sig_type=std_logic lab=enable}
 C {lab_pin.sym} 660 720 0 1 {name=l101 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 750 0 1 {name=l102 sig_type=std_logic lab=vdd}
-T {8u/0.5u: off when released; held, it holds the output stage off against the whole folding current from 1 V of supply on} 580 800 0 0 0.12 0.12 {}
+T {8u/0.5u: off when released, and when held it pulls stage1 to vdd against the whole folding current from 1 V of supply up} 580 800 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 750 0 0 {name=MH2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 720 0 1 {name=l103 sig_type=std_logic lab=out}
 C {lab_pin.sym} 940 750 0 0 {name=l104 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 980 780 0 1 {name=l105 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 750 0 1 {name=l106 sig_type=std_logic lab=vss}
-T {2u/1u: off when released; held, it keeps vref near 0 V with a light load} 900 800 0 0 0.12 0.12 {}
+T {2u/1u: off when released, and when held it keeps vref near 0 V under a light load} 900 800 0 0 0.12 0.12 {}

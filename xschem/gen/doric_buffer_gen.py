@@ -39,8 +39,8 @@ cmim('CC', 'out', 'fold_inp', '45u', 'Cc 3.0 pF into the cascode source, no Mill
 # hold while enable is low
 mos(P, 'MEP', 'hold', 'enable', 'vdd', 'vdd', '1u', '1u', 1, 'enable inverter, off when released', 0, 3)
 mos(N, 'MEN', 'hold', 'enable', 'vss', 'vss', '1u', '1u', 1, 'enable inverter, in triode at zero current when released', 1, 3)
-mos(P, 'MH1', 'stage1', 'enable', 'vdd', 'vdd', '8u', '0.5u', 1, 'off when released; held, it holds the output stage off against the whole folding current from 1 V of supply on', 2, 3)
-mos(N, 'MH2', 'out', 'hold', 'vss', 'vss', '2u', '1u', 1, 'off when released; held, it keeps vref near 0 V with a light load', 3, 3)
+mos(P, 'MH1', 'stage1', 'enable', 'vdd', 'vdd', '8u', '0.5u', 1, 'off when released, and when held it pulls stage1 to vdd against the whole folding current from 1 V of supply up', 2, 3)
+mos(N, 'MH2', 'out', 'hold', 'vss', 'vss', '2u', '1u', 1, 'off when released, and when held it keeps vref near 0 V under a light load', 3, 3)
 
 out = ['v {xschem version=3.4.7 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
 out.append('T {Written by xschem/gen/doric_buffer_gen.py, not by hand} -400 -500 0 0 0.2 0.2 {}')
