@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM   := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 TYPICAL  := --corner tt --at temp=27 --at vdd=3.3
 
-.PHONY: all netlist typical check test signoff pending core-tempco npn-mismatch buffer-step crossings sweeps clean
+.PHONY: all netlist typical check test signoff pending core-tempco npn-mismatch buffer-step buffer-hold crossings sweeps clean
 
 all: typical
 
@@ -69,7 +69,11 @@ crossings: netlist
 	  grep -E '^row ' build/crossings/$$bench.txt || { tail -5 build/crossings/$$bench.txt; status=1; }; \
 	done; exit $$status
 
-sweeps: core-tempco npn-mismatch buffer-step crossings
+buffer-hold: netlist
+	benches/run_deck.sh ss_cold benches/buffer_hold.sp
+	benches/run_deck.sh ff_hot benches/buffer_hold.sp
+
+sweeps: core-tempco npn-mismatch buffer-step buffer-hold crossings
 
 clean:
 	rm -rf build spec

@@ -14,7 +14,7 @@ xpins vdd 0 vref trim0 trim1 trim2 trim3 trim4 doric_pins code=16
 vquiet quiet 0 1.042
 rquiet quiet inp_alone 45k
 xbias_alone vdd ibias_alone core_ibias_copy
-xbuffer_alone vdd 0 inp_alone fb_alone vref_alone ibias_alone doric_buffer
+xbuffer_alone vdd 0 inp_alone fb_alone vref_alone ibias_alone vdd doric_buffer
 xgain_alone vdd 0 vref_alone fb_alone doric_gain
 cload_alone vref_alone 0 20p
 rload_alone vref_alone 0 40k
