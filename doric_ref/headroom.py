@@ -14,19 +14,20 @@ from doric_ref.ngspice import BenchError, run_folder, simulate
 ROOT = Path(__file__).resolve().parent.parent
 
 # TRIODE OR OFF BY DESIGN
-# Matched on the block's instance, then the drain and gate nets inside it, so
+# Matched on the block's instance, then the drain, gate and source nets, so
 # that a rule holds on an extracted block, whose devices are renumbered but
-# whose nets keep the schematic's names.
+# whose nets keep the schematic's names. A net on a port of the block takes
+# the name of the net outside it.
 EXEMPT = (
-    ("xtrim", "*", "*", "selector switches carry no current, and the code inverters are logic"),
-    ("xbuffer", "ncasc_low", "ncasc", "MB5 biases the NMOS cascodes as a resistor, in triode"),
-    ("xbuffer", "pcasc_high", "pcasc", "MB8 biases the PMOS cascodes as a resistor, in triode"),
-    ("xbuffer", "hold", "enable", "MEP and MEN form the hold inverter, logic"),
-    ("xbuffer", "stage1", "enable", "MH1 holds the output stage off, off once released"),
-    ("xbuffer", "out", "hold", "MH2 holds vref at 0 V, off once released"),
-    ("xstartup", "kick", "sense", "MN2 holds kick low while the core runs, in triode"),
-    ("xstartup", "kick", "0", "MU is the weak pull-up of kick, in triode"),
-    ("xstartup", "vpg", "kick", "MK is off once the core runs"),
+    ("xtrim", "*", "*", "*", "selector switches carry no current, and the code inverters are logic"),
+    ("xbuffer", "ncasc_low", "ncasc", "*", "MB5 biases the NMOS cascodes as a resistor, in triode"),
+    ("xbuffer", "pcasc_high", "pcasc", "*", "MB8 biases the PMOS cascodes as a resistor, in triode"),
+    ("xbuffer", "hold", "*", "*", "MEP and MEN form the hold inverter, logic"),
+    ("xbuffer", "stage1", "*", "vdd", "MH1 holds the output stage off, off once released"),
+    ("xbuffer", "*", "hold", "*", "MH2 holds vref at 0 V, off once released"),
+    ("xstartup", "kick", "sense", "*", "MN2 holds kick low while the core runs, in triode"),
+    ("xstartup", "kick", "0", "*", "MU is the weak pull-up of kick, in triode"),
+    ("xstartup", "vpg", "kick", "*", "MK is off once the core runs"),
 )
 
 # n.xdut.xopen.xcore.xmpa.nsg13_hv_pmos d g s b model ...
@@ -39,6 +40,7 @@ class Device:
     name: str
     drain: str
     gate: str
+    source: str
 
     @property
     def block(self):
@@ -56,17 +58,16 @@ def read_listing(text):
     for line in text.splitlines():
         match = LISTING_LINE.match(line)
         if match and "psp" in match.group(6):
-            name, drain, gate = match.group(1), match.group(2), match.group(3)
-            devices.append(Device(name, drain, gate))
+            devices.append(Device(*match.group(1, 2, 3, 4)))
     if not devices:
         raise MeasureError("the listing holds no PSP device")
     return devices
 
 
 def exempt_reason(device, rules=EXEMPT):
-    for block, drain, gate, reason in rules:
-        if (device.block == block and fnmatch.fnmatchcase(local_net(device.drain), drain)
-                and fnmatch.fnmatchcase(local_net(device.gate), gate)):
+    nets = [local_net(device.drain), local_net(device.gate), local_net(device.source)]
+    for block, *patterns, reason in rules:
+        if device.block == block and all(map(fnmatch.fnmatchcase, nets, patterns)):
             return reason
     return None
 

@@ -10,6 +10,8 @@ SOURCE = "n.xdut.xopen.xcore.xmpa.nsg13_hv_pmos"
 LOAD = "n.xdut.xopen.xbuffer.xml1.nsg13_hv_pmos"
 CASCODE_BIAS = "n.xdut.xopen.xbuffer.x17.nsg13_hv_nmos"
 SWITCH = "n.xdut.xopen.xtrim.xma0.nsg13_hv_nmos"
+HOLD = "n.xdut.xopen.xbuffer.x3.nsg13_hv_pmos"
+CASCODE = "n.xdut.xopen.xbuffer.x4.nsg13_hv_pmos"
 
 
 @pytest.fixture
@@ -22,7 +24,7 @@ def values_text(values):
 
 
 def test_listing_gives_psp_devices_with_their_nets(devices):
-    assert [device.name for device in devices] == [SOURCE, LOAD, CASCODE_BIAS, SWITCH]
+    assert [device.name for device in devices] == [SOURCE, LOAD, CASCODE_BIAS, SWITCH, HOLD, CASCODE]
     assert devices[0].drain == "xdut.xopen.xcore.sa"
     assert devices[0].gate == "xdut.xopen.vpg"
     assert devices[1].block == "xbuffer"
@@ -34,17 +36,22 @@ def test_renumbered_cascode_bias_device_is_found_by_its_nets(devices):
     assert headroom.exempt_reason(devices[0]) is None
 
 
+def test_hold_switch_and_cascode_on_one_drain_are_told_apart_by_source(devices):
+    assert headroom.exempt_reason(devices[4]).startswith("MH1")
+    assert headroom.exempt_reason(devices[5]) is None
+
+
 @pytest.mark.parametrize("source_v, load_v, expected", [(0.076, 0.25, SOURCE), (0.25, 0.069, LOAD)])
 def test_least_headroom_in_either_order(devices, source_v, load_v, expected):
-    values = headroom.read_values(values_text({SOURCE: source_v, LOAD: load_v, CASCODE_BIAS: -0.5, SWITCH: -0.9}))
+    values = headroom.read_values(values_text({SOURCE: source_v, LOAD: load_v, CASCODE_BIAS: -0.5, SWITCH: -0.9, HOLD: -1.0, CASCODE: 0.4}))
     least, worst, judged = headroom.least_headroom(devices, values)
     assert worst.name == expected
     assert least == pytest.approx(min(source_v, load_v))
-    assert judged == 2
+    assert judged == 3
 
 
 def test_device_in_triode_by_mistake_sets_the_figure(devices):
-    values = headroom.read_values(values_text({SOURCE: -0.02, LOAD: 0.3, CASCODE_BIAS: 0.4, SWITCH: 0.5}))
+    values = headroom.read_values(values_text({SOURCE: -0.02, LOAD: 0.3, CASCODE_BIAS: 0.4, SWITCH: 0.5, HOLD: 0.5, CASCODE: 0.5}))
     least, worst, _ = headroom.least_headroom(devices, values)
     assert (least, worst.name) == (-0.02, SOURCE)
 
