@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM   := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 TYPICAL  := --corner tt --at temp=27 --at vdd=3.3
 
-.PHONY: all netlist typical check test signoff pending core-tempco npn-mismatch buffer-step sweeps clean
+.PHONY: all netlist layout layout-png typical check test signoff pending core-tempco npn-mismatch buffer-step sweeps clean
 
 all: typical
 
@@ -20,6 +20,24 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o build/xschem $< >build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "no netlist for $*"; exit 1; }
 	@! grep -qi "error" build/xschem/$*.log || { cat build/xschem/$*.log; exit 1; }
+
+# LAYOUT
+# Magic prints the kit's via and generator complaints without failing, so the
+# log is searched for them as well.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/layout/doric_buffer.gds
+
+build/layout/doric_buffer.gds: layout/doric_buffer.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) layout/doric_buffer.tcl </dev/null >build/layout/doric_buffer.log 2>&1 || { cat build/layout/doric_buffer.log; exit 1; }
+	@! grep -qiE "error|must be at least|couldn't find" build/layout/doric_buffer.log || { cat build/layout/doric_buffer.log; rm -f $@; exit 1; }
+	@test -s $@ || { cat build/layout/doric_buffer.log; echo "Magic wrote no GDS for doric_buffer"; exit 1; }
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) doc/img/layout_png.py
 
 # TYPICAL
 typical: netlist
