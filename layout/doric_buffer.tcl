@@ -129,6 +129,9 @@ proc half_height {name} {
 # PLACEMENT
 load $top
 set band_count [llength $bands]
+foreach {role name} {cascode_band MC1 pair_band MI1 load_band ML1} {
+    set $role [lsearch -regexp $bands "\\m$name\\M"]
+}
 
 # Terminals of every band: {net x direction kind}
 for {set b 0} {$b < $band_count} {incr b} {
@@ -208,12 +211,10 @@ foreach net $trunks {
 }
 set trunk_x(vdd) [expr {$left_x - $power_width / 2.0}]
 set trunk_x(vss) [expr {$trunk_x(vdd) - $power_width - 0.8}]
-set west [expr {$trunk_x(vss) - $power_width / 2.0 - 0.6}]
 
-set east 0.0
-for {set b 0} {$b < $band_count} {incr b} {set east [expr {max($east, $band_right($b))}]}
+# The cap's trunks run east of the bands above the sinks
 set upper_east 0.0
-for {set b 8} {$b < $band_count} {incr b} {set upper_east [expr {max($upper_east, $band_right($b))}]}
+for {set b $cascode_band} {$b < $band_count} {incr b} {set upper_east [expr {max($upper_east, $band_right($b))}]}
 set trunk_x(out) [expr {$upper_east + 1.5}]
 set trunk_x(fold_inp) [expr {$trunk_x(out) + $trunk_pitch}]
 
@@ -321,19 +322,19 @@ for {set c 0} {$c <= $band_count} {incr c} {
 
 # WELLS
 # NWell overlaps an HV tap by 0.62 um at least (NW.e1)
-set tail_low [expr {$tie_y(9) - 1.2}]
-set tail_high [expr {$band_y(9) + $band_half(9) + 0.3}]
-rect nwell [expr {[lindex $tie_span(9) 0] - 0.8}] $tail_low [expr {[lindex $tie_span(9) 1] + 0.8}] $tail_high
-set vdd_low [expr {$tie_y(10) - 1.2}]
-set vdd_high [expr {$tie_y(11) + 1.2}]
-rect nwell [expr {[lindex $tie_span(10) 0] - 0.8}] $vdd_low [expr {[lindex $tie_span(10) 1] + 0.8}] $vdd_high
+set b $pair_band
+rect nwell [expr {[lindex $tie_span($b) 0] - 0.8}] [expr {$tie_y($b) - 1.2}] \
+    [expr {[lindex $tie_span($b) 1] + 0.8}] [expr {$band_y($b) + $band_half($b) + 0.3}]
+set b $load_band
+rect nwell [expr {[lindex $tie_span($b) 0] - 0.8}] [expr {$tie_y($b) - 1.2}] \
+    [expr {[lindex $tie_span($b) 1] + 0.8}] [expr {$tie_y($band_count) + 1.2}]
 
 # COMPENSATION CAPACITOR
 # Top plate to out on TopMetal1, bottom plate to fold_inp on Metal5, both
 # brought down outside the MIM to the trunks on its west side.
 set cap_half 23.1
 set cap_x [expr {$trunk_x(fold_inp) + 2.0 + $cap_half}]
-set cap_y [expr {$band_y(8) - $band_half(8) + $cap_half}]
+set cap_y [expr {$band_y($cascode_band) - $band_half($cascode_band) + $cap_half}]
 set capacitor [magic::gencell_makecell sg13g2::cap_cmim w 45 l 45]
 load $top
 getcell $capacitor child 0 0 parent [snap $cap_x] [snap $cap_y]
@@ -371,7 +372,7 @@ foreach port {vdd vss inp inn out ibias} {
         set y $trunk_top($port)
         set layer m4
     } else {
-        set key 10,$port,lower
+        set key [expr {$pair_band + 1}],$port,lower
         set x [expr {[lindex $span($key) 0] - 0.1}]
         set y $bus_y($key)
         set layer m3
