@@ -15,7 +15,7 @@ array set device {
     MB5 {n 1 8 1 ncasc_low ncasc vss}
     MB6 {n 2 12 3 pcasc ibias vss}
     MB7 {p 8 1 1 pcasc pcasc pcasc_high}
-    MB8 {p 2.5 4 1 pcasc_high pcasc vdd}
+    MB8 {p 2.5 5.5 1 pcasc_high pcasc vdd}
     MT  {p 2 2 10 tail pbias vdd}
     MI1 {p 10 2 2 fold_inp inp tail}
     MI2 {p 10 2 2 fold_inn inn tail}
@@ -28,8 +28,12 @@ array set device {
     MP2 {p 20 1 1 mirror pcasc load_inn}
     ML1 {p 15 3 1 load_inp mirror vdd}
     ML2 {p 15 3 1 load_inn mirror vdd}
-    MO  {p 10 1 8 out stage1 vdd}
+    MO  {p 8 1 3 out stage1 vdd}
     MK  {n 2 12 2 out ibias vss}
+    MEP {p 1 1 1 hold enable vdd}
+    MEN {n 1 1 1 hold enable vss}
+    MH1 {p 8 0.5 1 stage1 enable vdd}
+    MH2 {n 2 1 1 out hold vss}
 }
 
 # FLOORPLAN
@@ -44,9 +48,9 @@ set bands {
     {MS2 MS1 MS2 MS1 MS2}
     {MS2 MS1 MS2 MS1 MS2}
     {MS1 MS2 MS1 MS2 MS1}
-    {MB4 MC1 MC2 MC2 MC1}
+    {MB4 MC1 MC2 MC2 MC1 MEN MH2}
     {MID MI1 MI2 MI2 MI1 MI1 MI2 MI2 MI1 MID}
-    {ML1 ML2 ML2 ML1 MP1 MP2 MP2 MP1 MO MT MB2 MB3 MB7 MB8}
+    {ML1 ML2 ML2 ML1 MP1 MP2 MP2 MP1 MO MH1 MEP MT MB2 MB3 MB7 MB8}
 }
 
 # Tie strips under each band (channel c lies below band c), type and net
@@ -56,7 +60,7 @@ set ties {
 }
 
 # Left-hand M4 trunks, from the array outwards
-set trunks {ibias fold_inn stage1 mirror ncasc ncasc_low pbias pcasc pcasc_high tail load_inp load_inn}
+set trunks {ibias fold_inn stage1 mirror ncasc ncasc_low pbias pcasc pcasc_high tail load_inp load_inn hold enable}
 
 set gap 0.6              ;# between unit outlines
 set pitch 0.8            ;# between bus centres
@@ -247,7 +251,7 @@ for {set b 0} {$b < $band_count} {incr b} {
         if {$kind eq "gate"} {
             set start [expr {$middle + $w / 2.0 + 0.22}]
             via 1 $x $start
-            set half 0.145
+            set half 0.1
         } elseif {$direction eq "up"} {
             set start [expr {$middle + $edge}]
             set half 0.1
@@ -335,7 +339,7 @@ rect nwell [expr {[lindex $tie_span($b) 0] - 0.8}] [expr {$tie_y($b) - 1.2}] \
 set cap_half 23.1
 set cap_x [expr {$trunk_x(fold_inp) + 2.0 + $cap_half}]
 set cap_y [expr {$band_y($cascode_band) - $band_half($cascode_band) + $cap_half}]
-set capacitor [magic::gencell_makecell sg13g2::cap_cmim w 45 l 45]
+set capacitor [magic::gencell_makecell sg13g2::cap_cmim w 45 l 45 doports 0]
 load $top
 getcell $capacitor child 0 0 parent [snap $cap_x] [snap $cap_y]
 
@@ -365,7 +369,7 @@ foreach net [array names trunk_y] {
 
 # PORTS
 set index 0
-foreach port {vdd vss inp inn out ibias} {
+foreach port {vdd vss inp inn out ibias enable} {
     incr index
     if {[info exists trunk_x($port)]} {
         set x $trunk_x($port)
