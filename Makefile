@@ -48,7 +48,7 @@ typical: netlist
 # CHECK
 # Every step runs, so that a failed test still leaves the signoff verdict
 # and the pending list in the log.
-check: netlist
+check: netlist layout
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
@@ -58,7 +58,7 @@ check: netlist
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
