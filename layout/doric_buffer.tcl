@@ -251,28 +251,28 @@ for {set b 0} {$b < $band_count} {incr b} {
         if {$kind eq "gate"} {
             set start [expr {$middle + $w / 2.0 + 0.22}]
             via 1 $x $start
-            set half 0.1
         } elseif {$direction eq "up"} {
             set start [expr {$middle + $edge}]
-            set half 0.1
         } else {
             set start [expr {$middle - $edge}]
-            set half 0.1
         }
+
+        # Risers are 0.2 um wide, so that a gate riser clears the drain
+        # riser beside it on a 0.5 um finger.
         if {$direction eq "up"} {
             set key [expr {$b + 1}],$net,lower
             set end $bus_y($key)
-            rect m2 [expr {$x - $half}] $start [expr {$x + $half}] [expr {$end + 0.145}]
+            rect m2 [expr {$x - 0.1}] $start [expr {$x + 0.1}] [expr {$end + 0.145}]
             via 2 $x $end
             reach $key $x
         } elseif {$net eq $tie_net} {
             set end $tie_y($b)
-            rect m2 [expr {$x - $half}] [expr {$end - 0.145}] [expr {$x + $half}] $start
+            rect m2 [expr {$x - 0.1}] [expr {$end - 0.145}] [expr {$x + 0.1}] $start
             via 1 $x $end
         } else {
             set key $b,$net,upper
             set end $bus_y($key)
-            rect m2 [expr {$x - $half}] [expr {$end - 0.145}] [expr {$x + $half}] $start
+            rect m2 [expr {$x - 0.1}] [expr {$end - 0.145}] [expr {$x + 0.1}] $start
             via 2 $x $end
             reach $key $x
         }
