@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM   := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 TYPICAL  := --corner tt --at temp=27 --at vdd=3.3
 
-.PHONY: all netlist typical check test signoff pending core-tempco npn-mismatch buffer-step buffer-hold crossings sweeps clean
+.PHONY: all netlist layout layout-png typical check test signoff pending core-tempco npn-mismatch buffer-step buffer-hold crossings sweeps clean
 
 all: typical
 
@@ -21,8 +21,26 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@test -s $@ || { cat build/xschem/$*.log; echo "no netlist for $*"; exit 1; }
 	@! grep -qi "error" build/xschem/$*.log || { cat build/xschem/$*.log; exit 1; }
 
+# LAYOUT
+# Magic prints the kit's via and generator complaints without failing, so the
+# log is searched for them as well.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/layout/doric_buffer.gds
+
+build/layout/doric_buffer.gds: layout/doric_buffer.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) layout/doric_buffer.tcl </dev/null >build/layout/doric_buffer.log 2>&1 || { cat build/layout/doric_buffer.log; exit 1; }
+	@! grep -qiE "error|must be at least|couldn't find" build/layout/doric_buffer.log || { cat build/layout/doric_buffer.log; rm -f $@; exit 1; }
+	@test -s $@ || { cat build/layout/doric_buffer.log; echo "Magic wrote no GDS for doric_buffer"; exit 1; }
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) doc/img/layout_png.py
+
 # TYPICAL
-typical: netlist
+typical: netlist layout
 	signoff sim signoff/doric_ref.toml dc $(TYPICAL) 2>&1 | grep -E '^dc '
 	signoff sim signoff/doric_ref.toml supply --corner tt 2>&1 | grep -E '^supply '
 	signoff sim signoff/doric_ref.toml psrr $(TYPICAL) 2>&1 | grep -E '^psrr '
@@ -30,7 +48,7 @@ typical: netlist
 # CHECK
 # Every step runs, so that a failed test still leaves the signoff verdict
 # and the pending list in the log.
-check: netlist
+check: netlist layout
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
@@ -40,7 +58,7 @@ check: netlist
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
@@ -62,7 +80,7 @@ buffer-step: netlist
 # one bench at a time over every corner of benches/crossings.toml.
 CROSSING_BENCHES := dc ladder core_loop follower psrr startup_1us headroom
 
-crossings: netlist
+crossings: netlist layout
 	@mkdir -p build/crossings; status=0; \
 	for bench in $(CROSSING_BENCHES); do \
 	  signoff sim benches/crossings.toml $$bench >build/crossings/$$bench.txt 2>&1 || status=1; \
