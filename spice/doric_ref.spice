@@ -10,7 +10,7 @@ xopen vdd vss vref trim0 trim1 trim2 trim3 trim4 fb fb vdrv vdrv doric_ref_open
 * inn apart from the divider tap fb, and the OTA output apart from the
 * core's driver gate. doric_ref closes both.
 .subckt doric_ref_open vdd vss vref trim0 trim1 trim2 trim3 trim4 inn fb ota_out vdrv
-xstartup vdd vss vpg doric_startup
+xstartup vdd vss vpg ready doric_startup
 xcore vdd vss vpg vdrv ina inb top bot ibias doric_core
 xota vdd vss ina inb ota_out vpg doric_ota
 xtrim vdd vss top bot tap trim0 trim1 trim2 trim3 trim4 doric_trim

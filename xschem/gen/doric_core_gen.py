@@ -7,6 +7,7 @@ OUT = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().paren
 P = dict(
     wsrc='5u', lsrc='3u', wcas='10u', lcas='1u', wsen='0.5u', lsen='4.8u',
     wmst='2.5u', wmcas='5u', wdrv='12.8u', ldrv='10u',
+    wrt='0.625u', wrr='1u', lrr='13u', chw='30u',
     wpb='0.625u', wnb='2u', lnb='10u', wpd='1u', lpd='10u',
     r1l='26.2u', r2l='157u', rw='1u',
     ccw='50u', ccl='50u', rzl='30.7u',
@@ -106,8 +107,12 @@ def ota(p):
 
 def startup(p):
     s = Sheet()
-    for k, n in (('io', 'vdd'), ('io', 'vss'), ('io', 'vpg')):
+    for k, n in (('io', 'vdd'), ('io', 'vss'), ('io', 'vpg'), ('out', 'ready')):
         s.port(k, n)
+    s.text(0, -120, 'In triode or off by design: MN2 (triode once the core runs), MK (off once the core runs), '
+           'MRT, MRR and MRP (triode while ready), MH0 and MH1 (triode until ready), MHS and the inverter (switches)')
+
+    # kick
     s.dev('pmos', 0, 0, 'MS', dict(S='vdd', G='vpg', D='sense', B='vdd'),
           'W=%s L=%s: senses I0 / 16' % (p['wsen'], p['lsen']), w=p['wsen'], l=p['lsen'])
     s.dev('nmos', 0, 150, 'MN1', dict(D='sense', G='sense', S='vss', B='vss'),
@@ -118,6 +123,40 @@ def startup(p):
           'W=0.5u L=200u: weak pull-up, about 0.2 uA', w='0.5u', l='200u')
     s.dev('nmos', 1600, 150, 'MK', dict(D='vpg', G='kick', S='vss', B='vss'),
           'W=0.5u L=80u: kick held under the master current', w='0.5u', l='80u')
+
+    # supply detector
+    s.dev('pmos', 0, 400, 'MRG', dict(S='vdd', G='vpg', D='vbe', B='vdd'),
+          'W=%s L=%s: I0 / 16 into QR' % (p['wsen'], p['lsen']), w=p['wsen'], l=p['lsen'])
+    s.dev('npn', 0, 550, 'QR', dict(C='vbe', B='vbe', E='vss', S='vss'), 'one unit, selft=0')
+    s.dev('pmos', 800, 400, 'MRT', dict(S='vdd', G='vpg', D='rs', B='vdd'),
+          'W=%s L=%s: I0 / 8 at most, none before the core runs' % (p['wrt'], p['lsrc']), w=p['wrt'], l=p['lsrc'])
+    s.dev('pmos', 800, 550, 'MRR', dict(S='rs', G='vbe', D='rd', B='rs'),
+          'W=%s L=%s: strong inversion, Vsg rises with T as Vbe falls' % (p['wrr'], p['lrr']),
+          w=p['wrr'], l=p['lrr'])
+    s.dev('nmos', 800, 700, 'MRD', dict(D='rd', G='rd', S='vss', B='vss'), 'W=1u L=10u: mirror input', w='1u', l='10u')
+    s.dev('nmos', 1600, 700, 'MRM', dict(D='hold', G='rd', S='vss', B='vss'), 'same as MRD', w='1u', l='10u')
+    s.dev('pmos', 1600, 400, 'MRP', dict(S='vdd', G='vpg', D='hold', B='vdd'),
+          'same as MS: the replica must pass I0 / 16 to pull hold low', w=p['wsen'], l=p['lsen'])
+    s.dev('pmos', 2400, 100, 'MH0', dict(S='vdd', G='vss', D='hh0', B='vdd'),
+          'W=0.5u L=200u: with MH1, 5 nA at 0.9 V and 125 C, more than the replica passes while the core current is a few nA',
+          w='0.5u', l='200u')
+    s.dev('pmos', 2400, 250, 'MH1', dict(S='hh0', G='vss', D='hh1', B='vdd'), 'same as MH0', w='0.5u', l='200u')
+    s.dev('pmos', 2400, 400, 'MHS', dict(S='hh1', G='ready', D='hold', B='vdd'),
+          'W=1u L=0.5u: drops MH0 and MH1 once ready, for hysteresis', w='1u', l='0.5u')
+    s.dev('cmim', 3200, 250, 'CH', dict(c0='vdd', c1='hold'),
+          '%s x %s: 1.35 pF, so that a fast ramp lifts hold with vdd against the channel charge of MH0 and MH1' % (p['chw'], p['chw']), w=p['chw'], l=p['chw'])
+    s.dev('cmim', 3200, 550, 'CB', dict(c0='vbe', c1='vss'),
+          '10u x 10u: 150 fF, so that the edges of rs do not kick vbe', w='10u', l='10u')
+    s.dev('cmim', 3200, 700, 'CR', dict(c0='ready', c1='vss'),
+          '10u x 10u: keeps ready low on a fast ramp against the drain of MIP', w='10u', l='10u')
+    s.dev('cpara', 3520, 800, 'CW1', dict(c0='hold', c1='vss'), '', c='10f')
+    s.dev('cpara', 3640, 800, 'CW2', dict(c0='vbe', c1='vss'), '', c='10f')
+    s.text(3400, 720, 'wire loads')
+
+    # ready
+    s.dev('pmos', 2400, 600, 'MIP', dict(S='vdd', G='hold', D='ready', B='vdd'),
+          'W=1u L=1u: weak, so that the inverter switches low', w='1u', l='1u')
+    s.dev('nmos', 2400, 750, 'MIN', dict(D='ready', G='hold', S='vss', B='vss'), 'W=4u L=0.5u', w='4u', l='0.5u')
     s.write(OUT / 'doric_startup.sch')
 
 
