@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM   := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 TYPICAL  := --corner tt --at temp=27 --at vdd=3.3
 
-.PHONY: all netlist typical check test signoff pending core-tempco npn-mismatch buffer-step sweeps clean
+.PHONY: all netlist typical check test signoff pending core-tempco npn-mismatch buffer-step psrr-quiet-gates sweeps clean
 
 all: typical
 
@@ -58,7 +58,16 @@ buffer-step: netlist
 	benches/run_deck.sh tt benches/buffer_step.sp
 	benches/run_deck.sh ff_hot benches/buffer_step.sp
 
-sweeps: core-tempco npn-mismatch buffer-step
+# The trim complements move to a rail of their own in a copy of the trim cell.
+build/dev/doric_trim_quiet.spice: build/xschem/doric_trim.spice
+	@mkdir -p build/dev
+	sed -e 's/^\.subckt doric_trim \(.*\)$$/.subckt doric_trim_quiet \1 vgate/' \
+	    -e '/^XMP[0-4] /s/ vdd vdd / vgate vgate /' $< >$@
+
+psrr-quiet-gates: netlist build/dev/doric_trim_quiet.spice
+	benches/run_deck.sh tt benches/psrr_quiet_gates.sp
+
+sweeps: core-tempco npn-mismatch buffer-step psrr-quiet-gates
 
 clean:
 	rm -rf build spec
