@@ -9,7 +9,7 @@ P = dict(
     wmst='2.5u', wmcas='5u', wdrv='12.8u', ldrv='6u',
     wrt='0.625u', wrr='1u', lrr='13u', chw='30u',
     wpb='0.625u', wnb='2u', lnb='10u', wpd='1u', lpd='13u',
-    r1l='26.2u', r2l='171u', rw='1u', nq=12,
+    r1l='26.2u', r2l='157u', rw='1u',
     ccw='50u', ccl='50u', rzl='30.7u',
     wtail='6.25u', win='160u', lin='2u', wld='16u', lld='6u',
 )
@@ -58,23 +58,23 @@ def core(p):
     x += 1600
 
     # bipolars and resistors
-    for i in range(p['nq']):
-        s.dev('npn', x + 160 * (i % 12), 120 * (i // 12) - 120, 'Q1%02d' % i, dict(C='ina', B='ina', E='vss', S='vss'),
+    for i in range(4):
+        s.dev('npn', x + 160 * i, 0, 'Q1%d' % i, dict(C='ina', B='ina', E='vss', S='vss'),
               '')
-    s.text(x, -200, 'Q1, %d units. Every npn13G2 has selft=0, since well under 1 uA a unit heats nothing' % p['nq'])
+    s.text(x, -80, 'Q1, 4 units at 2 uA. Every npn13G2 has selft=0, since 0.25 to 2 uA heats nothing')
     s.dev('rppd', x, 200, 'R1', dict(P='inb', M='q2'),
           'w=%s l=%s: 6.8 kOhm, I0 = NF VT ln 8 / R1 = 8.1 uA' % (p['rw'], p['r1l']), w=p['rw'], l=p['r1l'], body='vss')
-    for i in range(8 * p['nq']):
-        s.dev('npn', x + 160 * (i % 12), 400 + 120 * (i // 12), 'Q2%02d' % i, dict(C='q2', B='q2', E='vss', S='vss'),
+    for i in range(32):
+        s.dev('npn', x + 160 * (i % 8), 400 + 120 * (i // 8), 'Q2%02d' % i, dict(C='q2', B='q2', E='vss', S='vss'),
               '')
-    s.text(x, 320, 'Q2, %d units, area ratio 8' % (8 * p['nq']))
-    s.dev('rppd', x, 1500, 'R2', dict(P='bot', M='q3'),
-          'w=%s l=%s: 44 kOhm, equal tap voltage at -40 and 125 C at code 16' % (p['rw'], p['r2l']), w=p['rw'], l=p['r2l'], body='vss')
-    for i in range(p['nq']):
-        s.dev('npn', x + 160 * (i % 12), 1700 + 120 * (i // 12), 'Q3%02d' % i, dict(C='q3', B='q3', E='vss', S='vss'),
+    s.text(x, 320, 'Q2, 32 units, area ratio 8')
+    s.dev('rppd', x, 1000, 'R2', dict(P='bot', M='q3'),
+          'w=%s l=%s: 40.4 kOhm, equal tap voltage at -40 and 125 C at code 16' % (p['rw'], p['r2l']), w=p['rw'], l=p['r2l'], body='vss')
+    for i in range(4):
+        s.dev('npn', x + 160 * i, 1200, 'Q3%d' % i, dict(C='q3', B='q3', E='vss', S='vss'),
               '')
-    s.text(x, 1620, 'Q3, %d units as Q1' % p['nq'])
-    x += 2200
+    s.text(x, 1120, 'Q3, 4 units as Q1')
+    x += 1400
 
     # loop compensation and wire loads
     s.dev('cmim', x, 0, 'CC', dict(c0='vdrv', c1='nz'),
