@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM   := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 TYPICAL  := --corner tt --at temp=27 --at vdd=3.3
 
-.PHONY: all netlist typical check test signoff pending core-tempco npn-mismatch buffer-step psrr-quiet-gates sweeps clean
+.PHONY: all netlist typical check test signoff pending core-tempco npn-mismatch buffer-step psrr-quiet-gates spread-families sweeps clean
 
 all: typical
 
@@ -67,7 +67,17 @@ build/dev/doric_trim_quiet.spice: build/xschem/doric_trim.spice
 psrr-quiet-gates: netlist build/dev/doric_trim_quiet.spice
 	benches/run_deck.sh tt benches/psrr_quiet_gates.sp
 
-sweeps: core-tempco npn-mismatch buffer-step psrr-quiet-gates
+# Untrimmed spread with one device family's mismatch at a time, 20 seeds each
+SEEDS := $(shell seq 1 20)
+spread-families: netlist
+	@for family in mos hbt res; do \
+	  for seed in $(SEEDS); do benches/run_deck.sh tt benches/spread.sp mismatch_$$family $$seed | grep '^vref_v'; done | \
+	  awk -v family=$$family '{ v[NR] = $$3; sum += $$3 } END { mean = sum / NR; \
+	    for (i = 1; i <= NR; i++) var += (v[i] - mean) ^ 2; \
+	    printf "%s: %d samples, mean %.5f V, sigma %.3f %%\n", family, NR, mean, 100 * sqrt(var / (NR - 1)) / mean }'; \
+	done
+
+sweeps: core-tempco npn-mismatch buffer-step psrr-quiet-gates spread-families
 
 clean:
 	rm -rf build spec

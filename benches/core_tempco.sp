@@ -10,7 +10,7 @@ vsupply vdd 0 {vdd}
 xstartup vdd 0 vpg ready doric_startup
 xcore vdd 0 vpg vdrv ina inb top bot ibias doric_core
 xota vdd 0 ina inb vdrv vpg doric_ota
-xtrim vdd 0 top bot tap trim0 trim1 trim2 trim3 trim4 ready doric_trim
+xtrim vdd 0 top bot tap trim0 trim1 trim2 trim3 trim4 doric_trim
 
 * CODE 16
 rtrim0 trim0 0 1k

@@ -18,7 +18,7 @@ doric-ref tap rejection with the selector gates on a quiet rail
 xstartup vdd vss vpg ready doric_startup
 xcore vdd vss vpg vdrv ina inb top bot ibias doric_core
 xota vdd vss ina inb vdrv vpg doric_ota
-xtrim vdd vss top bot tap trim0 trim1 trim2 trim3 trim4 ready vgate doric_trim_quiet
+xtrim vdd vss top bot tap trim0 trim1 trim2 trim3 trim4 vgate doric_trim_quiet
 xbuffer vdd vss tap fb vref ibias doric_buffer
 xgain vdd vss vref fb doric_gain
 .ends doric_ref_quiet

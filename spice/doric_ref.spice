@@ -13,7 +13,7 @@ xopen vdd vss vref trim0 trim1 trim2 trim3 trim4 fb fb vdrv vdrv doric_ref_open
 xstartup vdd vss vpg ready doric_startup
 xcore vdd vss vpg vdrv ina inb top bot ibias doric_core
 xota vdd vss ina inb ota_out vpg doric_ota
-xtrim vdd vss top bot tap trim0 trim1 trim2 trim3 trim4 ready doric_trim
+xtrim vdd vss top bot tap trim0 trim1 trim2 trim3 trim4 doric_trim
 xbuffer vdd vss tap inn vref ibias doric_buffer
 xgain vdd vss vref fb doric_gain
 .ends doric_ref_open

@@ -15,7 +15,6 @@ C {ipin.sym} -600 -860 0 0 {name=p7 lab=trim1}
 C {ipin.sym} -600 -840 0 0 {name=p8 lab=trim2}
 C {ipin.sym} -600 -820 0 0 {name=p9 lab=trim3}
 C {ipin.sym} -600 -800 0 0 {name=p10 lab=trim4}
-C {ipin.sym} -600 -780 0 0 {name=p11 lab=ready}
 T {Ladder of 31 equal rppd segments, tap 0 at bot and tap 31 at top} -60 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=R1 w=4u l=3.58u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 70 0 1 {name=l1 sig_type=std_logic lab=t1}
@@ -575,112 +574,69 @@ C {lab_pin.sym} 4280 1150 0 0 {name=l348 sig_type=std_logic lab=trim4}
 C {lab_pin.sym} 4320 1180 0 1 {name=l349 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4320 1150 0 1 {name=l350 sig_type=std_logic lab=vss}
 T {L=0.45u: drives switch gates only, no load current} 4480 1140 0 0 0.2 0.2 {}
-T {Tap filter: 1.6 MOhm and 14.7 pF, 6.8 kHz, against the VDD ripple that the selector gates couple in} 5200 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5200 100 0 0 {name=RF0 w=0.5u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Tap filter: 330 kOhm and 14.7 pF, 33 kHz, against the VDD ripple that the selector gates couple in} 5200 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5200 100 0 0 {name=RF0 w=1u l=127u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5200 70 0 1 {name=l351 sig_type=std_logic lab=tree}
 C {lab_pin.sym} 5200 130 0 1 {name=l352 sig_type=std_logic lab=f1}
-T {W=0.5u L=192u: 100 kOhm, no DC current, so no matching needed} 5380 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5200 200 0 0 {name=RF1 w=0.5u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {W=1u L=127u: 33 kOhm, no DC current, so no matching needed} 5380 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5200 200 0 0 {name=RF1 w=1u l=127u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5200 170 0 1 {name=l353 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 5200 230 0 1 {name=l354 sig_type=std_logic lab=f2}
 T {same as RF0} 5380 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5200 300 0 0 {name=RF2 w=0.5u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5200 300 0 0 {name=RF2 w=1u l=127u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5200 270 0 1 {name=l355 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 5200 330 0 1 {name=l356 sig_type=std_logic lab=f3}
 T {same as RF0} 5380 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5200 400 0 0 {name=RF3 w=0.5u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5200 400 0 0 {name=RF3 w=1u l=127u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5200 370 0 1 {name=l357 sig_type=std_logic lab=f3}
 C {lab_pin.sym} 5200 430 0 1 {name=l358 sig_type=std_logic lab=f4}
 T {same as RF0} 5380 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5200 500 0 0 {name=RF4 w=0.5u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5200 500 0 0 {name=RF4 w=1u l=127u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5200 470 0 1 {name=l359 sig_type=std_logic lab=f4}
 C {lab_pin.sym} 5200 530 0 1 {name=l360 sig_type=std_logic lab=f5}
 T {same as RF0} 5380 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5200 600 0 0 {name=RF5 w=0.5u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5200 600 0 0 {name=RF5 w=1u l=127u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5200 570 0 1 {name=l361 sig_type=std_logic lab=f5}
 C {lab_pin.sym} 5200 630 0 1 {name=l362 sig_type=std_logic lab=f6}
 T {same as RF0} 5380 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5200 700 0 0 {name=RF6 w=0.5u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5200 700 0 0 {name=RF6 w=1u l=127u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5200 670 0 1 {name=l363 sig_type=std_logic lab=f6}
 C {lab_pin.sym} 5200 730 0 1 {name=l364 sig_type=std_logic lab=f7}
 T {same as RF0} 5380 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5200 800 0 0 {name=RF7 w=0.5u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5200 800 0 0 {name=RF7 w=1u l=127u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5200 770 0 1 {name=l365 sig_type=std_logic lab=f7}
 C {lab_pin.sym} 5200 830 0 1 {name=l366 sig_type=std_logic lab=f8}
 T {same as RF0} 5380 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5200 900 0 0 {name=RF8 w=0.5u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5200 900 0 0 {name=RF8 w=1u l=127u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5200 870 0 1 {name=l367 sig_type=std_logic lab=f8}
 C {lab_pin.sym} 5200 930 0 1 {name=l368 sig_type=std_logic lab=f9}
 T {same as RF0} 5380 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5200 1000 0 0 {name=RF9 w=0.5u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5200 1000 0 0 {name=RF9 w=1u l=127u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5200 970 0 1 {name=l369 sig_type=std_logic lab=f9}
-C {lab_pin.sym} 5200 1030 0 1 {name=l370 sig_type=std_logic lab=f10}
+C {lab_pin.sym} 5200 1030 0 1 {name=l370 sig_type=std_logic lab=tap}
 T {same as RF0} 5380 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5200 1100 0 0 {name=RF10 w=0.5u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5200 1070 0 1 {name=l371 sig_type=std_logic lab=f10}
-C {lab_pin.sym} 5200 1130 0 1 {name=l372 sig_type=std_logic lab=f11}
-T {same as RF0} 5380 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5200 1200 0 0 {name=RF11 w=0.5u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5200 1170 0 1 {name=l373 sig_type=std_logic lab=f11}
-C {lab_pin.sym} 5200 1230 0 1 {name=l374 sig_type=std_logic lab=f12}
-T {same as RF0} 5380 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5200 1300 0 0 {name=RF12 w=0.5u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5200 1270 0 1 {name=l375 sig_type=std_logic lab=f12}
-C {lab_pin.sym} 5200 1330 0 1 {name=l376 sig_type=std_logic lab=f13}
-T {same as RF0} 5380 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5200 1400 0 0 {name=RF13 w=0.5u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5200 1370 0 1 {name=l377 sig_type=std_logic lab=f13}
-C {lab_pin.sym} 5200 1430 0 1 {name=l378 sig_type=std_logic lab=f14}
-T {same as RF0} 5380 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5200 1500 0 0 {name=RF14 w=0.5u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5200 1470 0 1 {name=l379 sig_type=std_logic lab=f14}
-C {lab_pin.sym} 5200 1530 0 1 {name=l380 sig_type=std_logic lab=f15}
-T {same as RF0} 5380 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5200 1600 0 0 {name=RF15 w=0.5u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5200 1570 0 1 {name=l381 sig_type=std_logic lab=f15}
-C {lab_pin.sym} 5200 1630 0 1 {name=l382 sig_type=std_logic lab=tap}
-T {same as RF0} 5380 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 6000 100 0 0 {name=CF0 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
-C {lab_pin.sym} 6000 70 0 1 {name=l383 sig_type=std_logic lab=tap}
-C {lab_pin.sym} 6000 130 0 1 {name=l384 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6000 70 0 1 {name=l371 sig_type=std_logic lab=tap}
+C {lab_pin.sym} 6000 130 0 1 {name=l372 sig_type=std_logic lab=vss}
 T {70u x 70u: 7.35 pF, bottom plate on vss} 6180 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 6000 250 0 0 {name=CF1 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
-C {lab_pin.sym} 6000 220 0 1 {name=l385 sig_type=std_logic lab=tap}
-C {lab_pin.sym} 6000 280 0 1 {name=l386 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6000 220 0 1 {name=l373 sig_type=std_logic lab=tap}
+C {lab_pin.sym} 6000 280 0 1 {name=l374 sig_type=std_logic lab=vss}
 T {same as CF0} 6180 240 0 0 0.2 0.2 {}
-T {Bypass until ready: the 24 us filter would otherwise take most of the settling time} 6000 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 6000 650 0 0 {name=MBY l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 6020 620 0 1 {name=l387 sig_type=std_logic lab=tree}
-C {lab_pin.sym} 5980 650 0 0 {name=l388 sig_type=std_logic lab=ready_b}
-C {lab_pin.sym} 6020 680 0 1 {name=l389 sig_type=std_logic lab=tap}
-C {lab_pin.sym} 6020 650 0 1 {name=l390 sig_type=std_logic lab=vss}
-T {W=1u L=0.5u: on while ready is low, gate on quiet vss after} 6180 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6000 850 0 0 {name=MPR l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 6020 880 0 1 {name=l391 sig_type=std_logic lab=ready_b}
-C {lab_pin.sym} 5980 850 0 0 {name=l392 sig_type=std_logic lab=ready}
-C {lab_pin.sym} 6020 820 0 1 {name=l393 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 6020 850 0 1 {name=l394 sig_type=std_logic lab=vdd}
-T {L=0.45u: drives switch gates only, no load current} 6180 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 6000 950 0 0 {name=MNR l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 6020 920 0 1 {name=l395 sig_type=std_logic lab=ready_b}
-C {lab_pin.sym} 5980 950 0 0 {name=l396 sig_type=std_logic lab=ready}
-C {lab_pin.sym} 6020 980 0 1 {name=l397 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 6020 950 0 1 {name=l398 sig_type=std_logic lab=vss}
-T {L=0.45u: drives switch gates only, no load current} 6180 940 0 0 0.2 0.2 {}
 T {Wire loads until the cell is drawn} 4300 1400 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 4300 1500 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 4300 1470 0 1 {name=l399 sig_type=std_logic lab=top}
-C {lab_pin.sym} 4300 1530 0 1 {name=l400 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4300 1470 0 1 {name=l375 sig_type=std_logic lab=top}
+C {lab_pin.sym} 4300 1530 0 1 {name=l376 sig_type=std_logic lab=vss}
 T {C=20f: route to the core} 4480 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 4300 1620 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 4300 1590 0 1 {name=l401 sig_type=std_logic lab=bot}
-C {lab_pin.sym} 4300 1650 0 1 {name=l402 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4300 1590 0 1 {name=l377 sig_type=std_logic lab=bot}
+C {lab_pin.sym} 4300 1650 0 1 {name=l378 sig_type=std_logic lab=vss}
 T {C=20f: route to the core} 4480 1610 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 4300 1740 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 4300 1710 0 1 {name=l403 sig_type=std_logic lab=tree}
-C {lab_pin.sym} 4300 1770 0 1 {name=l404 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4300 1710 0 1 {name=l379 sig_type=std_logic lab=tree}
+C {lab_pin.sym} 4300 1770 0 1 {name=l380 sig_type=std_logic lab=vss}
 T {C=10f: route to the filter} 4480 1730 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 4300 1860 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 4300 1830 0 1 {name=l405 sig_type=std_logic lab=tap}
-C {lab_pin.sym} 4300 1890 0 1 {name=l406 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4300 1830 0 1 {name=l381 sig_type=std_logic lab=tap}
+C {lab_pin.sym} 4300 1890 0 1 {name=l382 sig_type=std_logic lab=vss}
 T {C=10f: route to the buffer gate} 4480 1850 0 0 0.2 0.2 {}

@@ -13,8 +13,8 @@ RES_REASON = "W=4u L=3.58u: 250 Ohm, 0.4 % sigma, wide for matching"
 SWITCH_REASON = "W=1u L=0.45u: no DC current, 2.9 kOhm at ss cold"
 INV_REASON = "L=0.45u: drives switch gates only, no load current"
 
-FILTER_SEGMENTS = 16
-FILTER_RES_W, FILTER_RES_L = "0.5u", "192u"
+FILTER_SEGMENTS = 10
+FILTER_RES_W, FILTER_RES_L = "1u", "127u"
 FILTER_CAPS = 2
 FILTER_CAP_W = "70u"
 
@@ -106,7 +106,6 @@ def main(path):
     # PORTS
     ports = [("iopin", "vdd"), ("iopin", "vss"), ("iopin", "top"), ("iopin", "bot"), ("opin", "tap")]
     ports += [("ipin", f"trim{bit}") for bit in range(LEVELS)]
-    ports += [("ipin", "ready")]
     for number, (kind, net) in enumerate(ports, start=1):
         sheet.port(kind, -600, -1000 + 20 * number, number, net)
 
@@ -138,23 +137,16 @@ def main(path):
                    INV_NMOS_W, INV_L, INV_REASON)
 
     # TAP FILTER
-    sheet.text("Tap filter: 1.6 MOhm and 14.7 pF, 6.8 kHz, against the VDD ripple that the selector gates couple in",
+    sheet.text("Tap filter: 330 kOhm and 14.7 pF, 33 kHz, against the VDD ripple that the selector gates couple in",
                5200, -180)
     filter_nets = ["tree"] + [f"f{index}" for index in range(1, FILTER_SEGMENTS)] + ["tap"]
     for segment in range(FILTER_SEGMENTS):
         sheet.filter_rppd(f"RF{segment}", 5200, 100 + 100 * segment, filter_nets[segment], filter_nets[segment + 1],
-                          "W=0.5u L=192u: 100 kOhm, no DC current, so no matching needed" if segment == 0
+                          "W=1u L=127u: 33 kOhm, no DC current, so no matching needed" if segment == 0
                           else "same as RF0")
     for index in range(FILTER_CAPS):
         sheet.cmim(f"CF{index}", 6000, 100 + 150 * index, "tap", "vss",
                    "70u x 70u: 7.35 pF, bottom plate on vss" if index == 0 else "same as CF0")
-
-    # FILTER BYPASS
-    sheet.text("Bypass until ready: the 24 us filter would otherwise take most of the settling time", 6000, 500)
-    sheet.nmos("MBY", 6000, 650, "tree", "ready_b", "tap", "vss", "1u", "0.5u",
-               "W=1u L=0.5u: on while ready is low, gate on quiet vss after")
-    sheet.pmos("MPR", 6000, 850, "ready_b", "ready", "vdd", "vdd", INV_PMOS_W, INV_L, INV_REASON)
-    sheet.nmos("MNR", 6000, 950, "ready_b", "ready", "vss", "vss", INV_NMOS_W, INV_L, INV_REASON)
 
     # WIRE LOADS
     sheet.text("Wire loads until the cell is drawn", 4300, 1400)
