@@ -110,12 +110,12 @@ C {lab_pin.sym} 3980 280 0 0 {name=l62 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 4020 310 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4020 280 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {same as MBN1} 4140 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4800 120 0 0 {name=MBD l=13u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4800 120 0 0 {name=MBD l=12u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4820 90 0 1 {name=l65 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4780 120 0 0 {name=l66 sig_type=std_logic lab=vpc}
 C {lab_pin.sym} 4820 150 0 1 {name=l67 sig_type=std_logic lab=vpc}
 C {lab_pin.sym} 4820 120 0 1 {name=l68 sig_type=std_logic lab=vdd}
-T {W=1u L=13u: weak diode, one cascode Vsg plus about 0.5 V} 4940 110 0 0 0.2 0.2 {}
+T {W=1u L=12u: weak diode, one cascode Vsg plus about 0.5 V} 4940 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 5600 0 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 5620 -30 0 1 {name=l69 sig_type=std_logic lab=ina}
 C {lab_pin.sym} 5580 0 0 0 {name=l70 sig_type=std_logic lab=ina}

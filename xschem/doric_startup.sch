@@ -9,7 +9,7 @@ C {iopin.sym} -400 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -180 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -160 0 0 {name=p3 lab=vpg}
 C {opin.sym} -400 -140 0 0 {name=p4 lab=ready}
-T {In triode or off by design: MN2 (triode once the core runs), MK (off once the core runs), MRT, MRR and MRP (triode while ready), MH0 and MH1 (triode until ready), MHS and the inverter (switches)} 0 -120 0 0 0.2 0.2 {}
+T {In triode or off by design: MN2 (triode once the core runs), MK (off once the core runs), MRT and MRM (triode while ready), MH0 and MH1 (no current once ready), MHS, MIP and MIN (switches)} 0 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MS l=4.8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vpg}

@@ -8,7 +8,7 @@ P = dict(
     wsrc='5u', lsrc='3u', wcas='10u', lcas='1u', wsen='0.5u', lsen='4.8u',
     wmst='2.5u', wmcas='5u', wdrv='12.8u', ldrv='6u',
     wrt='0.625u', wrr='1u', lrr='13u', chw='30u',
-    wpb='0.625u', wnb='2u', lnb='10u', wpd='1u', lpd='13u',
+    wpb='0.625u', wnb='2u', lnb='10u', wpd='1u', lpd='12u',
     r1l='26.2u', r2l='157u', rw='1u',
     ccw='50u', ccl='50u', rzl='30.7u',
     wtail='6.25u', win='160u', lin='2u', wld='16u', lld='6u',
@@ -110,7 +110,7 @@ def startup(p):
     for k, n in (('io', 'vdd'), ('io', 'vss'), ('io', 'vpg'), ('out', 'ready')):
         s.port(k, n)
     s.text(0, -120, 'In triode or off by design: MN2 (triode once the core runs), MK (off once the core runs), '
-           'MRT, MRR and MRP (triode while ready), MH0 and MH1 (triode until ready), MHS and the inverter (switches)')
+           'MRT and MRM (triode while ready), MH0 and MH1 (no current once ready), MHS, MIP and MIN (switches)')
 
     # kick
     s.dev('pmos', 0, 0, 'MS', dict(S='vdd', G='vpg', D='sense', B='vdd'),
