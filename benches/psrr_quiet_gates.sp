@@ -43,17 +43,11 @@ rload_q vref_q 0 40k
 
 .control
 ac dec 20 1k 10meg
-let tree = db(v(vdd)/v(xdut.xopen.xtrim.tree))
 let tap = db(v(vdd)/v(xdut.xopen.tap))
 let vref = db(v(vdd)/v(vref))
-let tree_q = db(v(vdd)/v(xquiet.xtrim.tree))
 let tap_q = db(v(vdd)/v(xquiet.tap))
 let vref_q = db(v(vdd)/v(vref_q))
 let vpg = db(v(vdd)/(v(vdd) - v(xdut.xopen.vpg)))
-meas ac tree_100k_db find tree at=100k
-meas ac tree_quiet_100k_db find tree_q at=100k
-meas ac tree_3meg_db find tree at=3meg
-meas ac tree_quiet_3meg_db find tree_q at=3meg
 meas ac tap_100k_db find tap at=100k
 meas ac tap_quiet_100k_db find tap_q at=100k
 meas ac tap_3meg_db find tap at=3meg

@@ -504,13 +504,13 @@ T {W=1u L=0.45u: no DC current, 2.9 kOhm at ss cold} 2980 2790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3500 800 0 0 {name=ME0 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 770 0 1 {name=l303 sig_type=std_logic lab=sel3_0}
 C {lab_pin.sym} 3480 800 0 0 {name=l304 sig_type=std_logic lab=trim4_b}
-C {lab_pin.sym} 3520 830 0 1 {name=l305 sig_type=std_logic lab=tree}
+C {lab_pin.sym} 3520 830 0 1 {name=l305 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 3520 800 0 1 {name=l306 sig_type=std_logic lab=vss}
 T {W=1u L=0.45u: no DC current, 2.9 kOhm at ss cold} 3680 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3500 2400 0 0 {name=ME1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 2370 0 1 {name=l307 sig_type=std_logic lab=sel3_1}
 C {lab_pin.sym} 3480 2400 0 0 {name=l308 sig_type=std_logic lab=trim4}
-C {lab_pin.sym} 3520 2430 0 1 {name=l309 sig_type=std_logic lab=tree}
+C {lab_pin.sym} 3520 2430 0 1 {name=l309 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 3520 2400 0 1 {name=l310 sig_type=std_logic lab=vss}
 T {W=1u L=0.45u: no DC current, 2.9 kOhm at ss cold} 3680 2390 0 0 0.2 0.2 {}
 T {Complements of the trim bits} 4300 -180 0 0 0.2 0.2 {}
@@ -574,69 +574,16 @@ C {lab_pin.sym} 4280 1150 0 0 {name=l348 sig_type=std_logic lab=trim4}
 C {lab_pin.sym} 4320 1180 0 1 {name=l349 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4320 1150 0 1 {name=l350 sig_type=std_logic lab=vss}
 T {L=0.45u: drives switch gates only, no load current} 4480 1140 0 0 0.2 0.2 {}
-T {Tap filter: 330 kOhm and 14.7 pF, 33 kHz, against the VDD ripple that the selector gates couple in} 5200 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5200 100 0 0 {name=RF0 w=1u l=127u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5200 70 0 1 {name=l351 sig_type=std_logic lab=tree}
-C {lab_pin.sym} 5200 130 0 1 {name=l352 sig_type=std_logic lab=f1}
-T {W=1u L=127u: 33 kOhm, no DC current, so no matching needed} 5380 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5200 200 0 0 {name=RF1 w=1u l=127u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5200 170 0 1 {name=l353 sig_type=std_logic lab=f1}
-C {lab_pin.sym} 5200 230 0 1 {name=l354 sig_type=std_logic lab=f2}
-T {same as RF0} 5380 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5200 300 0 0 {name=RF2 w=1u l=127u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5200 270 0 1 {name=l355 sig_type=std_logic lab=f2}
-C {lab_pin.sym} 5200 330 0 1 {name=l356 sig_type=std_logic lab=f3}
-T {same as RF0} 5380 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5200 400 0 0 {name=RF3 w=1u l=127u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5200 370 0 1 {name=l357 sig_type=std_logic lab=f3}
-C {lab_pin.sym} 5200 430 0 1 {name=l358 sig_type=std_logic lab=f4}
-T {same as RF0} 5380 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5200 500 0 0 {name=RF4 w=1u l=127u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5200 470 0 1 {name=l359 sig_type=std_logic lab=f4}
-C {lab_pin.sym} 5200 530 0 1 {name=l360 sig_type=std_logic lab=f5}
-T {same as RF0} 5380 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5200 600 0 0 {name=RF5 w=1u l=127u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5200 570 0 1 {name=l361 sig_type=std_logic lab=f5}
-C {lab_pin.sym} 5200 630 0 1 {name=l362 sig_type=std_logic lab=f6}
-T {same as RF0} 5380 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5200 700 0 0 {name=RF6 w=1u l=127u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5200 670 0 1 {name=l363 sig_type=std_logic lab=f6}
-C {lab_pin.sym} 5200 730 0 1 {name=l364 sig_type=std_logic lab=f7}
-T {same as RF0} 5380 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5200 800 0 0 {name=RF7 w=1u l=127u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5200 770 0 1 {name=l365 sig_type=std_logic lab=f7}
-C {lab_pin.sym} 5200 830 0 1 {name=l366 sig_type=std_logic lab=f8}
-T {same as RF0} 5380 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5200 900 0 0 {name=RF8 w=1u l=127u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5200 870 0 1 {name=l367 sig_type=std_logic lab=f8}
-C {lab_pin.sym} 5200 930 0 1 {name=l368 sig_type=std_logic lab=f9}
-T {same as RF0} 5380 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5200 1000 0 0 {name=RF9 w=1u l=127u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5200 970 0 1 {name=l369 sig_type=std_logic lab=f9}
-C {lab_pin.sym} 5200 1030 0 1 {name=l370 sig_type=std_logic lab=tap}
-T {same as RF0} 5380 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 6000 100 0 0 {name=CF0 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
-C {lab_pin.sym} 6000 70 0 1 {name=l371 sig_type=std_logic lab=tap}
-C {lab_pin.sym} 6000 130 0 1 {name=l372 sig_type=std_logic lab=vss}
-T {70u x 70u: 7.35 pF, bottom plate on vss} 6180 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 6000 250 0 0 {name=CF1 model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
-C {lab_pin.sym} 6000 220 0 1 {name=l373 sig_type=std_logic lab=tap}
-C {lab_pin.sym} 6000 280 0 1 {name=l374 sig_type=std_logic lab=vss}
-T {same as CF0} 6180 240 0 0 0.2 0.2 {}
 T {Wire loads until the cell is drawn} 4300 1400 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 4300 1500 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 4300 1470 0 1 {name=l375 sig_type=std_logic lab=top}
-C {lab_pin.sym} 4300 1530 0 1 {name=l376 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4300 1470 0 1 {name=l351 sig_type=std_logic lab=top}
+C {lab_pin.sym} 4300 1530 0 1 {name=l352 sig_type=std_logic lab=vss}
 T {C=20f: route to the core} 4480 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 4300 1620 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 4300 1590 0 1 {name=l377 sig_type=std_logic lab=bot}
-C {lab_pin.sym} 4300 1650 0 1 {name=l378 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4300 1590 0 1 {name=l353 sig_type=std_logic lab=bot}
+C {lab_pin.sym} 4300 1650 0 1 {name=l354 sig_type=std_logic lab=vss}
 T {C=20f: route to the core} 4480 1610 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 4300 1740 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 4300 1710 0 1 {name=l379 sig_type=std_logic lab=tree}
-C {lab_pin.sym} 4300 1770 0 1 {name=l380 sig_type=std_logic lab=vss}
-T {C=10f: route to the filter} 4480 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4300 1860 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 4300 1830 0 1 {name=l381 sig_type=std_logic lab=tap}
-C {lab_pin.sym} 4300 1890 0 1 {name=l382 sig_type=std_logic lab=vss}
-T {C=10f: route to the buffer gate} 4480 1850 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4300 1710 0 1 {name=l355 sig_type=std_logic lab=tap}
+C {lab_pin.sym} 4300 1770 0 1 {name=l356 sig_type=std_logic lab=vss}
+T {C=10f: route to the buffer gate} 4480 1730 0 0 0.2 0.2 {}

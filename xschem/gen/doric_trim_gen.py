@@ -13,11 +13,6 @@ RES_REASON = "W=4u L=3.58u: 250 Ohm, 0.4 % sigma, wide for matching"
 SWITCH_REASON = "W=1u L=0.45u: no DC current, 2.9 kOhm at ss cold"
 INV_REASON = "L=0.45u: drives switch gates only, no load current"
 
-FILTER_SEGMENTS = 10
-FILTER_RES_W, FILTER_RES_L = "1u", "127u"
-FILTER_CAPS = 2
-FILTER_CAP_W = "70u"
-
 
 class Sheet:
     def __init__(self):
@@ -60,20 +55,6 @@ class Sheet:
         self.label(x, y + 30, minus, False)
         self.text(reason, x + 180, y - 10)
 
-    def filter_rppd(self, name, x, y, plus, minus, reason):
-        self.device("sg13g2_pr/rppd.sym", x, y,
-                    f"name={name} w={FILTER_RES_W} l={FILTER_RES_L} model=rppd body=vss spiceprefix=X b=0 m=1")
-        self.label(x, y - 30, plus, False)
-        self.label(x, y + 30, minus, False)
-        self.text(reason, x + 180, y - 10)
-
-    def cmim(self, name, x, y, plus, minus, reason):
-        self.device("sg13g2_pr/cap_cmim.sym", x, y,
-                    f"name={name} model=cap_cmim w={FILTER_CAP_W} l={FILTER_CAP_W} m=1 spiceprefix=X")
-        self.label(x, y - 30, plus, False)
-        self.label(x, y + 30, minus, False)
-        self.text(reason, x + 180, y - 10)
-
     def wire_load(self, name, x, y, net, value, reason):
         self.device("sg13g2_pr/cap_cpara.sym", x, y, f"name={name} model=cparasitic C={value} spiceprefix=X")
         self.label(x, y - 30, net, False)
@@ -94,7 +75,7 @@ def tap_net(index):
 
 def node_net(level, index):
     if level == LEVELS - 1:
-        return "tree"
+        return "tap"
     return f"sel{level}_{index}"
 
 
@@ -136,24 +117,11 @@ def main(path):
         sheet.nmos(f"MN{bit}", 4300, y + 50, f"trim{bit}_b", f"trim{bit}", "vss", "vss",
                    INV_NMOS_W, INV_L, INV_REASON)
 
-    # TAP FILTER
-    sheet.text("Tap filter: 330 kOhm and 14.7 pF, 33 kHz, against the VDD ripple that the selector gates couple in",
-               5200, -180)
-    filter_nets = ["tree"] + [f"f{index}" for index in range(1, FILTER_SEGMENTS)] + ["tap"]
-    for segment in range(FILTER_SEGMENTS):
-        sheet.filter_rppd(f"RF{segment}", 5200, 100 + 100 * segment, filter_nets[segment], filter_nets[segment + 1],
-                          "W=1u L=127u: 33 kOhm, no DC current, so no matching needed" if segment == 0
-                          else "same as RF0")
-    for index in range(FILTER_CAPS):
-        sheet.cmim(f"CF{index}", 6000, 100 + 150 * index, "tap", "vss",
-                   "70u x 70u: 7.35 pF, bottom plate on vss" if index == 0 else "same as CF0")
-
     # WIRE LOADS
     sheet.text("Wire loads until the cell is drawn", 4300, 1400)
     sheet.wire_load("C1", 4300, 1500, "top", "20f", "C=20f: route to the core")
     sheet.wire_load("C2", 4300, 1620, "bot", "20f", "C=20f: route to the core")
-    sheet.wire_load("C3", 4300, 1740, "tree", "10f", "C=10f: route to the filter")
-    sheet.wire_load("C4", 4300, 1860, "tap", "10f", "C=10f: route to the buffer gate")
+    sheet.wire_load("C3", 4300, 1740, "tap", "10f", "C=10f: route to the buffer gate")
 
     with open(path, "w") as handle:
         handle.write("\n".join(sheet.lines) + "\n")
