@@ -127,7 +127,10 @@ def startup(p):
     # supply detector
     s.dev('pmos', 0, 400, 'MRG', dict(S='vdd', G='vpg', D='vbe', B='vdd'),
           'W=%s L=%s: I0 / 16 into QR' % (p['wsen'], p['lsen']), w=p['wsen'], l=p['lsen'])
-    s.dev('npn', 0, 550, 'QR', dict(C='vbe', B='vbe', E='vss', S='vss'), 'one unit, selft=0')
+    s.dev('npn', 0, 550, 'QR', dict(C='vbe', B='vbe', E='qe', S='vss'), 'one unit, selft=0')
+    s.dev('rppd', 0, 700, 'RQ', dict(P='qe', M='vss'),
+          'w=1u l=77u: 20 kOhm, 10 mV at I0 / 16; without it the operating point failed on QR at -40 C',
+          w='1u', l='77u', body='vss')
     s.dev('pmos', 800, 400, 'MRT', dict(S='vdd', G='vpg', D='rs', B='vdd'),
           'W=%s L=%s: I0 / 8 at most, none before the core runs' % (p['wrt'], p['lsrc']), w=p['wrt'], l=p['lsrc'])
     s.dev('pmos', 800, 550, 'MRR', dict(S='rs', G='vbe', D='rd', B='rs'),
