@@ -7,7 +7,7 @@ OUT = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().paren
 P = dict(
     wsrc='5u', lsrc='3u', wcas='10u', lcas='1u', wsen='0.5u', lsen='4.8u',
     wmst='2.5u', wmcas='5u', wdrv='12.8u', ldrv='6u',
-    wrt='0.625u', wrr='1u', lrr='13u', chw='30u',
+    wrt='0.625u', wrr='1u', lrr='13u', wrq='2u', lrq='2u', chw='30u',
     wpb='0.625u', wnb='2u', lnb='10u', wpd='1u', lpd='12u',
     r1l='26.2u', r2l='157u', rw='1u',
     ccw='50u', ccl='50u', rzl='30.7u',
@@ -125,16 +125,14 @@ def startup(p):
           'W=0.5u L=80u: kick held under the master current', w='0.5u', l='80u')
 
     # supply detector
-    s.dev('pmos', 0, 400, 'MRG', dict(S='vdd', G='vpg', D='vbe', B='vdd'),
-          'W=%s L=%s: I0 / 16 into QR' % (p['wsen'], p['lsen']), w=p['wsen'], l=p['lsen'])
-    s.dev('npn', 0, 550, 'QR', dict(C='vbe', B='vbe', E='qe', S='vss'), 'one unit, selft=0')
-    s.dev('rppd', 0, 700, 'RQ', dict(P='qe', M='vss'),
-          'w=1u l=77u: 20 kOhm, 10 mV at I0 / 16; without it the operating point failed on QR at -40 C',
-          w='1u', l='77u', body='vss')
+    s.dev('pmos', 0, 400, 'MRG', dict(S='vdd', G='vpg', D='vgr', B='vdd'),
+          'W=%s L=%s: I0 / 16 into MRQ' % (p['wsen'], p['lsen']), w=p['wsen'], l=p['lsen'])
+    s.dev('nmos', 0, 550, 'MRQ', dict(D='vgr', G='vgr', S='vss', B='vss'),
+          'W=%s L=%s: diode, its Vgs falls with T' % (p['wrq'], p['lrq']), w=p['wrq'], l=p['lrq'])
     s.dev('pmos', 800, 400, 'MRT', dict(S='vdd', G='vpg', D='rs', B='vdd'),
           'W=%s L=%s: I0 / 8 at most, none before the core runs' % (p['wrt'], p['lsrc']), w=p['wrt'], l=p['lsrc'])
-    s.dev('pmos', 800, 550, 'MRR', dict(S='rs', G='vbe', D='rd', B='rs'),
-          'W=%s L=%s: strong inversion, Vsg rises with T as Vbe falls' % (p['wrr'], p['lrr']),
+    s.dev('pmos', 800, 550, 'MRR', dict(S='rs', G='vgr', D='rd', B='rs'),
+          'W=%s L=%s: strong inversion, Vsg rises with T as the Vgs of MRQ falls' % (p['wrr'], p['lrr']),
           w=p['wrr'], l=p['lrr'])
     s.dev('nmos', 800, 700, 'MRD', dict(D='rd', G='rd', S='vss', B='vss'), 'W=1u L=10u: mirror input', w='1u', l='10u')
     s.dev('nmos', 1600, 700, 'MRM', dict(D='hold', G='rd', S='vss', B='vss'), 'same as MRD', w='1u', l='10u')
@@ -148,12 +146,10 @@ def startup(p):
           'W=1u L=0.5u: drops MH0 and MH1 once ready, for hysteresis', w='1u', l='0.5u')
     s.dev('cmim', 3200, 250, 'CH', dict(c0='vdd', c1='hold'),
           '%s x %s: 1.35 pF, so that a fast ramp lifts hold with vdd against the channel charge of MH0 and MH1' % (p['chw'], p['chw']), w=p['chw'], l=p['chw'])
-    s.dev('cmim', 3200, 550, 'CB', dict(c0='vbe', c1='vss'),
-          '10u x 10u: 150 fF, so that the edges of rs do not kick vbe', w='10u', l='10u')
     s.dev('cmim', 3200, 700, 'CR', dict(c0='ready', c1='vss'),
           '10u x 10u: keeps ready low on a fast ramp against the drain of MIP', w='10u', l='10u')
     s.dev('cpara', 3520, 800, 'CW1', dict(c0='hold', c1='vss'), '', c='10f')
-    s.dev('cpara', 3640, 800, 'CW2', dict(c0='vbe', c1='vss'), '', c='10f')
+    s.dev('cpara', 3640, 800, 'CW2', dict(c0='vgr', c1='vss'), '', c='10f')
     s.text(3400, 720, 'wire loads')
 
     # ready
