@@ -80,12 +80,12 @@ C {lab_pin.sym} 3180 240 0 0 {name=l42 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 3220 270 0 1 {name=l43 sig_type=std_logic lab=ndrv}
 C {lab_pin.sym} 3220 240 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {W=12.8u L=2u: cascode, driver Vds kept off vdd} 3340 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3200 360 0 0 {name=MND l=6u w=12.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 360 0 0 {name=MND l=10u w=12.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 330 0 1 {name=l45 sig_type=std_logic lab=ndrv}
 C {lab_pin.sym} 3180 360 0 0 {name=l46 sig_type=std_logic lab=vdrv}
 C {lab_pin.sym} 3220 390 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3220 360 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {W=12.8u L=6u: Vgs at 4 uA matches the OTA load} 3340 350 0 0 0.2 0.2 {}
+T {W=12.8u L=10u: Vgs at 4 uA matches the OTA load} 3340 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4000 0 0 0 {name=MBP l=3u w=0.625u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4020 -30 0 1 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3980 0 0 0 {name=l50 sig_type=std_logic lab=vpg}

@@ -29,13 +29,13 @@ C {lab_pin.sym} 780 150 0 0 {name=l10 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 820 180 0 1 {name=l11 sig_type=std_logic lab=out}
 C {lab_pin.sym} 820 150 0 1 {name=l12 sig_type=std_logic lab=tail}
 T {same as M1} 940 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=M3 l=6u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=M3 l=10u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l13 sig_type=std_logic lab=d1}
 C {lab_pin.sym} -20 300 0 0 {name=l14 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 20 330 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 300 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {W=16u L=6u: long load, Vgs matches the core driver} 140 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=M4 l=6u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {W=16u L=10u: long load, Vgs matches the core driver} 140 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=M4 l=10u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 1 {name=l17 sig_type=std_logic lab=out}
 C {lab_pin.sym} 780 300 0 0 {name=l18 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 820 330 0 1 {name=l19 sig_type=std_logic lab=vss}

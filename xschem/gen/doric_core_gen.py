@@ -6,12 +6,12 @@ from sheet import Sheet
 OUT = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent.parent
 P = dict(
     wsrc='5u', lsrc='3u', wcas='10u', lcas='1u', wsen='0.5u', lsen='4.8u',
-    wmst='2.5u', wmcas='5u', wdrv='12.8u', ldrv='6u',
+    wmst='2.5u', wmcas='5u', wdrv='12.8u', ldrv='10u',
     wrt='0.625u', wrr='1u', lrr='13u', wrq='2u', lrq='2u', chw='30u',
     wpb='0.625u', wnb='2u', lnb='10u', wpd='1u', lpd='12u',
     r1l='26.2u', r2l='157u', rw='1u',
     ccw='50u', ccl='50u', rzl='30.7u',
-    wtail='6.25u', win='160u', lin='2u', wld='16u', lld='6u',
+    wtail='6.25u', win='160u', lin='2u', wld='16u', lld='10u',
 )
 
 
