@@ -28,6 +28,11 @@ EXEMPT = (
     ("xstartup", "kick", "sense", "*", "MN2 holds kick low while the core runs, in triode"),
     ("xstartup", "kick", "0", "*", "MU is the weak pull-up of kick, in triode"),
     ("xstartup", "vpg", "kick", "*", "MK is off once the core runs"),
+    ("xstartup", "rs", "*", "*", "MRT feeds the ready replica, in triode while ready"),
+    ("xstartup", "hold", "rd", "*", "MRM pulls hold low, in triode while ready"),
+    ("xstartup", "hh*", "*", "*", "MH0 and MH1 are the core-free pull-up, without current once ready"),
+    ("xstartup", "hold", "ready", "*", "MHS switches the pull-up out once ready"),
+    ("xstartup", "ready", "hold", "*", "MIP and MIN form the ready inverter, logic"),
 )
 
 # n.xdut.xopen.xcore.xmpa.nsg13_hv_pmos d g s b model ...
