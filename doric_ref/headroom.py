@@ -16,7 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # TRIODE OR OFF BY DESIGN
 # Matched on the block's instance, then the drain, gate and source nets, so
 # that a rule holds on an extracted block, whose devices are renumbered but
-# whose nets keep the schematic's names. A net on a port of the block takes
+# whose nets keep the schematic's names. Extraction does not keep drain and
+# source apart, so either order matches. A net on a port of the block takes
 # the name of the net outside it.
 EXEMPT = (
     ("xtrim", "*", "*", "*", "selector switches carry no current, and the code inverters are logic"),
@@ -70,9 +71,13 @@ def read_listing(text):
 
 
 def exempt_reason(device, rules=EXEMPT):
+    if device.drain == device.gate == device.source:
+        return "dummies, with every terminal on one net"
     nets = [local_net(device.drain), local_net(device.gate), local_net(device.source)]
     for block, *patterns, reason in rules:
-        if device.block == block and all(map(fnmatch.fnmatchcase, nets, patterns)):
+        if device.block != block:
+            continue
+        if all(map(fnmatch.fnmatchcase, nets, patterns)) or all(map(fnmatch.fnmatchcase, nets[::-1], patterns)):
             return reason
     return None
 

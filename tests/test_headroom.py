@@ -12,6 +12,9 @@ CASCODE_BIAS = "n.xdut.xopen.xbuffer.x17.nsg13_hv_nmos"
 SWITCH = "n.xdut.xopen.xtrim.xma0.nsg13_hv_nmos"
 HOLD = "n.xdut.xopen.xbuffer.x3.nsg13_hv_pmos"
 CASCODE = "n.xdut.xopen.xbuffer.x4.nsg13_hv_pmos"
+REVERSED_BIAS = "n.xdut.xopen.xbuffer.x15.nsg13_hv_nmos"
+DUMMY = "n.xdut.xopen.xbuffer.x30.nsg13_hv_pmos"
+OTHERS = {CASCODE_BIAS: -0.5, SWITCH: -0.9, HOLD: -1.0, REVERSED_BIAS: -0.01, DUMMY: -0.1}
 
 
 @pytest.fixture
@@ -24,7 +27,7 @@ def values_text(values):
 
 
 def test_listing_gives_psp_devices_with_their_nets(devices):
-    assert [device.name for device in devices] == [SOURCE, LOAD, CASCODE_BIAS, SWITCH, HOLD, CASCODE]
+    assert [device.name for device in devices] == [SOURCE, LOAD, CASCODE_BIAS, SWITCH, HOLD, CASCODE, REVERSED_BIAS, DUMMY]
     assert devices[0].drain == "xdut.xopen.xcore.sa"
     assert devices[0].gate == "xdut.xopen.vpg"
     assert devices[1].block == "xbuffer"
@@ -41,9 +44,17 @@ def test_hold_switch_and_cascode_on_one_drain_are_told_apart_by_source(devices):
     assert headroom.exempt_reason(devices[5]) is None
 
 
+def test_extracted_device_with_drain_and_source_swapped_is_found(devices):
+    assert headroom.exempt_reason(devices[6]).startswith("MB5")
+
+
+def test_dummy_with_every_terminal_on_one_net_is_not_judged(devices):
+    assert headroom.exempt_reason(devices[7]).startswith("dummies")
+
+
 @pytest.mark.parametrize("source_v, load_v, expected", [(0.076, 0.25, SOURCE), (0.25, 0.069, LOAD)])
 def test_least_headroom_in_either_order(devices, source_v, load_v, expected):
-    values = headroom.read_values(values_text({SOURCE: source_v, LOAD: load_v, CASCODE_BIAS: -0.5, SWITCH: -0.9, HOLD: -1.0, CASCODE: 0.4}))
+    values = headroom.read_values(values_text({SOURCE: source_v, LOAD: load_v, CASCODE: 0.4, **OTHERS}))
     least, worst, judged = headroom.least_headroom(devices, values)
     assert worst.name == expected
     assert least == pytest.approx(min(source_v, load_v))
@@ -51,7 +62,7 @@ def test_least_headroom_in_either_order(devices, source_v, load_v, expected):
 
 
 def test_device_in_triode_by_mistake_sets_the_figure(devices):
-    values = headroom.read_values(values_text({SOURCE: -0.02, LOAD: 0.3, CASCODE_BIAS: 0.4, SWITCH: 0.5, HOLD: 0.5, CASCODE: 0.5}))
+    values = headroom.read_values(values_text({SOURCE: -0.02, LOAD: 0.3, CASCODE: 0.5, **OTHERS}))
     least, worst, _ = headroom.least_headroom(devices, values)
     assert (least, worst.name) == (-0.02, SOURCE)
 
