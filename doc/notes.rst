@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Failures met while the first cut was brought up, each with its cause and fix,
-then the results of the design sweeps that run outside CI.
+Failures met while the circuit was brought up and drawn, each with its cause
+and fix, then the results of the design sweeps that run outside CI. Figures
+are from the schematic unless they say extracted.
 
 Failures
 --------
@@ -120,6 +121,41 @@ Settling figure of a reference that never started
    settling figure (exit 1) when it lies outside the vref_untrimmed limits,
    and the rows started_ramp_1us and started_ramp_1ms of
    signoff/doric_ref.toml hold it there at every corner.
+
+Output-side PMOS cascode and loads short of saturation margin
+   An operating point of the macro gave MP1 0.039 V of vds less vdsat at
+   ff, 125 C, 3.6 V and ML1, ML2 0.069 V at ss, -40 C, 2.7 V. The room under
+   stage1 is the output device's Vsg, only 0.71 V at ff and 125 C with MO at
+   80u/1u, and its split moves towards the cascodes when cold. MO went to
+   24u/1u, which raises its Vsg and gives MP1 0.17 V, and the cascode-bias
+   resistor device MB8 went from 2.5u/4u to 2.5u/5.5u, which moves the split
+   towards the loads. The least buffer margin is now 0.125 V (ML1, ML2 at ss,
+   -40 C, 2.7 V) over tt, ss and ff, -40/27/125 C and 2.7/3.3/3.6 V.
+
+Release overshoot with the buffer's first stage held
+   The first hold also turned the NMOS folding cascodes off. At release the
+   compensation capacitor was charged from 0 V through MC1, and that charge
+   came out of stage1, which fell to about 1 V and turned the output device
+   fully on: vref peaked at 1.249 V after the 1 us ramp (ff, 125 C, 3.6 V,
+   benches/buffer_hold.sp) and at 1.51 V with twice the bias current. The
+   first stage now runs while held, so the capacitor stays charged, and MH1
+   grew to 8u/0.5u to hold stage1 at vdd against the whole folding current.
+   The worst peaks fell to 1.211 and 1.241 V in the same sweeps.
+
+Magic's via helpers refused every via
+   The kit's via helpers (``sg13g2::via1_draw`` and the others) read the box
+   in internal units, as the generators that call them do, while the layout
+   script works in microns, so the first ``make layout`` drew no via
+   ("Via1 width must be at least 0.2um") and Magic still wrote a GDS. The
+   script switches to internal units around each call, and ``make layout``
+   fails when the log holds such a complaint.
+
+NWell too close around the n-well ties
+   Magic's DRC reported NW.e1 (NWell overlap of an HV N+ tap below 0.62 um)
+   on the first drawing, with the wells 0.5 um around the ntap strips. They
+   are now drawn 0.7 um beyond the tap diffusion. Magic also reports Slt.c
+   and MIM.e on the 45 x 45 um cap_cmim; the kit's KLayout deck, which
+   signs off, leaves MIM areas out of Slt.c and passes both.
 
 Design sweeps
 -------------
