@@ -23,7 +23,10 @@ DECK = """doric-ref production trim, {title}
 .include {root}/spice/doric_ref.spice
 .include {root}/benches/fixture.spice
 .param vsupply={supply} code=16
-.options method=gear reltol=1e-4
+* gmin below its 1e-12 default: one ss_cold sample's temperature sweep
+* otherwise stopped between -40 and -30 C with a time step too small, after
+* gmin and source stepping had failed. It only makes the run more exact.
+.options method=gear reltol=1e-4 gmin=1e-15
 * The header sets .temp to the corner's temperature, and .options temp does
 * not override it. This line does, because it comes after the header.
 .temp {temperature}
