@@ -13,7 +13,10 @@ from doric_ref.ngspice import BenchError, run_folder, simulate
 TRIM_SUPPLY = 3.3
 TRIM_TEMPERATURE = 27
 SUPPLIES = (2.7, 3.3, 3.6)
-TEMPERATURES = (-40, 125, 5)
+# Swept from hot to cold: each step then starts from a solution that is
+# already near, where a sweep from -40 C began from scratch at the cold end
+# and lost its operating point on some ss_cold samples.
+TEMPERATURES = (125, -40, -5)
 MATCH_V = 1e-6
 ROOT = Path(__file__).resolve().parent.parent
 
