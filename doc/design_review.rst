@@ -2,11 +2,12 @@ Design review
 =============
 
 Findings 1 to 6 come from the design review of the plan, written before any
-circuit existed, and cases 7 and 8 from a second review of the plan and the
-specification. Each was simulated again on the first-cut schematics. The
-table gives the failing case, how bad it was, what was changed, and the test
-or run that now shows it. Figures quoted here come from the runs named in the
-last column, on the schematic.
+circuit existed. Cases 7 to 11 come from the review of the first cut's CI run
+and of revision 2 of the plan, and cases 12 and 13 from our own second look at
+the plan and the specification. The table gives the failing case, how bad it
+was, what was changed, and the test or run that now shows it. Figures quoted
+here come from the runs named in the last column; "extracted" marks those
+taken with the drawn buffer, the rest are from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -48,7 +49,10 @@ last column, on the schematic.
        gain margin is printed beside it.
      - buffer_loop at every corner over 2.7 to 3.6 V and -40 to 125 C, from
        10 kHz to 1 GHz, follower and macro connection, with unity crossings
-       counted. ``make buffer-step`` (benches/buffer_step.sp, 10 mV step in
+       counted, extracted buffer. The follower bench of
+       signoff/doric_buffer.toml (the buffer alone, extracted, fed through
+       the tap's 45 kOhm and a copy of the core's ibias branch, loaded by
+       doric_gain). ``make buffer-step`` (benches/buffer_step.sp, 10 mV step in
        follower) at tt and ff_hot.
    * - 4. A ``when`` measure of settling finds nothing where vref settles
        before VDD passes 2.7 V, and never fires where the ramp ends at
@@ -77,10 +81,74 @@ last column, on the schematic.
      - Minor
      - ``doric_ref.trim.trim_code`` returns code 0 or 31 with its predicted
        output and error and a clamped flag. A missing or garbled reading,
-       or one outside 1.10 to 1.30 V (case 8), raises TrimInputError.
+       or one outside 1.10 to 1.30 V (case 13), raises TrimInputError.
      - tests/test_trim.py: a reading beyond each end of the span, checking
        the code, the sign of the predicted error and the flag.
-   * - 7. Settling is measured against the run's own final value, and
+   * - 7. The trim reading ran at the corner's temperature. signoff's header
+       sets ``.temp``, and the bench's ``.options temp=27`` did not override
+       it, so at ff_hot sample 15 the "27 C" reading ran at 125 C (1.17008 V
+       against 1.17921 V), code 29 was chosen and the part was left at
+       1.2087 V at 27 C.
+     - Critical for the figures
+     - ``.temp 27`` follows the header's include in both trim decks, and the
+       bench fails unless the first analysis of each log ran at 27 C
+       (``measure.check_first_analysis_at``). It prints reading_temp_c.
+     - The trim bench at every corner, 20 samples: each untrimmed.log and
+       trimmed.log says "Doing analysis at TEMP = 27.000000".
+       tests/test_measure.py: a log at 27 C passes, one at -40 C and one
+       with no temperature line fail.
+   * - 8. vref reached 2.49 V after the 1 us ramp to 3.6 V at 125 C and
+       followed VDD up to 1.63 V on the 1 ms ramp, because below about
+       1.9 V the buffer's PMOS input pair has no headroom and its output
+       PMOS turns fully on.
+     - Major
+     - doric_buffer has an enable input. Low, MH1 holds stage1 at vdd and
+       MH2 holds vref at 0 V, while the first stage keeps running so that
+       the compensation capacitor stays charged. doric_startup drives it
+       with ready, which rises once the core's current runs and VDD is
+       above 2.15 to 2.50 V (every corner and temperature), after the tap
+       has settled.
+     - Own rows peak_ramp_1us and peak_ramp_1ms (vref_peak_v at most
+       1.32 V from zero supply on) at every corner, -40/27/125 C and 2.7 and
+       3.6 V, extracted buffer. ``make buffer-hold`` (the buffer alone held
+       through the ramp). tests/test_post.py: two excursions in both orders.
+   * - 9. Supply rejection was set by the tap, whose ripple leads VDD by
+       90 degrees up to 100 kHz through the gate-to-channel capacitance of
+       the 31 selector switches that are on. A vpg-to-vdd capacitor would
+       take the core loop to about 45 degrees.
+     - Major
+     - No vpg capacitor. The path was shown with the selector gates on a
+       quiet rail (tap 52.7 to 72.8 dB at 100 kHz at tt); at 3 MHz it is
+       vpg, whose master carries 9 % of the ripple. A 330 kOhm and 14.7 pF
+       tap filter gave 62.8 dB at the tap but broke the trim bench's
+       temperature sweeps, so it was withdrawn (doc/notes.rst). psrr_100k
+       keeps its margin without it, and the buffer's own share is -66.7 dB.
+     - The psrr bench prints vref, the tap and the buffer alone from a quiet
+       input (buffer_psrr_*) at every corner over supply and temperature.
+       ``make psrr-quiet-gates`` (diagnostic, tt).
+   * - 10. Larger bipolar arrays at the unit current of the first cut take
+       the supply current past its limit.
+     - Minor
+     - The spread was split by family first (MOS 0.415 %, npn13G2 0.663 %,
+       rppd 0.134 % at tt). 12, 96 and 12 units at the same branch currents
+       were tried after checking the npn13G2 card down to 27 nA; the arrays
+       stay at 4, 32 and 4 and the stretch row stays listed (doc/notes.rst,
+       three attempts).
+     - ``make spread-families`` (20 seeded samples a family). The supply
+       bench at tt.
+   * - 11. Devices meant to be saturated sat within 40 to 80 mV of triode:
+       the buffer's MP1 at ff, 125 C, the core's five 5u/3u PMOS sources and
+       the buffer's PMOS loads at ss, -40 C, 2.7 V.
+     - Major
+     - The output device went to 24u/1u and MB8 to 2.5u/5.5u, the core's
+       cascode bias diode to 1u/12u (vpc about 0.1 V lower).
+     - Own row saturation_margin: the headroom bench takes the operating
+       point at every corner, -40/27/125 C and 2.7/3.3/3.6 V, and prints
+       the least vds less vdsat over the devices meant to be saturated,
+       extracted buffer included. The devices in triode or off by design
+       are named in doric_ref/headroom.py with their reasons.
+       tests/test_headroom.py.
+   * - 12. Settling is measured against the run's own final value, and
        nothing checks that value. A reference that hangs at 0.6 V, or sits
        near VDD, after a slow ramp reads as settled almost at once, and the
        dc, trim and AC benches start from .op, which finds the good state.
@@ -94,7 +162,7 @@ last column, on the schematic.
        with no settle_us; 1.170 and 1.230 V pass; a garbled or missing
        limits file fails. startup_1us and startup_1ms at every corner at 2.7
        and 3.6 V and -40, 27 and 125 C.
-   * - 8. Clamping every reading beyond the span turns a dead part or an open
+   * - 13. Clamping every reading beyond the span turns a dead part or an open
        probe (0.000 V) into code 31 and a reading in millivolts (1203) into
        code 0, a part about 3 % low.
      - Major
