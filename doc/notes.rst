@@ -157,6 +157,53 @@ NWell too close around the n-well ties
    and MIM.e on the 45 x 45 um cap_cmim; the kit's KLayout deck, which
    signs off, leaves MIM areas out of Slt.c and passes both.
 
+Ready output high before the core ran
+   The first ready detector compared a PMOS replica on Vbe with a sink
+   mirrored from the start-up's sense current. Where the core starts at
+   125 C (0.8 to 1 V of supply) every current is a few nA, and ready rose to
+   0.97 V at tt. A pull-up that does not come from the core (MH0 and MH1, two
+   0.5u/200u PMOS in series) now holds the detector until the replica wins.
+   On a 1 us ramp a long device with its gate on a rail also put its channel
+   charge on the detector node, and ready was high for 1.2 us at tt, 27 C,
+   3.6 V while vref went through 1.9 V. The detector now pulls hold up, a
+   1.35 pF cap_cmim from vdd to hold outweighs the channel charge, the
+   output inverter is skewed low, and 150 fF on ready keeps it low below the
+   inverter's threshold.
+
+Start-up reference stalled cold sweeps
+   The ready replica's gate first sat on the Vbe of an npn13G2 fed at I0/16.
+   The operating point at -40 C failed on it, and with a 20 kOhm emitter
+   resistor the trim bench's temperature sweeps still stalled near -30 C.
+   An NMOS diode (MRQ, 2u/2u) now sets that gate.
+
+Tap filter broke the trim bench's operating points
+   A 1.6 MOhm and 14.7 pF filter between the selector tree and the buffer,
+   bypassed by an NMOS until ready, gave the tap 74.4 dB at 100 kHz (tt),
+   but the ladder bench at ff_hot lost its operating point at code 13. A
+   330 kOhm version with no bypass gave 62.8 dB worst, but the trim bench's
+   temperature sweeps fell back to a transient operating point that ended
+   before the 5 us filter had charged (tt sample 3 and ff_hot sample 9 read
+   0.69 and 0.85 V at -30 C). With 500 DC iterations a step (itl2) as well,
+   10 of 20 ss_cold samples still stopped, and the same option made the
+   filterless bench slower and failing. The filter was withdrawn; the tap's
+   share stays near 52 dB at 100 kHz, against a 60 dB target.
+
+Trim bench temperature sweeps lost their operating point
+   With the extracted buffer, 7 of 20 ss_cold samples stopped at -40 to
+   -30 C with a time step too small in Q10, after gmin and source stepping
+   had failed at the first point of a sweep. A sweep from -40 C begins from
+   scratch at its hardest point. The bench now sweeps from 125 C down to
+   -40 C in 5 C steps, so every step starts near its solution, and runs at
+   gmin 1e-15. All 20 ss_cold samples pass in 77 s in place of 19 minutes.
+
+OTA pair's margin against the core loop and the trim sweeps
+   The OTA pair had 0.107 V of vds less vdsat at ff_hot, 125 C, set by the
+   OTA loads' Vgs. Loads and driver 1.5 times wider gave 0.18 V but took
+   core_loop from 59.6 to 49.7 degrees at ff_hot. At L=6u with the same
+   widths they gave 0.194 V and 67.0 degrees, but the trim bench's sweeps
+   stalled on one ss_cold sample (before the sweep order was turned round).
+   They stay at 16u/10u and 12.8u/10u, and the pair keeps 0.107 V.
+
 Design sweeps
 -------------
 
