@@ -231,3 +231,115 @@ included.
    * - ``make buffer-step``
      - ff_hot
      - No overshoot, no ringing, 1 % settling in 0.16 us.
+   * - ``make buffer-hold``
+     - tt, ss, ff, -40/27/125 C, 2.7 and 3.6 V
+     - The buffer alone held by enable while VDD ramps from 0 V, then
+       released: vref at most 22 mV while held (1 us ramp) and 6.4 mV
+       (1 ms ramp), at most 1.211 V after release, 1 % settling in 0.73 us
+       after release on the 1 us ramp.
+   * - ``make psrr-quiet-gates``
+     - tt, 27 C, 3.3 V
+     - Tap 52.7 dB at 100 kHz with the selector gates as driven and
+       72.8 dB with them on a quiet rail, vref 49.6 and 62.4 dB. At 3 MHz
+       13.9 and 17.6 dB at the tap: the gates are not the path there.
+   * - ``make spread-families``
+     - tt, 20 seeds a family
+     - Untrimmed sigma over mean with one family's mismatch drawn: MOS
+       0.415 %, npn13G2 0.663 %, rppd 0.134 %.
+
+Stretch rows
+------------
+
+Each stretch row had three recorded attempts. Both stay missed and listed in
+signoff/pending; they gate nothing.
+
+psrr_3meg (at least 25 dB at 3 MHz). The buffer alone, from a quiet input,
+gives -22.0 dB at 3 MHz (ss, 125 C, 2.7 V), because stage1 follows VDD only
+to within 9 % near the loop's 4 MHz crossing, so vref cannot reach 25 dB
+with this buffer whatever the tap does. Splitting the buffer's supply pins
+at tt put the output device's share at -29.3 dB, the loads' at -33.5 dB and
+the tail's at -37.3 dB.
+
+#. A 330 kOhm and 14.7 pF tap filter: vref 21.3 dB at ss_cold, 125 C,
+   2.7 V, the tap above 50 dB. Withdrawn with the filter (see Failures).
+#. A smaller compensation capacitor, 40u x 40u: the buffer's share improved
+   to -22.9 dB, but the follower's margin fell to 50.7 degrees at ff,
+   125 C, 2.7 V.
+#. The output sink at 30 uA with the capacitor at 42u x 42u: -22.6 dB and
+   58.1 degrees, for 10 uA more supply current, under 1 dB of gain.
+
+A crossing well above 3 MHz would be needed, as in "A 22dB PSRR Enhancement
+in a Two-Stage CMOS Opamp Using Tail Compensation" (Section V, 10.3 MHz
+into the same load), which needs a stronger output stage than the supply
+budget leaves.
+
+untrimmed_sigma (at most 0.5 %). The family split puts the npn13G2 first
+(0.663 %), then MOS (0.415 %).
+
+#. 12, 96 and 12 npn13G2 at the same branch currents (Q2 units near 81 nA,
+   where the card's ideality is still 1.01 to 1.04 from 27 to 244 nA at
+   every corner), R2 at 44 kOhm for equal tap voltage at -40 and 125 C:
+   0.593 % with every family drawn (20 seeds, tt, spread deck). Withdrawn,
+   since the dc bench's operating point at tt, -40 C, 2.7 V then failed.
+#. As 1, with the PMOS sources and master at four times the area: 0.570 %,
+   but core_loop fell to 43.8 degrees at ff_hot, 125 C, 2.7 V. The MOS
+   share barely moved, so the sources are not its main part.
+#. As 1, with the trim bench's sweeps turned round (hot to cold): 0.758 %
+   over 19 of 20 samples on the trim bench at tt; sample 19's sweep still
+   stopped with a time step too small. Withdrawn.
+
+The arrays stay at 4, 32 and 4.
+
+Crossings
+---------
+
+``make crossings`` ran each block's shortest bench once on the final circuit,
+with the extracted buffer, at the crossings in benches/crossings.toml: slow
+MOS cold (ss, wcs, -40 C, 2.7 V), fast MOS hot at low supply (ff, bcs,
+125 C, 2.7 V), and the passives and npn13G2 against the transistors (ss with
+bcs at -40 and 125 C, 2.7 V; ff with wcs at -40 C, 3.6 V and 125 C, 2.7 V),
+beside tt. The ladder rows run at 27 C and 3.3 V, as the specification's do.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and row
+     - Worst
+     - Where
+     - Result
+   * - dc, vref_untrimmed
+     - 1.1950 to 1.2091 V
+     - fast_wcs_hot
+     - met
+   * - ladder, trim_step and trim_span
+     - 0.1956 %, 5.940 %
+     - slow_bcs_cold, fast_wcs_cold
+     - met
+   * - core_loop, core_phase_margin
+     - 59.8 deg
+     - fast_hot_low
+     - met
+   * - follower, buffer_phase_margin
+     - 60.0 deg (extracted)
+     - fast_hot_low
+     - met
+   * - psrr, psrr_100k
+     - 48.9 dB, 6 of 7
+     - fast_wcs_hot
+     - slow_bcs_cold gave no value: its operating point at -40 C failed
+       gmin and source stepping and then the transient operating point
+   * - startup_1us, settling and peak
+     - 17.9 us, 1.231 V
+     - fast_wcs_cold, slow_bcs_hot
+     - met
+   * - headroom, saturation_margin
+     - 0.0071 V
+     - slow_bcs_hot
+     - missed: the driver cascode MNC of the core, whose drain is vpg, is at
+       the edge of triode. Listed in signoff/pending.
+
+A first run of the ladder at each corner's own temperature lost its
+operating point at some codes at -40 C (slow_cold and fast_wcs_cold); the
+specification's rows are at 27 C, where every corner passes. Outside its
+rows the step grows with absolute temperature (0.262 % at 125 C), as a PTAT
+trim must.

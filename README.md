@@ -5,19 +5,22 @@ from one 2.7 to 3.6 V rail over -40 to 125 C and drives 20 pF in parallel with
 40 kOhm through a buffer whose indirect compensation keeps at least 40 dB of
 supply rejection at 100 kHz. A 5-bit trim at 27 C and 3.3 V removes the
 PTAT-like part of the error. Every device is a kit device (sg13_hv MOS,
-npn13G2, rppd, cap_cmim), and this release is schematic only.
+npn13G2, rppd, cap_cmim). The output buffer is drawn in Magic and every
+figure of the macro is taken with its extracted netlist; the other blocks
+are schematics with estimated wire loads.
 
 ```
               vdd
                |
  doric_startup-+--------- vpg (PMOS gate line, pulled low until the core runs)
+      ready ---|-----------------------------------------------> doric_buffer enable
                |
  doric_core ---+-- vpg --------------------> doric_ota (tail on vpg)
    ina, inb ---------------------------------> doric_ota inp, inn
    vdrv <------------------------------------- doric_ota out
    top, bot ---> doric_trim (31 rppd segments, 32 taps) -- tap --> doric_buffer inp
    ibias ------------------------------------------------------> doric_buffer ibias
-                          doric_buffer: out = vref, divider vref-fb-vss, fb tied to inn
+                          doric_buffer out = vref --> doric_gain (divider) -- fb --> doric_buffer inn
 ```
 
 The core is a current-mode bandgap. Cascoded PMOS sources on vpg feed Q1
@@ -26,8 +29,13 @@ ladder and R2 into Q3 (4 npn13G2). The OTA holds the tops of Q1 and of R1
 equal through an NMOS driver into the diode-connected PMOS master, so the
 branch current is VT ln 8 / R1. Branch C is set for equal tap voltage at -40
 and 125 C (1.0436 V at code 16), and the buffer amplifies the selected tap by
-38/33 to 1.200 V. Trim code 16 is mid-span and a higher code gives a higher
-output, in steps of 2.33 mV.
+38/33 to 1.200 V through the divider in doric_gain. Trim code 16 is mid-span
+and a higher code gives a higher output, in steps of 2.33 mV.
+
+At power-up the buffer's output stage is held off, and vref held at 0 V,
+until doric_startup asserts ready: the core's current runs and VDD is above
+2.15 to 2.50 V, which leaves the buffer's input pair its headroom. The
+output therefore never follows VDD up during a slow ramp.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -79,14 +87,18 @@ signoff/pending with their best figures.
 ## Use
 
 ```
-make          # netlists, then vref, supply current and PSRR at 100 kHz at tt, 3.3 V, 27 C
-make check    # netlists, pytest, signoff run on every configuration, and the pending list
+make          # netlists and layout, then vref, supply current and PSRR at 100 kHz at tt, 3.3 V, 27 C
+make layout   # build/layout/doric_buffer.gds from layout/doric_buffer.tcl (Magic)
+make check    # netlists, layout, pytest, signoff run on every configuration, and the pending list
 ```
 
 `make check` is the project's test command, and `.ci/run` installs what it
 needs and calls it. The design sweeps outside CI are `make core-tempco`,
-`make npn-mismatch` and `make buffer-step`, whose last results are in
-doc/notes.rst.
+`make npn-mismatch`, `make buffer-step`, `make buffer-hold`,
+`make psrr-quiet-gates`, `make spread-families` and `make crossings` (each
+block's shortest bench at the crossings of the specification's ranges, from
+benches/crossings.toml), whose last results are in doc/notes.rst.
+`make layout-png` redraws doc/img/doric_buffer_layout.png from the built GDS.
 
 The production trim takes one reading of vref at 27 C and 3.3 V at code 16:
 
@@ -101,12 +113,15 @@ open probe reading 0.000, or a reading in millivolts such as 1203).
 
 ## Tools
 
-The project needs ngspice (45), xschem (3.4), the IHP SG13G2 kit under
-$PDK_ROOT, Python 3 with numpy and pytest, and `signoff`, the sign-off command
-installed on the machine. `signoff run signoff/doric_ref.toml` judges every row
-of the specification's locked limits, and its last line is the verdict. Only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in
-signoff/pending, which `make check` prints.
+The project needs ngspice (45), xschem (3.4), Magic (8.3), Netgen and
+KLayout (0.30), the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy and
+pytest, and `signoff`, the sign-off command installed on the machine.
+`signoff run signoff/doric_ref.toml` judges every row of the specification's
+locked limits on the macro, and `signoff run signoff/doric_buffer.toml` runs
+DRC, LVS and extraction on the drawn buffer and judges its phase margin.
+The last line of each is the verdict. Only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failure is listed in signoff/pending, which
+`make check` prints.
 
 ## Layout of the repository
 
@@ -115,7 +130,8 @@ signoff/pending, which `make check` prints.
 | xschem/ | leaf schematics, and in gen/ the scripts that write them |
 | spice/ | doric_ref.spice, the hand-written top level |
 | benches/ | ngspice decks, one per bench, and the design sweeps |
-| doric_ref/ | trim.py (production trim), the bench measurements and the trim bench |
-| tests/ | pytest, with inputs written here in cases/ |
-| signoff/ | doric_ref.toml, the locked limits and the pending list |
-| doc/ | design review, design notes |
+| layout/ | doric_buffer.tcl, the Magic script that draws the buffer |
+| doric_ref/ | trim.py (production trim), the bench measurements, the trim and headroom benches |
+| tests/ | pytest, with inputs written here in cases/ and the planted faults in faults/ |
+| signoff/ | doric_ref.toml, doric_buffer.toml, the locked limits and the pending list |
+| doc/ | design review, design notes, img/ with the layout picture and its script |
