@@ -3,14 +3,16 @@ doric-ref buffer loop gain, follower and macro connection
 .include benches/fixture.spice
 .options method=gear reltol=1e-4
 
-* The designed state as a starting guess (tt, -40 C). With two whole macros in
-* one deck, the operating point from zero failed at ff_hot, -40 C, 3.3 V
-* (gmin and source stepping both failed; doc/notes.rst, buffer loop operating
-* point). A nodeset only seeds the Newton iteration; the start-up benches show
-* that the macro reaches this state by itself.
-.nodeset v(xfollower.vpg)=2.12 v(drv_f)=0.84 v(xfollower.ibias)=0.94
+* The designed state as a starting guess (tt, -40 C values, vpg and ready
+* taken from vdd). With two whole macros in one deck, the operating point from
+* zero failed at ff_hot, -40 C, 3.3 V, and with the ready latch at ss_cold,
+* -40 C, 2.7 V once the seeds were those of 3.3 V (doc/notes.rst, buffer loop
+* operating point). A nodeset only seeds the Newton iteration; the start-up
+* benches show that the macro reaches this state by itself.
+.nodeset v(xfollower.ready)={vdd} v(xmacro.ready)={vdd}
+.nodeset v(xfollower.vpg)={vdd-1.18} v(drv_f)=0.84 v(xfollower.ibias)=0.94
 .nodeset v(xfollower.tap)=1.042 v(vref_f)=1.042 v(xfollower.ina)=0.77 v(xfollower.inb)=0.77
-.nodeset v(xmacro.vpg)=2.12 v(drv_m)=0.84 v(xmacro.ibias)=0.94
+.nodeset v(xmacro.vpg)={vdd-1.18} v(drv_m)=0.84 v(xmacro.ibias)=0.94
 .nodeset v(xmacro.tap)=1.042 v(vref_m)=1.200 v(fb_m)=1.042 v(xmacro.ina)=0.77 v(xmacro.inb)=0.77
 
 vsupply supply 0 {vdd}

@@ -108,6 +108,13 @@ Buffer loop operating point failed at ff_hot, -40 C
    buffer_loop at ff_hot: PM 59.4 to 65.9 deg in follower, 61.8 to 67.2 deg
    as connected, one unity crossing each.
 
+   With the ready latch and the extracted buffer, the whole CI run then lost
+   the same deck's operating point at ss_cold, -40 C, 2.7 V: its vpg seeds
+   were 3.3 V values (2.12 V) and ready had none. The seeds on vpg now
+   follow vdd (vdd less 1.18 V) and ready is seeded at vdd, which cleared it
+   (signoff sim buffer_loop at ss_cold: 66.9 to 72.8 deg in follower);
+   gmin 1e-15 alone also cleared it on a copy.
+
 Trim procedure gave a code for a dead part
    The procedure clamped every finite reading to the end of the span, so an
    open probe (0.000 V) gave code 31 and a reading in millivolts (1203) gave
