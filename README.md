@@ -46,19 +46,17 @@ output therefore never follows VDD up during a slow ramp.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit b51c216, 2026-12-25, with
-an empty HOME: `signoff run` on signoff/doric_buffer.toml and on
-signoff/doric_ref.toml over tt, ss_cold and ff_hot, -40/27/125 C and the
-supplies each row names, from their build/signoff/NAME/spec/table.md. The
-buffer rows of doric_buffer.toml are from the extracted layout alone. The
-macro rows of doric_ref.toml simulate the extracted buffer with the other
-blocks as schematics (xschem netlists with estimated wire loads), which
-signoff prints as "on the schematic"; we mark them "extracted buffer". That
-run gave SIGNOFF PASS for doric_buffer and SIGNOFF FAIL for doric_ref,
-because the buffer_loop deck lost its operating point at ss_cold, -40 C,
-2.7 V. The deck's seeds were mended after it (doc/notes.rst); the two
-buffer_loop figures below come from `signoff sim` of the mended deck at each
-corner, and the final CI run is named at the end of this section.
+Figures from `.ci/run` on a clean clone of commit 7815ca9, 2026-12-25, with
+an empty HOME (7 min 5 s on 8 cores): `signoff run` on
+signoff/doric_buffer.toml and on signoff/doric_ref.toml over tt, ss_cold and
+ff_hot, -40/27/125 C and the supplies each row names, from their
+build/signoff/NAME/spec/table.md. The buffer row of doric_buffer.toml is
+from the extracted layout alone. The macro rows of doric_ref.toml simulate
+the extracted buffer with the other blocks as schematics (xschem netlists
+with estimated wire loads), which signoff prints as "on the schematic"; we
+mark them "extracted buffer". The verdicts were SIGNOFF PASS for
+doric_buffer and SIGNOFF OPEN for doric_ref: the model row is open and
+listed in signoff/pending, so the macro is not signed off.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -71,8 +69,8 @@ corner, and the final CI run is named at the end of this section.
 | psrr_100k: output PSRR at 100 kHz | at least 40 dB | 49.2 dB | ss_cold, 125 C, 2.7 V | met, extracted buffer |
 | psrr_3meg (stretch) | at least 25 dB | 10.2 dB | tt, 125 C, 2.7 V | missed, gates nothing |
 | buffer_phase_margin (doric_buffer.toml): buffer alone, follower | at least 50 deg | 60.0 deg | ff_hot, 125 C, 2.7 V | met, extracted |
-| buffer_phase_margin: follower, in the macro deck | at least 50 deg | 58.0 deg | ff_hot, 125 C, 2.7 V | met, extracted buffer (signoff sim) |
-| buffer_phase_margin_macro: as connected, through doric_gain | at least 50 deg | 60.8 deg | ff_hot, 125 C, 2.7 V | met, extracted buffer (signoff sim) |
+| buffer_phase_margin: follower, in the macro deck | at least 50 deg | 58.0 deg | ff_hot, 125 C, 2.7 V | met, extracted buffer |
+| buffer_phase_margin_macro: as connected, through doric_gain | at least 50 deg | 60.8 deg | ff_hot, 125 C, 2.7 V | met, extracted buffer |
 | core_phase_margin: core loop through the OTA | at least 45 deg | 59.5 deg | ff_hot, 27 C, 2.7 V | met, extracted buffer |
 | settle_ramp_1us: within 1 % after VDD passes 2.7 V | at most 50 us | 17.9 us | ss_cold, -40 C, 3.6 V | met, extracted buffer |
 | settle_ramp_1ms | at most 50 us | 0 us (1) | every point | met, extracted buffer |
