@@ -211,6 +211,16 @@ OTA pair's margin against the core loop and the trim sweeps
    stalled on one ss_cold sample (before the sweep order was turned round).
    They stay at 16u/10u and 12.8u/10u, and the pair keeps 0.107 V.
 
+Saturation-margin rules missed devices of the extracted buffer
+   The headroom bench first named the devices in triode by design by their
+   drain and gate nets alone. A gate on a port of its block carries the
+   outer net's name (the hold switches' enable is ready in the macro), the
+   extracted buffer lists drain and source in either order, and its input
+   pair's dummies have every terminal on tail, so the first runs read
+   -1.2 to -1.9 V. Rules now take the source net as well, match either
+   order, and skip devices whose terminals share one net; tests/cases holds
+   a renumbered, swapped device and a dummy.
+
 Design sweeps
 -------------
 

@@ -6,12 +6,9 @@ import os
 import re
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 from doric_ref.measure import MeasureError, check_first_analysis_at
-from doric_ref.ngspice import BenchError, run_folder, simulate
-
-ROOT = Path(__file__).resolve().parent.parent
+from doric_ref.ngspice import BenchError, macro_deck, run_folder, simulate
 
 # TRIODE OR OFF BY DESIGN
 # Matched on the block's instance, then the drain, gate and source nets, so
@@ -114,43 +111,20 @@ def least_headroom(devices, values, rules=EXEMPT):
 
 # BENCH
 
-DECK = """doric-ref operating point, {title}
-.include {header}
-.include {netlist}
-.include {root}/spice/doric_ref.spice
-.include {root}/benches/fixture.spice
-.options method=gear reltol=1e-4
-
-vsupply supply 0 {{vdd}}
-rsupply supply vdd 1
-xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 doric_ref
-xpins vdd 0 vref trim0 trim1 trim2 trim3 trim4 doric_pins code=16
-
-.control
-{control}
-.endc
-.end
-"""
-
-
-def deck(title, control):
-    return DECK.format(title=title, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                       root=ROOT, control=control)
-
-
 def main():
     folder = run_folder()
 
     # DEVICES
     # batch ngspice stops a deck that runs no analysis
-    simulate(folder, "listing", deck("device listing", "op\nlisting e > listing.txt"))
+    simulate(folder, "listing", macro_deck("operating point, device listing", "op\nlisting e > listing.txt"))
     devices = read_listing((folder / "listing.txt").read_text())
 
     # OPERATING POINT
     prints = "\n".join(f"print @{device.name}[vsat] >> vsat.txt" for device in devices)
-    log = simulate(folder, "operating_point", deck("vds less vdsat", "op\n" + prints))
-    if "SIGNOFF_TEMP" in os.environ:
-        check_first_analysis_at(log, float(os.environ["SIGNOFF_TEMP"]), "operating_point.log")
+    log = simulate(folder, "operating_point", macro_deck("operating point, vds less vdsat", "op\n" + prints))
+    if "SIGNOFF_TEMP" not in os.environ:
+        raise BenchError("SIGNOFF_TEMP not set: run under signoff")
+    check_first_analysis_at(log, float(os.environ["SIGNOFF_TEMP"]), "operating_point.log")
     values = read_values((folder / "vsat.txt").read_text())
 
     headroom, worst, judged = least_headroom(devices, values)

@@ -7,6 +7,26 @@ from pathlib import Path
 
 FAILURE = re.compile(r"^\s*error|simulation\(s\) aborted|timestep too small|no convergence", re.IGNORECASE)
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+ROOT = Path(__file__).resolve().parent.parent
+
+# The macro at the trim code, loaded and driven as in the plain decks
+MACRO_DECK = """doric-ref {title}
+.include {header}
+.include {netlist}
+.include {root}/spice/doric_ref.spice
+.include {root}/benches/fixture.spice
+{settings}
+
+vsupply supply 0 {supply}
+rsupply supply vdd 1
+xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 doric_ref
+xpins vdd 0 vref trim0 trim1 trim2 trim3 trim4 doric_pins code={code}
+
+.control
+{control}
+.endc
+.end
+"""
 
 
 class BenchError(RuntimeError):
@@ -18,6 +38,12 @@ def run_folder():
     if missing:
         raise BenchError(f"{', '.join(missing)} not set: run under signoff")
     return Path(os.environ["SIGNOFF_DIR"])
+
+
+def macro_deck(title, control, settings=".options method=gear reltol=1e-4", supply="{vdd}", code="16"):
+    """A deck of the whole macro through signoff's header and netlists."""
+    return MACRO_DECK.format(title=title, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                             root=ROOT, settings=settings, supply=supply, code=code, control=control)
 
 
 def simulate(folder, name, text):

@@ -1,14 +1,12 @@
 """Production trim of one sample: read at mid code, trim, then sweep supply and temperature."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from doric_ref import trim
 from doric_ref.measure import MeasureError, check_first_analysis_at, read_wrdata
-from doric_ref.ngspice import BenchError, run_folder, simulate
+from doric_ref.ngspice import BenchError, macro_deck, run_folder, simulate
 
 TRIM_SUPPLY = 3.3
 TRIM_TEMPERATURE = 27
@@ -18,36 +16,21 @@ SUPPLIES = (2.7, 3.3, 3.6)
 # and lost its operating point on some ss_cold samples.
 TEMPERATURES = (125, -40, -5)
 MATCH_V = 1e-6
-ROOT = Path(__file__).resolve().parent.parent
 
-DECK = """doric-ref production trim, {title}
-.include {header}
-.include {netlist}
-.include {root}/spice/doric_ref.spice
-.include {root}/benches/fixture.spice
-.param vsupply={supply} code=16
+SETTINGS = """.param vsupply={supply} code=16
 * gmin below its 1e-12 default: one ss_cold sample's temperature sweep
 * otherwise stopped between -40 and -30 C with a time step too small, after
 * gmin and source stepping had failed. It only makes the run more exact.
 .options method=gear reltol=1e-4 gmin=1e-15
 * The header sets .temp to the corner's temperature, and .options temp does
 * not override it. This line does, because it comes after the header.
-.temp {temperature}
+.temp {temperature}"""
 
-vsupply supply 0 {{vsupply}}
-rsupply supply vdd 1
-xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 doric_ref
-xpins vdd 0 vref trim0 trim1 trim2 trim3 trim4 doric_pins code={{code}}
-
-.control
-set wr_singlescale
+READING = """set wr_singlescale
 set wr_vecnames
 op
 let reading = v(vref)
 print reading > reading.txt
-{sweeps}
-.endc
-.end
 """
 
 SWEEP = """alterparam code = {code}
@@ -69,8 +52,8 @@ def read_reading(folder):
 
 
 def deck(title, supply, sweeps):
-    return DECK.format(title=title, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                       root=ROOT, supply=supply, temperature=TRIM_TEMPERATURE, sweeps=sweeps)
+    settings = SETTINGS.format(supply=supply, temperature=TRIM_TEMPERATURE)
+    return macro_deck(f"production trim, {title}", READING + sweeps, settings, supply="{vsupply}", code="{code}")
 
 
 def main():
