@@ -46,8 +46,8 @@ output therefore never follows VDD up during a slow ramp.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 7815ca9, 2026-12-25, with
-an empty HOME (7 min 5 s on 8 cores): `signoff run` on
+Figures from `.ci/run` on a clean clone of commit 7506b0f, 2026-12-25, with
+an empty HOME (6 min 41 s on 8 cores): `signoff run` on
 signoff/doric_buffer.toml and on signoff/doric_ref.toml over tt, ss_cold and
 ff_hot, -40/27/125 C and the supplies each row names, from their
 build/signoff/NAME/spec/table.md. The buffer row of doric_buffer.toml is
