@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM   := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 TYPICAL  := --corner tt --at temp=27 --at vdd=3.3
 
-.PHONY: all netlist layout layout-png typical check test signoff pending core-tempco npn-mismatch buffer-step buffer-hold psrr-quiet-gates spread-families crossings sweeps clean
+.PHONY: all netlist layout layout-png typical check test signoff pending model-parameters trim-yield core-tempco npn-mismatch buffer-step buffer-hold psrr-quiet-gates spread-families crossings sweeps clean
 
 all: typical
 
@@ -64,6 +64,14 @@ signoff: netlist layout
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# MODEL
+# The typical parameter set comes from the model bench's run at tt.
+MODEL_RUN := build/signoff/doric_ref.sim.model/spec/model
+
+model-parameters: netlist layout
+	signoff sim signoff/doric_ref.toml model --corner tt
+	cp $(MODEL_RUN)/tt/parameters.json doric_ref/parameters/tt.json
 
 # DESIGN SWEEPS, outside CI, results in doc/notes.rst
 core-tempco: netlist
