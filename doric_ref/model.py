@@ -265,14 +265,16 @@ def sigma_pct(parameters):
 
 
 def draw_parts(parameters, count, seed):
-    """Parts drawn from the model's spread, reproducible from the seed."""
-    generator = np.random.default_rng(seed)
+    """Parts drawn from the model's spread, reproducible from the seed; the first parts do not depend on count."""
+    normal = np.random.default_rng(seed).standard_normal((count, 3))
     ptat, constant = parameters.sigma_tap_ptat_v, parameters.sigma_tap_constant_v
-    covariance_term = parameters.tap_shape_correlation * ptat * constant
-    covariance = [[ptat ** 2, covariance_term], [covariance_term, constant ** 2]]
-    taps = generator.multivariate_normal([0.0, 0.0], covariance, size=count)
-    offsets = generator.normal(0.0, parameters.sigma_offset_v, size=count)
-    return [Part(float(tap[0]), float(tap[1]), float(offset)) for tap, offset in zip(taps, offsets)]
+    correlation = parameters.tap_shape_correlation
+    parts = []
+    for first, second, third in normal:
+        tap_ptat = ptat * first
+        tap_constant = constant * (correlation * first + math.sqrt(1 - correlation ** 2) * second)
+        parts.append(Part(float(tap_ptat), float(tap_constant), float(parameters.sigma_offset_v * third)))
+    return parts
 
 
 # NOISE

@@ -18,6 +18,10 @@ READING_TEMPERATURE_C = 27
 # each step starts from a solution close by.
 SWEEP = (125, -40, -5)
 TEMPERATURES_C = np.arange(SWEEP[1], SWEEP[0] + 1, -SWEEP[2], dtype=float)
+# The trimmed macro is swept at twice the model's density, so that half its
+# points fall between those of the model's tables.
+AGREEMENT_STEP = SWEEP[2] / 2
+AGREEMENT_TEMPERATURES_C = np.arange(SWEEP[1], SWEEP[0] + 1, -AGREEMENT_STEP, dtype=float)
 SAMPLES = 20
 SPREAD_SWEEP = (125, -40, -16.5)
 SPREAD_TEMPERATURES_C = np.arange(SPREAD_SWEEP[1], SPREAD_SWEEP[0] + 1, -SPREAD_SWEEP[2], dtype=float)
@@ -456,10 +460,10 @@ def main():
     result = trim.trim_code(reading)
     control = LINE_SWEEPS.replace("reading.txt", "reading_trimmed.txt") + \
         f"alterparam code = {result.code}\nreset\n" + \
-        SUPPLY_SWEEP.format(supply=SUPPLY_V, start=SWEEP[0], stop=SWEEP[1], step=SWEEP[2], name="trimmed")
+        SUPPLY_SWEEP.format(supply=SUPPLY_V, start=SWEEP[0], stop=SWEEP[1], step=AGREEMENT_STEP, name="trimmed")
     bench.run("trimmed", macro(f"trimmed to code {result.code}", control))
-    trimmed = sweep_columns(folder / "trimmed.txt", ("vref",))["vref"]
-    predicted = model.vref(parameters, TEMPERATURES_C, SUPPLY_V, result.code, model.MID_CODE)
+    trimmed = sweep_columns(folder / "trimmed.txt", ("vref",), AGREEMENT_TEMPERATURES_C)["vref"]
+    predicted = model.vref(parameters, AGREEMENT_TEMPERATURES_C, SUPPLY_V, result.code, model.MID_CODE)
     agree_mv = agreement_mv(predicted, trimmed)
     untrimmed_mv = agreement_mv(model.vref(parameters, TEMPERATURES_C), line_mid)
 
