@@ -2,6 +2,7 @@ doric_buffer held by enable through a supply ramp from 0 V, then released
 .include header.sp
 .include build/xschem/doric_buffer.spice
 .include build/xschem/doric_gain.spice
+.include benches/fixture.spice
 .options method=gear reltol=1e-4
 .param ramp=1u slow=0
 
@@ -33,7 +34,8 @@ renable enable_drive enable 1k
 
 * BUFFER IN GAIN CONNECTION
 xbuffer vdd 0 inp fb out ibias enable doric_buffer
-xgain vdd 0 out fb doric_gain
+xgain vdd 0 out fb gain0 gain1 gain2 gain3 gain4 doric_gain
+xgain_pins vdd 0 gain0 gain1 gain2 gain3 gain4 gain_pins gain=16
 cload out 0 20p
 rload out 0 40k
 

@@ -1,6 +1,7 @@
 doric-ref buffer loop gain, follower and macro connection
 .include spice/doric_ref.spice
 .include benches/fixture.spice
+.param gain_m=16
 .options method=gear reltol=1e-4
 
 * The designed state as a starting guess (tt, -40 C values, vpg and ready
@@ -20,15 +21,16 @@ rsupply supply vdd 1
 
 * FOLLOWER
 * The buffer's inn is fed from vref, as a plain follower.
-xfollower vdd 0 vref_f f0 f1 f2 f3 f4 inn_f fb_f drv_f drv_f doric_ref_open
-xpins_f vdd 0 vref_f f0 f1 f2 f3 f4 doric_pins code=16
+xfollower vdd 0 vref_f f0 f1 f2 f3 f4 fg0 fg1 fg2 fg3 fg4 inn_f fb_f drv_f drv_f doric_ref_open
+xpins_f vdd 0 vref_f f0 f1 f2 f3 f4 fg0 fg1 fg2 fg3 fg4 doric_pins code=16
 vprobe_f inn_f vref_f dc 0 ac 1
 iinject_f 0 vref_f dc 0 ac 0
 
 * MACRO
-* As doric_ref connects it, with inn fed from the divider tap.
-xmacro vdd 0 vref_m m0 m1 m2 m3 m4 inn_m fb_m drv_m drv_m doric_ref_open
-xpins_m vdd 0 vref_m m0 m1 m2 m3 m4 doric_pins code=16
+* As doric_ref connects it, with inn fed from the gain tree. Gain codes 0 and
+* 31 follow the mid code, since the tree's path changes with the code.
+xmacro vdd 0 vref_m m0 m1 m2 m3 m4 mg0 mg1 mg2 mg3 mg4 inn_m fb_m drv_m drv_m doric_ref_open
+xpins_m vdd 0 vref_m m0 m1 m2 m3 m4 mg0 mg1 mg2 mg3 mg4 doric_pins code=16 gain={gain_m}
 vprobe_m inn_m fb_m dc 0 ac 1
 iinject_m 0 fb_m dc 0 ac 0
 
@@ -48,5 +50,20 @@ let probe_f = -i(vprobe_f)
 let probe_m = -i(vprobe_m)
 wrdata follower_i.txt probe_f
 wrdata macro_i.txt probe_m
+
+* END GAIN CODES
+foreach gain 0 31
+  alterparam gain_m = $gain
+  reset
+  alter vprobe_m acmag=1
+  alter iinject_m acmag=0
+  ac dec 40 10k 1g
+  wrdata macro_gain{$gain}_v.txt v(inn_m) v(fb_m)
+  alter vprobe_m acmag=0
+  alter iinject_m acmag=1
+  ac dec 40 10k 1g
+  let probe_m = -i(vprobe_m)
+  wrdata macro_gain{$gain}_i.txt probe_m
+end
 .endc
 .end

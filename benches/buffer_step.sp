@@ -2,6 +2,7 @@ doric_buffer follower, 10 mV input step into 20 pF || 40 kOhm
 .include header.sp
 .include build/xschem/doric_buffer.spice
 .include build/xschem/doric_gain.spice
+.include benches/fixture.spice
 .options method=gear reltol=1e-4
 
 * SUPPLY
@@ -21,7 +22,8 @@ rsource step inp 1k
 
 * BUFFER IN FOLLOWER
 xbuffer vdd 0 inp out out ibias vdd doric_buffer
-xgain vdd 0 out fb doric_gain
+xgain vdd 0 out fb gain0 gain1 gain2 gain3 gain4 doric_gain
+xgain_pins vdd 0 gain0 gain1 gain2 gain3 gain4 gain_pins gain=16
 cload out 0 20p
 rload out 0 40k
 

@@ -18,7 +18,8 @@ xbias vdd ibias core_ibias_copy
 * BUFFER IN FOLLOWER
 * Loaded as in the macro: its feedback divider and 20 pF || 40 kOhm.
 xbuffer vdd 0 inp inn out ibias vdd doric_buffer
-xgain vdd 0 out fb doric_gain
+xgain vdd 0 out fb gain0 gain1 gain2 gain3 gain4 doric_gain
+xgain_pins vdd 0 gain0 gain1 gain2 gain3 gain4 gain_pins gain=16
 cload out 0 20p
 rload out 0 40k
 

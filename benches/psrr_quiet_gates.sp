@@ -20,15 +20,15 @@ xcore vdd vss vpg vdrv ina inb top bot ibias doric_core
 xota vdd vss ina inb vdrv vpg doric_ota
 xtrim vdd vss top bot tap trim0 trim1 trim2 trim3 trim4 vgate doric_trim_quiet
 xbuffer vdd vss tap fb vref ibias doric_buffer
-xgain vdd vss vref fb doric_gain
+xgain vdd vss vref fb vss vss vss vss vgate doric_gain
 .ends doric_ref_quiet
 
 vsupply supply 0 dc {vdd} ac 1
 rsupply supply vdd 1
 
 * AS IN THE PSRR BENCH
-xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 doric_ref
-xpins vdd 0 vref trim0 trim1 trim2 trim3 trim4 doric_pins code=16
+xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 gain3 gain4 doric_ref
+xpins vdd 0 vref trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 gain3 gain4 doric_pins code=16
 
 * QUIET GATES, CODE 16
 vgate vgate 0 {vdd}

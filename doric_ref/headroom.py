@@ -18,6 +18,7 @@ from doric_ref.ngspice import BenchError, macro_deck, run_folder, simulate
 # the name of the net outside it.
 EXEMPT = (
     ("xtrim", "*", "*", "*", "selector switches carry no current, and the code inverters are logic"),
+    ("xgain", "*", "*", "*", "gain selector switches carry no current, and the gain inverters are logic"),
     ("xbuffer", "ncasc_low", "ncasc", "*", "MB5 biases the NMOS cascodes as a resistor, in triode"),
     ("xbuffer", "pcasc_high", "pcasc", "*", "MB8 biases the PMOS cascodes as a resistor, in triode"),
     ("xbuffer", "hold", "*", "*", "MEP and MEN form the hold inverter, logic"),
