@@ -91,7 +91,7 @@ def noise():
 
 # LADDER
 
-def read_printed(path):
+def read_printed(path, code_name="code", output_name="vref_code"):
     """Pairs of code and output from ngspice print lines (name = value)."""
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -106,9 +106,9 @@ def read_printed(path):
             raise MeasureError(f"{path}: unreadable line {line!r}") from None
         # a vector made before the first analysis prints as const.NAME
         name = name.strip().split(".")[-1]
-        if name == "code":
+        if name == code_name:
             codes.append(number)
-        elif name == "vref_code":
+        elif name == output_name:
             outputs.append(number)
         else:
             raise MeasureError(f"{path}: unexpected name in {line!r}")
@@ -117,9 +117,9 @@ def read_printed(path):
     return np.array(codes), np.array(outputs)
 
 
-def ladder():
-    path = run_folder() / "ladder.txt"
-    codes, outputs = read_printed(path)
+def ladder(name="ladder", code_name="code", output_name="vref_code"):
+    path = run_folder() / f"{name}.txt"
+    codes, outputs = read_printed(path, code_name, output_name)
     if not np.array_equal(codes, np.arange(32)):
         raise MeasureError(f"{path}: codes are not 0 to 31 in order")
     step_max_pct, span_pct = measure.ladder_figures(outputs)
@@ -162,7 +162,12 @@ def settle():
     figure("settle_us", measure.settle_time(time, output, crossing) * 1e6)
 
 
-COMMANDS = {"loop": loop, "psrr": psrr, "noise": noise, "ladder": ladder, "settle": settle}
+def gain_ladder():
+    ladder("gain_ladder", "gain", "vref_gain")
+
+
+COMMANDS = {"loop": loop, "psrr": psrr, "noise": noise, "ladder": ladder, "gain_ladder": gain_ladder,
+            "settle": settle}
 
 
 def main(argv=None):

@@ -72,6 +72,46 @@ def test_ladder_file_with_a_missing_code_fails(folder):
     assert post.main(["ladder"]) == 1
 
 
+def gain_ladder_lines(step_v, skip=None):
+    lines = []
+    for gain in range(32):
+        if gain != skip:
+            lines += [f"gain = {gain:.10e}", f"vref_gain = {1.2 + step_v * (gain - 16):.10e}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_gain_ladder_file(folder, capsys):
+    (folder / "gain_ladder.txt").write_text(gain_ladder_lines(0.0012))
+    assert post.main(["gain_ladder"]) == 0
+    printed = figures(capsys)
+    assert printed["step_max_pct"] == pytest.approx(0.1, rel=1e-3)
+    assert printed["span_pct"] == pytest.approx(3.1, rel=1e-3)
+    assert printed["step_mv"] == pytest.approx(1.2, rel=1e-3)
+
+
+def test_gain_ladder_with_the_step_sign_inverted_gives_a_negative_span(folder, capsys):
+    (folder / "gain_ladder.txt").write_text(gain_ladder_lines(-0.0012))
+    assert post.main(["gain_ladder"]) == 0
+    assert figures(capsys)["span_pct"] == pytest.approx(-3.1, rel=1e-3)
+
+
+def test_gain_ladder_does_not_read_the_trim_ladder(folder):
+    lines = []
+    for code in range(32):
+        lines += [f"code = {code}", "vref_code = 1.2"]
+    (folder / "gain_ladder.txt").write_text("\n".join(lines) + "\n")
+    assert post.main(["gain_ladder"]) == 1
+
+
+def test_gain_ladder_with_a_missing_code_fails(folder):
+    (folder / "gain_ladder.txt").write_text(gain_ladder_lines(0.0012, skip=9))
+    assert post.main(["gain_ladder"]) == 1
+
+
+def test_gain_ladder_without_its_file_fails(folder):
+    assert post.main(["gain_ladder"]) == 1
+
+
 # SETTLING
 
 def write_settle_file(folder, output, time, start=10e-6, ramp=1e-3, vdd=2.7):

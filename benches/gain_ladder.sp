@@ -1,0 +1,24 @@
+doric-ref gain ladder, every gain code at mid trim code
+.include spice/doric_ref.spice
+.include benches/fixture.spice
+.param gain=16
+.options method=gear reltol=1e-4
+
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 gain3 gain4 doric_ref
+xpins vdd 0 vref trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 gain3 gain4 doric_pins code=16 gain={gain}
+
+.control
+* print keeps ten digits where echo keeps six
+let gain = 0
+while gain < 32
+  alterparam gain = $&gain
+  reset
+  op
+  let vref_gain = v(vref)
+  print gain vref_gain >> gain_ladder.txt
+  let gain = gain + 1
+end
+.endc
+.end
