@@ -72,7 +72,8 @@ class ModelBench:
         self.netlist = Path(netlist)
         if not self.netlist.is_file():
             raise BenchError(f"{self.netlist}: no netlist")
-        self.gain_pins = gain_pins_in(self.netlist.read_text())
+        if not gain_pins_in(self.netlist.read_text()):
+            raise BenchError(f"{self.netlist}: doric_gain has no gain0 to gain4")
         self.runs = 0
 
     def head(self, title, temperature=READING_TEMPERATURE_C, header=None):
@@ -81,10 +82,8 @@ class ModelBench:
             + pin_drive()
 
     def gain_instance(self, out="vref"):
-        if self.gain_pins:
-            return (f"xgain vdd 0 {out} fb gain0 gain1 gain2 gain3 gain4 doric_gain\n"
-                    "xgain_pins vdd gain0 gain1 gain2 gain3 gain4 model_pins code={gain}\n")
-        return f"xgain vdd 0 {out} fb doric_gain\n"
+        return (f"xgain vdd 0 {out} fb gain0 gain1 gain2 gain3 gain4 doric_gain\n"
+                "xgain_pins vdd gain0 gain1 gain2 gain3 gain4 model_pins code={gain}\n")
 
     def run(self, name, text, temperature=READING_TEMPERATURE_C):
         log = simulate(self.folder, name, text)
@@ -213,15 +212,13 @@ wrdata ladder_sweep.txt string_v
 
 
 def gain_deck(bench):
-    text = bench.head("gain divider alone") + f"""
+    return bench.head("gain divider alone") + f"""
 .param gain=16
 vsupply vdd 0 {SUPPLY_V}
 vout vref 0 1.2
 {bench.gain_instance()}
 .control
-"""
-    if bench.gain_pins:
-        text += """let code = 0
+let code = 0
 while code < 32
   alterparam gain = $&code
   reset
@@ -230,14 +227,9 @@ while code < 32
   print code fraction >> gain_taps.txt
   let code = code + 1
 end
+.endc
+.end
 """
-    else:
-        text += """op
-let code = 16
-let fraction = v(fb) / v(vref)
-print code fraction >> gain_taps.txt
-"""
-    return text + ".endc\n.end\n"
 
 
 def buffer_deck(bench):
@@ -381,16 +373,9 @@ def main():
     # GAIN DIVIDER
     bench.run("gain", gain_deck(bench))
     gain = read_printed(folder / "gain_taps.txt", ("code", "fraction"))
-    if bench.gain_pins:
-        if not np.array_equal(gain["code"], np.arange(32)):
-            raise BenchError("gain_taps.txt: codes are not 0 to 31 in order")
-        gain_tap = gain["fraction"]
-        gain_source = "gain taps simulated"
-    else:
-        # No gain pins in this netlist: the taps follow the planned 0.1 % of
-        # vref a step about the simulated code-16 fraction.
-        gain_tap = gain["fraction"][0] / (1 + 0.001 * (np.arange(32) - 16))
-        gain_source = "gain taps at the planned 0.1 % step, doric_gain has no gain pins"
+    if not np.array_equal(gain["code"], np.arange(32)):
+        raise BenchError("gain_taps.txt: codes are not 0 to 31 in order")
+    gain_tap = gain["fraction"]
 
     # BUFFER
     bench.run("buffer", buffer_deck(bench))
@@ -430,7 +415,7 @@ def main():
     buffer_gain_27 = float(np.interp(27, TEMPERATURES_C, buffer_gain))
 
     parameters = model.Parameters(
-        generator=f"signoff sim signoff/doric_ref.toml model --corner {corner} ({gain_source})",
+        generator=f"signoff sim signoff/doric_ref.toml model --corner {corner}",
         corner=corner,
         temperature_c=tuple(TEMPERATURES_C),
         vbe3_v=tuple(core["vbe3"]),
@@ -469,7 +454,6 @@ def main():
 
     print(f"r2_tc_residue = {r2_tc_residue:.3g}")
     print(f"rppd_fit_residue = {fit_residue:.3g}")
-    print(f"gain_pins = {int(bench.gain_pins)}")
     print(f"simulations = {bench.runs}")
     print(f"reading_v = {reading:.6f}")
     print(f"code = {result.code}")
