@@ -73,6 +73,19 @@ model-parameters: netlist layout
 	signoff sim signoff/doric_ref.toml model --corner tt
 	cp $(MODEL_RUN)/tt/parameters.json doric_ref/parameters/tt.json
 
+# Trim yield of 1,000 parts a corner, drawn from the model's spread at that
+# corner, after the one- and the two-temperature trim (results in doc/notes.rst)
+MODEL_CORNERS := tt ss_cold ff_hot
+
+trim-yield: netlist layout
+	@mkdir -p build/model
+	@for corner in $(MODEL_CORNERS); do \
+	  signoff sim signoff/doric_ref.toml model --corner $$corner >build/model/$$corner.txt 2>&1 || { tail -5 build/model/$$corner.txt; exit 1; }; \
+	  grep -E '^model ' build/model/$$corner.txt; \
+	  cp $(MODEL_RUN)/$$corner/parameters.json build/model/$$corner.json; \
+	done
+	$(PYTHON) -m doric_ref.trim_yield $(MODEL_CORNERS:%=build/model/%.json)
+
 # DESIGN SWEEPS, outside CI, results in doc/notes.rst
 core-tempco: netlist
 	benches/run_deck.sh tt benches/core_tempco.sp

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from doric_ref import model, trim
-from doric_ref.measure import MeasureError, analysis_temperatures, check_first_analysis_at, read_wrdata
+from doric_ref.measure import MeasureError, check_first_analysis_at, read_wrdata
 from doric_ref.ngspice import ROOT, BenchError, macro_deck, run_folder, simulate
 
 SUPPLY_V = 3.3
@@ -85,7 +85,10 @@ class ModelBench:
         return (f"xgain vdd 0 {out} fb gain0 gain1 gain2 gain3 gain4 doric_gain\n"
                 "xgain_pins vdd gain0 gain1 gain2 gain3 gain4 model_pins code={gain}\n")
 
-    def run(self, name, text, temperature=READING_TEMPERATURE_C):
+    def run(self, name, text, outputs=(), temperature=READING_TEMPERATURE_C):
+        """One deck; the files that it writes are removed first, so that none is left from an earlier run."""
+        for output in outputs:
+            (self.folder / output).unlink(missing_ok=True)
         log = simulate(self.folder, name, text)
         self.runs += 1
         check_first_analysis_at(log, temperature, f"{name}.log")
@@ -344,15 +347,17 @@ def main():
     started = time.process_time()
     folder = run_folder()
     bench = ModelBench(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise BenchError("SIGNOFF_CORNER not set: run under signoff")
 
     # CORE
-    bench.run("core", core_deck(bench))
+    bench.run("core", core_deck(bench), ("core_sweep.txt", "core_noise.txt"))
     core = sweep_columns(folder / "core_sweep.txt", ("vbe3", "bot", "top", "tap"))
     core_noise = list(read_wrdata(folder / "core_noise.txt").values())
 
     # TRIM LADDER
-    log = bench.run("ladder", ladder_deck(bench))
+    bench.run("ladder", ladder_deck(bench), ("ladder_taps.txt", "ladder_sweep.txt"))
     ladder = read_printed(folder / "ladder_taps.txt", ("code", "tap_v"))
     if not np.array_equal(ladder["code"], np.arange(32)):
         raise BenchError("ladder_taps.txt: codes are not 0 to 31 in order")
@@ -371,14 +376,15 @@ def main():
     r2_tc_residue = float(np.max(np.abs(r2_ohm / np.interp(27, TEMPERATURES_C, r2_ohm) - factor)))
 
     # GAIN DIVIDER
-    bench.run("gain", gain_deck(bench))
+    bench.run("gain", gain_deck(bench), ("gain_taps.txt",))
     gain = read_printed(folder / "gain_taps.txt", ("code", "fraction"))
     if not np.array_equal(gain["code"], np.arange(32)):
         raise BenchError("gain_taps.txt: codes are not 0 to 31 in order")
     gain_tap = gain["fraction"]
 
     # BUFFER
-    bench.run("buffer", buffer_deck(bench))
+    bench.run("buffer", buffer_deck(bench),
+              ("buffer_ac.txt", "buffer_noise.txt", "buffer_sweep_0.txt", "buffer_sweep_1.txt"))
     low = sweep_columns(folder / "buffer_sweep_0.txt", ("vref",))["vref"]
     high = sweep_columns(folder / "buffer_sweep_1.txt", ("vref",))["vref"]
     buffer_gain = (high - low) / (BUFFER_INPUTS_V[1] - BUFFER_INPUTS_V[0])
@@ -392,7 +398,8 @@ def main():
     control = LINE_SWEEPS + "".join(
         SUPPLY_SWEEP.format(supply=supply, start=SWEEP[0], stop=SWEEP[1], step=SWEEP[2], name=name)
         for supply, name in ((SUPPLY_V, "line_mid"), (model.LOW_SUPPLY_V, "line_low"), (model.HIGH_SUPPLY_V, "line_high")))
-    bench.run("line", macro("line sensitivity at mid code", control))
+    bench.run("line", macro("line sensitivity at mid code", control),
+              ("reading.txt", "line_mid.txt", "line_low.txt", "line_high.txt"))
     reading = read_reading(folder / "reading.txt")
     line_mid = sweep_columns(folder / "line_mid.txt", ("vref",))["vref"]
     line_low = (line_mid - sweep_columns(folder / "line_low.txt", ("vref",))["vref"]) / (SUPPLY_V - model.LOW_SUPPLY_V)
@@ -405,10 +412,10 @@ def main():
     for seed in range(FIRST_SEED, FIRST_SEED + SAMPLES):
         header = folder / f"header_seed_{seed}.sp"
         header.write_text(mismatch_header(header_text, seed))
-        bench.run(f"mismatch_core_{seed}", mismatch_core_deck(bench, header))
+        bench.run(f"mismatch_core_{seed}", mismatch_core_deck(bench, header), ("mismatch_core.txt",))
         tap = sweep_columns(folder / "mismatch_core.txt", ("tap",), SPREAD_TEMPERATURES_C)["tap"]
         shapes.append(shape_fit(SPREAD_TEMPERATURES_C, tap))
-        bench.run(f"mismatch_buffer_{seed}", mismatch_buffer_deck(bench, header, tap_27))
+        bench.run(f"mismatch_buffer_{seed}", mismatch_buffer_deck(bench, header, tap_27), ("mismatch_buffer.txt",))
         outputs.append(read_printed(folder / "mismatch_buffer.txt", ("vref_sample",))["vref_sample"][0])
     shapes = np.array(shapes)
     correlation = float(np.corrcoef(shapes[:, 0], shapes[:, 1])[0, 1])
@@ -446,7 +453,7 @@ def main():
     control = LINE_SWEEPS.replace("reading.txt", "reading_trimmed.txt") + \
         f"alterparam code = {result.code}\nreset\n" + \
         SUPPLY_SWEEP.format(supply=SUPPLY_V, start=SWEEP[0], stop=SWEEP[1], step=AGREEMENT_STEP, name="trimmed")
-    bench.run("trimmed", macro(f"trimmed to code {result.code}", control))
+    bench.run("trimmed", macro(f"trimmed to code {result.code}", control), ("reading_trimmed.txt", "trimmed.txt"))
     trimmed = sweep_columns(folder / "trimmed.txt", ("vref",), AGREEMENT_TEMPERATURES_C)["vref"]
     predicted = model.vref(parameters, AGREEMENT_TEMPERATURES_C, SUPPLY_V, result.code, model.MID_CODE)
     agree_mv = agreement_mv(predicted, trimmed)
