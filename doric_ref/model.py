@@ -28,7 +28,7 @@ class ModelError(ValueError):
 # Tables against temperature share temperature_c and are interpolated
 # linearly; the 5 C grid leaves about 3 uV of Vbe curvature between points.
 # The ladder's rppd follows a quadratic about 27 C. R2 is narrower, and its
-# temperature coefficient differs by about 1 % of its value over the range,
+# temperature coefficient differs by up to 0.9 % of its value over the range,
 # so it keeps a table of its own.
 
 @dataclass(frozen=True)
@@ -239,17 +239,6 @@ def vref(parameters, temperature_c, vdd=NOMINAL_SUPPLY_V, ptat_code=MID_CODE, ga
     return part_vref(parameters, NOMINAL_PART, temperature_c, vdd, ptat_code, gain_code)
 
 
-class Shape:
-    """A part's output against temperature and codes at 3.3 V, for the trim procedures."""
-
-    def __init__(self, parameters, part=NOMINAL_PART):
-        self.parameters = parameters
-        self.part = part
-
-    def vref(self, temperature_c, ptat_code=MID_CODE, gain_code=MID_CODE, vdd=NOMINAL_SUPPLY_V):
-        return part_vref(self.parameters, self.part, temperature_c, vdd, ptat_code, gain_code)
-
-
 # SPREAD
 
 def sigma_v(parameters):
@@ -292,6 +281,3 @@ def noise_density(parameters, frequency_hz):
 
     return np.sqrt((table("noise_gain") * table("noise_tap_v")) ** 2 + table("noise_buffer_v") ** 2)
 
-
-def default_shape():
-    return Shape(load_parameters(DEFAULT_PARAMETERS))
