@@ -4,40 +4,62 @@ K {}
 V {}
 S {}
 E {}
-T {Written by xschem/gen/doric_core_gen.py, not by hand} -400 -300 0 0 0.2 0.2 {}
-C {iopin.sym} -400 -200 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 -180 0 0 {name=p2 lab=vss}
-C {ipin.sym} -400 -160 0 0 {name=p3 lab=inp}
-C {ipin.sym} -400 -140 0 0 {name=p4 lab=inn}
-C {opin.sym} -400 -120 0 0 {name=p5 lab=out}
-C {ipin.sym} -400 -100 0 0 {name=p6 lab=vbp}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MT l=3u w=6.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 380 0 0 0 {name=l2 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 420 30 0 1 {name=l3 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 420 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {W=6.25u L=3u: 10 uA tail from vpg, for 25 nV/rtHz} 540 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 150 0 0 {name=M1 l=2u w=160u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 120 0 1 {name=l5 sig_type=std_logic lab=tail}
-C {lab_pin.sym} -20 150 0 0 {name=l6 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 20 180 0 1 {name=l7 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 20 150 0 1 {name=l8 sig_type=std_logic lab=tail}
-T {W=160u L=2u: weak inversion pair, low thermal and flicker noise} 140 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 150 0 0 {name=M2 l=2u w=160u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 120 0 1 {name=l9 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 780 150 0 0 {name=l10 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 820 180 0 1 {name=l11 sig_type=std_logic lab=out}
-C {lab_pin.sym} 820 150 0 1 {name=l12 sig_type=std_logic lab=tail}
-T {same as M1} 940 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=M3 l=10u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 270 0 1 {name=l13 sig_type=std_logic lab=d1}
-C {lab_pin.sym} -20 300 0 0 {name=l14 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 20 330 0 1 {name=l15 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 300 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {W=16u L=10u: long load, Vgs matches the core driver} 140 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=M4 l=10u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 270 0 1 {name=l17 sig_type=std_logic lab=out}
-C {lab_pin.sym} 780 300 0 0 {name=l18 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 820 330 0 1 {name=l19 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 300 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {same as M3} 940 290 0 0 0.2 0.2 {}
+T {W=6.25u L=3u: 10 uA tail from vpg,
+for 25 nV/rtHz} 240 -250 0 0 0.2 0.2 {}
+T {M1, M2: W=160u L=2u, weak inversion
+for low thermal and flicker noise} 290 -65 0 0 0.2 0.2 {}
+T {M3, M4: W=16u L=10u, long load
+whose Vgs matches the core driver} 320 35 0 0 0.2 0.2 {}
+N 145 -300 300 -300 {lab=vdd}
+N 120 -300 120 -250 {lab=vdd}
+N 120 -220 145 -220 {lab=vdd}
+N 145 -300 145 -220 {lab=vdd}
+N -300 -220 80 -220 {lab=vbp}
+N 120 -190 120 -150 {lab=tail}
+N 195 -150 220 -150 {lab=tail}
+N 0 -150 0 -110 {lab=tail}
+N 220 -150 220 -110 {lab=tail}
+N 0 -80 25 -80 {lab=tail}
+N 25 -150 25 -80 {lab=tail}
+N 195 -80 220 -80 {lab=tail}
+N 195 -150 195 -80 {lab=tail}
+N -300 -80 -40 -80 {lab=inp}
+N 260 -80 450 -80 {lab=inn}
+N 0 0 0 30 {lab=d1}
+N 110 60 180 60 {lab=d1}
+N 0 0 110 0 {lab=d1}
+N 110 0 110 60 {lab=d1}
+N 220 -10 220 30 {lab=out}
+N 220 -10 450 -10 {lab=out}
+N -25 60 0 60 {lab=vss}
+N -25 60 -25 130 {lab=vss}
+N 220 60 245 60 {lab=vss}
+N 245 60 245 130 {lab=vss}
+N 0 90 0 130 {lab=vss}
+N 220 90 220 130 {lab=vss}
+N 245 130 300 130 {lab=vss}
+N -300 -300 120 -300 {lab=vdd}
+N 120 -300 145 -300 {lab=vdd}
+N 25 -150 120 -150 {lab=tail}
+N 0 -150 25 -150 {lab=tail}
+N 120 -150 195 -150 {lab=tail}
+N 0 -50 0 0 {lab=d1}
+N 40 60 110 60 {lab=d1}
+N 220 -50 220 -10 {lab=out}
+N -300 130 -25 130 {lab=vss}
+N 220 130 245 130 {lab=vss}
+N -25 130 0 130 {lab=vss}
+N 0 130 220 130 {lab=vss}
+C {iopin.sym} -300 -300 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -300 130 0 1 {name=p2 lab=vss}
+C {ipin.sym} -300 -80 0 0 {name=p3 lab=inp}
+C {ipin.sym} 450 -80 0 1 {name=p4 lab=inn}
+C {opin.sym} 450 -10 0 0 {name=p5 lab=out}
+C {ipin.sym} -300 -220 0 0 {name=p6 lab=vbp}
+C {lab_wire.sym} 80 -150 0 0 {name=l1 sig_type=std_logic lab=tail}
+C {lab_wire.sym} 80 0 0 0 {name=l2 sig_type=std_logic lab=d1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -220 0 0 {name=MT l=3u w=6.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -20 -80 0 0 {name=M1 l=2u w=160u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 -80 0 1 {name=M2 l=2u w=160u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 20 60 0 1 {name=M3 l=10u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 60 0 0 {name=M4 l=10u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

@@ -4,126 +4,229 @@ K {}
 V {}
 S {}
 E {}
-T {Written by xschem/gen/doric_core_gen.py, not by hand} -400 -300 0 0 0.2 0.2 {}
-C {iopin.sym} -400 -200 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 -180 0 0 {name=p2 lab=vss}
-C {iopin.sym} -400 -160 0 0 {name=p3 lab=vpg}
-C {opin.sym} -400 -140 0 0 {name=p4 lab=ready}
-T {In triode or off by design: MN2 (triode once the core runs), MK (off once the core runs), MRT and MRM (triode while ready), MH0 and MH1 (no current once ready), MHS, MIP and MIN (switches)} 0 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MS l=4.8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vpg}
-C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {W=0.5u L=4.8u: senses I0 / 16} 140 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 150 0 0 {name=MN1 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 120 0 1 {name=l5 sig_type=std_logic lab=sense}
-C {lab_pin.sym} -20 150 0 0 {name=l6 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 20 180 0 1 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 150 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {W=1u L=10u: mirror input, long L} 140 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 150 0 0 {name=MN2 l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 120 0 1 {name=l9 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 780 150 0 0 {name=l10 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 820 180 0 1 {name=l11 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 150 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {W=2u L=10u: twice the sense current} 940 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MU l=200u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 1 {name=l13 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 780 0 0 0 {name=l14 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 30 0 1 {name=l15 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 820 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {W=0.5u L=200u: weak pull-up, about 0.2 uA} 940 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 150 0 0 {name=MK l=80u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 120 0 1 {name=l17 sig_type=std_logic lab=vpg}
-C {lab_pin.sym} 1580 150 0 0 {name=l18 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 1620 180 0 1 {name=l19 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1620 150 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {W=0.5u L=80u: kick held under the master current} 1740 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MRG l=4.8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=l21 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 400 0 0 {name=l22 sig_type=std_logic lab=vpg}
-C {lab_pin.sym} 20 430 0 1 {name=l23 sig_type=std_logic lab=vgr}
-C {lab_pin.sym} 20 400 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {W=0.5u L=4.8u: I0 / 16 into MRQ} 140 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 550 0 0 {name=MRQ l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 520 0 1 {name=l25 sig_type=std_logic lab=vgr}
-C {lab_pin.sym} -20 550 0 0 {name=l26 sig_type=std_logic lab=vgr}
-C {lab_pin.sym} 20 580 0 1 {name=l27 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 550 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {W=2u L=2u: diode, its Vgs falls with T} 140 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 400 0 0 {name=MRT l=3u w=0.625u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 370 0 1 {name=l29 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 780 400 0 0 {name=l30 sig_type=std_logic lab=vpg}
-C {lab_pin.sym} 820 430 0 1 {name=l31 sig_type=std_logic lab=rs}
-C {lab_pin.sym} 820 400 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {W=0.625u L=3u: I0 / 8 at most, none before the core runs} 940 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 550 0 0 {name=MRR l=13u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 520 0 1 {name=l33 sig_type=std_logic lab=rs}
-C {lab_pin.sym} 780 550 0 0 {name=l34 sig_type=std_logic lab=vgr}
-C {lab_pin.sym} 820 580 0 1 {name=l35 sig_type=std_logic lab=rd}
-C {lab_pin.sym} 820 550 0 1 {name=l36 sig_type=std_logic lab=rs}
-T {W=1u L=13u: strong inversion, Vsg rises with T as the Vgs of MRQ falls} 940 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 700 0 0 {name=MRD l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 670 0 1 {name=l37 sig_type=std_logic lab=rd}
-C {lab_pin.sym} 780 700 0 0 {name=l38 sig_type=std_logic lab=rd}
-C {lab_pin.sym} 820 730 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 700 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {W=1u L=10u: mirror input} 940 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 700 0 0 {name=MRM l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 670 0 1 {name=l41 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 1580 700 0 0 {name=l42 sig_type=std_logic lab=rd}
-C {lab_pin.sym} 1620 730 0 1 {name=l43 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1620 700 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {same as MRD} 1740 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 400 0 0 {name=MRP l=4.8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 370 0 1 {name=l45 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 400 0 0 {name=l46 sig_type=std_logic lab=vpg}
-C {lab_pin.sym} 1620 430 0 1 {name=l47 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 1620 400 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {same as MS: the replica must pass I0 / 16 to pull hold low} 1740 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 100 0 0 {name=MH0 l=200u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 70 0 1 {name=l49 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2380 100 0 0 {name=l50 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2420 130 0 1 {name=l51 sig_type=std_logic lab=hh0}
-C {lab_pin.sym} 2420 100 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {W=0.5u L=200u: with MH1, 5 nA at 0.9 V and 125 C, more than the replica passes while the core current is a few nA} 2540 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 250 0 0 {name=MH1 l=200u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 220 0 1 {name=l53 sig_type=std_logic lab=hh0}
-C {lab_pin.sym} 2380 250 0 0 {name=l54 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2420 280 0 1 {name=l55 sig_type=std_logic lab=hh1}
-C {lab_pin.sym} 2420 250 0 1 {name=l56 sig_type=std_logic lab=vdd}
-T {same as MH0} 2540 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 400 0 0 {name=MHS l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 370 0 1 {name=l57 sig_type=std_logic lab=hh1}
-C {lab_pin.sym} 2380 400 0 0 {name=l58 sig_type=std_logic lab=ready}
-C {lab_pin.sym} 2420 430 0 1 {name=l59 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 2420 400 0 1 {name=l60 sig_type=std_logic lab=vdd}
-T {W=1u L=0.5u: drops MH0 and MH1 once ready, for hysteresis} 2540 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3200 250 0 0 {name=CH model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 3200 220 0 1 {name=l61 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3200 280 0 1 {name=l62 sig_type=std_logic lab=hold}
-T {30u x 30u: 1.35 pF, so that a fast ramp lifts hold with vdd against the channel charge of MH0 and MH1} 3340 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3200 700 0 0 {name=CR model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {lab_pin.sym} 3200 670 0 1 {name=l63 sig_type=std_logic lab=ready}
-C {lab_pin.sym} 3200 730 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {10u x 10u: keeps ready low on a fast ramp against the drain of MIP} 3340 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3520 800 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 3520 770 0 1 {name=l65 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 3520 830 0 1 {name=l66 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3640 800 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 3640 770 0 1 {name=l67 sig_type=std_logic lab=vgr}
-C {lab_pin.sym} 3640 830 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {wire loads} 3400 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 600 0 0 {name=MIP l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 570 0 1 {name=l69 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2380 600 0 0 {name=l70 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 2420 630 0 1 {name=l71 sig_type=std_logic lab=ready}
-C {lab_pin.sym} 2420 600 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {W=1u L=1u: weak, so that the inverter switches low} 2540 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 750 0 0 {name=MIN l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 720 0 1 {name=l73 sig_type=std_logic lab=ready}
-C {lab_pin.sym} 2380 750 0 0 {name=l74 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 2420 780 0 1 {name=l75 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2420 750 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {W=4u L=0.5u} 2540 740 0 0 0.2 0.2 {}
+T {KICK} -20 -620 0 0 0.4 0.4 {}
+T {SUPPLY DETECTOR} 1130 -620 0 0 0.4 0.4 {}
+T {HOLD AND READY} 2230 -620 0 0 0.4 0.4 {}
+T {In triode or off by design: MN2 (triode once the core runs), MK (off once the core runs), MRT and MRM (triode while ready),
+MH0 and MH1 (no current once ready), MHS, MIP and MIN (switches)} -300 -700 0 0 0.2 0.2 {}
+T {W=0.5u L=4.8u:
+senses I0 / 16} 145 -420 0 0 0.2 0.2 {}
+T {W=1u L=10u: mirror
+input, long L} -110 -10 0 1 0.2 0.2 {}
+T {W=2u L=10u: twice
+the sense current} 495 -20 0 0 0.2 0.2 {}
+T {W=0.5u L=200u: weak
+pull-up, about 0.2 uA} 495 -420 0 0 0.2 0.2 {}
+T {W=0.5u L=80u: kick held
+under the master current} 845 -20 0 0 0.2 0.2 {}
+T {W=0.5u L=4.8u:
+I0 / 16 into MRQ} 1295 -420 0 0 0.2 0.2 {}
+T {W=2u L=2u: diode,
+its Vgs falls with T} 1185 60 0 0 0.2 0.2 {}
+T {W=0.625u L=3u: I0 / 8
+at most, none before
+the core runs} 1645 -420 0 0 0.2 0.2 {}
+T {W=1u L=13u: strong inversion,
+Vsg rises with T as the
+Vgs of MRQ falls} 1645 -300 0 0 0.2 0.2 {}
+T {MRD, MRM: W=1u L=10u, mirror} 1545 60 0 0 0.2 0.2 {}
+T {W=0.5u L=4.8u, as MS: the
+replica must pass I0 / 16
+to pull hold low} 1995 -420 0 0 0.2 0.2 {}
+T {MH0, MH1: W=0.5u L=200u,
+5 nA at 0.9 V and 125 C, more
+than the replica passes while
+the core current is a few nA} 2395 -440 0 0 0.2 0.2 {}
+T {W=1u L=0.5u: drops MH0
+and MH1 once ready,
+for hysteresis} 2395 -235 0 0 0.2 0.2 {}
+T {30u x 30u: 1.35 pF, so that a
+fast ramp lifts hold with vdd
+against the channel charge
+of MH0 and MH1} 2770 -320 0 0 0.2 0.2 {}
+T {W=1u L=1u: weak, so that
+the inverter switches low} 3245 -265 0 0 0.2 0.2 {}
+T {W=4u L=0.5u} 3245 -60 0 0 0.2 0.2 {}
+T {10u x 10u: keeps ready low on
+a fast ramp against the drain of MIP} 3570 -20 0 0 0.2 0.2 {}
+T {Estimated wire loads until the cell is drawn} 3900 -20 0 0 0.2 0.2 {}
+N 3130 -500 3150 -500 {lab=vdd}
+N 4050 160 4100 160 {lab=vss}
+N 1480 -460 1830 -460 {lab=vpg}
+N 20 -500 20 -430 {lab=vdd}
+N 20 -400 30 -400 {lab=vdd}
+N 30 -500 30 -400 {lab=vdd}
+N -20 -460 -20 -400 {lab=vpg}
+N 20 -60 20 -30 {lab=sense}
+N 20 -60 200 -60 {lab=sense}
+N 200 -60 200 0 {lab=sense}
+N 200 0 330 0 {lab=sense}
+N 10 0 20 0 {lab=vss}
+N 10 0 10 160 {lab=vss}
+N 20 30 20 160 {lab=vss}
+N 370 0 380 0 {lab=vss}
+N 380 0 380 160 {lab=vss}
+N 370 30 370 160 {lab=vss}
+N 370 -500 370 -430 {lab=vdd}
+N 370 -400 380 -400 {lab=vdd}
+N 380 -500 380 -400 {lab=vdd}
+N 370 -150 370 -30 {lab=kick}
+N 370 -150 660 -150 {lab=kick}
+N 660 -150 660 0 {lab=kick}
+N 660 0 680 0 {lab=kick}
+N 720 -460 720 -30 {lab=vpg}
+N 720 0 730 0 {lab=vss}
+N 730 0 730 160 {lab=vss}
+N 720 30 720 160 {lab=vss}
+N 1170 -500 1170 -430 {lab=vdd}
+N 1170 -400 1180 -400 {lab=vdd}
+N 1180 -500 1180 -400 {lab=vdd}
+N 1130 -460 1130 -400 {lab=vpg}
+N 1170 -60 1170 -30 {lab=vgr}
+N 1170 -60 1250 -60 {lab=vgr}
+N 1250 -60 1250 0 {lab=vgr}
+N 1210 0 1250 0 {lab=vgr}
+N 1250 -280 1480 -280 {lab=vgr}
+N 1160 0 1170 0 {lab=vss}
+N 1160 0 1160 160 {lab=vss}
+N 1170 30 1170 160 {lab=vss}
+N 1520 -500 1520 -430 {lab=vdd}
+N 1520 -400 1530 -400 {lab=vdd}
+N 1530 -500 1530 -400 {lab=vdd}
+N 1480 -460 1480 -400 {lab=vpg}
+N 1520 -340 1520 -310 {lab=rs}
+N 1520 -280 1530 -280 {lab=rs}
+N 1530 -340 1530 -280 {lab=rs}
+N 1520 -340 1530 -340 {lab=rs}
+N 1520 -60 1520 -30 {lab=rd}
+N 1520 -60 1620 -60 {lab=rd}
+N 1620 -60 1620 0 {lab=rd}
+N 1620 0 1830 0 {lab=rd}
+N 1510 0 1520 0 {lab=vss}
+N 1510 0 1510 160 {lab=vss}
+N 1520 30 1520 160 {lab=vss}
+N 1870 0 1880 0 {lab=vss}
+N 1880 0 1880 160 {lab=vss}
+N 1870 30 1870 160 {lab=vss}
+N 1870 -500 1870 -430 {lab=vdd}
+N 1870 -400 1880 -400 {lab=vdd}
+N 1880 -500 1880 -400 {lab=vdd}
+N 1830 -460 1830 -400 {lab=vpg}
+N 1870 -150 1870 -30 {lab=hold}
+N 2650 -150 3060 -150 {lab=hold}
+N 2270 -500 2270 -450 {lab=vdd}
+N 2270 -420 2280 -420 {lab=vdd}
+N 2280 -500 2280 -420 {lab=vdd}
+N 2270 -390 2270 -350 {lab=hh0}
+N 2270 -320 2280 -320 {lab=vdd}
+N 2280 -420 2280 -320 {lab=vdd}
+N 2270 -290 2270 -250 {lab=hh1}
+N 2270 -220 2280 -220 {lab=vdd}
+N 2280 -320 2280 -220 {lab=vdd}
+N 2270 -190 2270 -150 {lab=hold}
+N 2650 -500 2650 -330 {lab=vdd}
+N 2650 -270 2650 -150 {lab=hold}
+N 3120 -500 3120 -280 {lab=vdd}
+N 3120 -250 3130 -250 {lab=vdd}
+N 3130 -500 3130 -250 {lab=vdd}
+N 3060 -250 3080 -250 {lab=hold}
+N 3060 -150 3060 -50 {lab=hold}
+N 3060 -50 3080 -50 {lab=hold}
+N 3120 -150 3120 -80 {lab=ready}
+N 3450 -150 3700 -150 {lab=ready}
+N 3120 -20 3120 160 {lab=vss}
+N 3120 -50 3130 -50 {lab=vss}
+N 3130 -50 3130 160 {lab=vss}
+N 3450 -150 3450 -30 {lab=ready}
+N 3450 30 3450 160 {lab=vss}
+N 3950 120 3950 160 {lab=vss}
+N 4050 120 4050 160 {lab=vss}
+N -300 -500 20 -500 {lab=vdd}
+N 20 -500 30 -500 {lab=vdd}
+N -300 -460 -20 -460 {lab=vpg}
+N 20 -370 20 -60 {lab=sense}
+N 60 0 200 0 {lab=sense}
+N -300 160 10 160 {lab=vss}
+N 10 160 20 160 {lab=vss}
+N 370 160 380 160 {lab=vss}
+N 20 160 370 160 {lab=vss}
+N 30 -500 370 -500 {lab=vdd}
+N 370 -500 380 -500 {lab=vdd}
+N 370 -370 370 -150 {lab=kick}
+N -20 -460 720 -460 {lab=vpg}
+N 720 160 730 160 {lab=vss}
+N 380 160 720 160 {lab=vss}
+N 380 -500 1170 -500 {lab=vdd}
+N 1170 -500 1180 -500 {lab=vdd}
+N 720 -460 1130 -460 {lab=vpg}
+N 1170 -370 1170 -60 {lab=vgr}
+N 1250 -280 1250 -60 {lab=vgr}
+N 730 160 1160 160 {lab=vss}
+N 1160 160 1170 160 {lab=vss}
+N 1180 -500 1520 -500 {lab=vdd}
+N 1520 -500 1530 -500 {lab=vdd}
+N 1130 -460 1480 -460 {lab=vpg}
+N 1520 -370 1520 -340 {lab=rs}
+N 1520 -250 1520 -60 {lab=rd}
+N 1560 0 1620 0 {lab=rd}
+N 1170 160 1510 160 {lab=vss}
+N 1510 160 1520 160 {lab=vss}
+N 1870 160 1880 160 {lab=vss}
+N 1520 160 1870 160 {lab=vss}
+N 1530 -500 1870 -500 {lab=vdd}
+N 1870 -500 1880 -500 {lab=vdd}
+N 1870 -370 1870 -150 {lab=hold}
+N 3060 -250 3060 -150 {lab=hold}
+N 1880 -500 2270 -500 {lab=vdd}
+N 2270 -500 2280 -500 {lab=vdd}
+N 1870 -150 2270 -150 {lab=hold}
+N 2280 -500 2650 -500 {lab=vdd}
+N 2270 -150 2650 -150 {lab=hold}
+N 2650 -500 3120 -500 {lab=vdd}
+N 3120 -500 3130 -500 {lab=vdd}
+N 3120 -220 3120 -150 {lab=ready}
+N 1880 160 3120 160 {lab=vss}
+N 3120 160 3130 160 {lab=vss}
+N 3120 -150 3450 -150 {lab=ready}
+N 3130 160 3450 160 {lab=vss}
+N 3450 160 3950 160 {lab=vss}
+N 3950 160 4050 160 {lab=vss}
+C {iopin.sym} -300 -500 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -300 160 0 1 {name=p2 lab=vss}
+C {iopin.sym} -300 -460 0 1 {name=p3 lab=vpg}
+C {opin.sym} 3700 -150 0 0 {name=p4 lab=ready}
+C {lab_wire.sym} 20 -200 0 1 {name=l1 sig_type=std_logic lab=sense}
+C {lab_wire.sym} 520 -150 0 0 {name=l2 sig_type=std_logic lab=kick}
+C {lab_wire.sym} 1400 -280 0 0 {name=l3 sig_type=std_logic lab=vgr}
+C {lab_wire.sym} 1520 -355 0 1 {name=l4 sig_type=std_logic lab=rs}
+C {lab_wire.sym} 1520 -150 0 1 {name=l5 sig_type=std_logic lab=rd}
+C {lab_wire.sym} 2100 -150 0 0 {name=l6 sig_type=std_logic lab=hold}
+C {lab_wire.sym} 2270 -370 0 1 {name=l7 sig_type=std_logic lab=hh0}
+C {lab_wire.sym} 2270 -270 0 1 {name=l8 sig_type=std_logic lab=hh1}
+C {lab_pin.sym} 330 -400 0 0 {name=l9 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2230 -420 0 0 {name=l10 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2230 -320 0 0 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2230 -220 0 0 {name=l12 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 3950 60 0 0 {name=l13 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 4050 60 0 0 {name=l14 sig_type=std_logic lab=vgr}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=MS l=4.8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 0 0 1 {name=MN1 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 350 0 0 0 {name=MN2 l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 350 -400 0 0 {name=MU l=200u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=MK l=80u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1150 -400 0 0 {name=MRG l=4.8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1190 0 0 1 {name=MRQ l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -400 0 0 {name=MRT l=3u w=0.625u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -280 0 0 {name=MRR l=13u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1540 0 0 1 {name=MRD l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1850 0 0 0 {name=MRM l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1850 -400 0 0 {name=MRP l=4.8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2250 -420 0 0 {name=MH0 l=200u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2250 -320 0 0 {name=MH1 l=200u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2250 -220 0 0 {name=MHS l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2650 -300 0 0 {name=CH model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -250 0 0 {name=MIP l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 -50 0 0 {name=MIN l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3450 0 0 0 {name=CR model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3950 90 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 4050 90 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
