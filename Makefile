@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM   := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 TYPICAL  := --corner tt --at temp=27 --at vdd=3.3
 
-.PHONY: all netlist layout layout-png typical check test signoff pending core-tempco npn-mismatch buffer-step buffer-hold psrr-quiet-gates spread-families crossings sweeps clean
+.PHONY: all netlist layout layout-png plots area typical check test signoff pending core-tempco npn-mismatch buffer-step buffer-hold psrr-quiet-gates spread-families crossings sweeps clean
 
 all: typical
 
@@ -38,6 +38,22 @@ build/layout/doric_buffer.gds: layout/doric_buffer.tcl
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) doc/img/layout_png.py
+
+# DATASHEET
+# Fresh runs at tt for the datasheet's plots, then the plots themselves
+PLOT_AT := --at temp=27 --at vdd=3.3
+PLOT_RUNS := trim trim2 noise model
+PLOT_RUNS_AT := psrr buffer_loop core_loop startup_1us startup_1ms
+
+plots: netlist layout
+	@for bench in $(PLOT_RUNS); do signoff sim signoff/doric_ref.toml $$bench --corner tt | tail -1 || exit 1; done
+	@for bench in $(PLOT_RUNS_AT); do signoff sim signoff/doric_ref.toml $$bench --corner tt $(PLOT_AT) | tail -1 || exit 1; done
+	$(PYTHON) doc/img/plots.py
+	$(KLAYOUT_PYTHON) doc/img/layout_png.py
+
+# The drawn buffer's area from the signoff report, the other cells estimated
+area: netlist
+	$(PYTHON) -m doric_ref.area $(CELLS)
 
 # TYPICAL
 typical: netlist layout
