@@ -160,6 +160,31 @@ def ladder_figures(outputs):
     return step_max_pct, span_pct
 
 
+# TEMPERATURE COEFFICIENT AND LINE REGULATION
+
+def box_tempco_ppm(temperature, output, nominal=1.200):
+    """Box-method temperature coefficient: output range over temperature range, in ppm/C of nominal."""
+    temperature = np.asarray(temperature, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if temperature.size < 2 or temperature.size != output.size or not np.all(np.isfinite(output)):
+        raise MeasureError("a box tempco needs matching finite temperature and output of two points or more")
+    span_c = float(np.max(temperature) - np.min(temperature))
+    if span_c <= 0:
+        raise MeasureError("a box tempco needs more than one temperature")
+    return float((np.max(output) - np.min(output)) / (nominal * span_c) * 1e6)
+
+
+def line_regulation_mv_per_v(low, high, supply_low, supply_high):
+    """Largest output change between two supplies over a sweep, in mV per V of supply."""
+    low = np.asarray(low, dtype=float)
+    high = np.asarray(high, dtype=float)
+    if low.size == 0 or low.shape != high.shape or not np.all(np.isfinite(low)) or not np.all(np.isfinite(high)):
+        raise MeasureError("line regulation needs two finite sweeps of one length")
+    if supply_high <= supply_low:
+        raise MeasureError(f"supplies {supply_low} and {supply_high} V are not in rising order")
+    return float(np.max(np.abs(high - low)) / (supply_high - supply_low) * 1e3)
+
+
 # SETTLING
 
 def supply_crossing_time(start, ramp, vdd, threshold=2.7):

@@ -255,3 +255,39 @@ def test_first_analysis_at_the_corner_temperature_fails():
 def test_log_without_an_analysis_temperature_fails(text):
     with pytest.raises(measure.MeasureError, match="no analysis temperature"):
         measure.check_first_analysis_at(text, 27)
+
+
+# TEMPERATURE COEFFICIENT AND LINE REGULATION
+
+def test_box_tempco_of_a_bow():
+    temperature = np.linspace(-40, 125, 67)
+    # 1.65 mV peak to peak over 165 C around 1.2 V is 8.33 ppm/C
+    output = 1.2 + 1.65e-3 * ((temperature - 42.5) / 82.5) ** 2 - 0.8e-3
+    assert measure.box_tempco_ppm(temperature, output) == pytest.approx(1.65e-3 / (1.2 * 165) * 1e6, rel=1e-6)
+
+
+def test_box_tempco_ignores_sweep_direction():
+    temperature = np.linspace(125, -40, 34)
+    output = 1.2 + 2e-6 * temperature
+    assert measure.box_tempco_ppm(temperature, output) == pytest.approx(2e-6 / 1.2 * 1e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("temperature, output", [([27], [1.2]), ([27, 27], [1.2, 1.21]), ([0, 1], [1.2]),
+                                                 ([0, 1], [1.2, float("nan")])])
+def test_box_tempco_refuses_bad_sweeps(temperature, output):
+    with pytest.raises(MeasureError):
+        measure.box_tempco_ppm(temperature, output)
+
+
+@pytest.mark.parametrize("low, high", [([1.2000, 1.2010], [1.2009, 1.2010]), ([1.2000, 1.2010], [1.2000, 1.2001])])
+def test_line_regulation_takes_the_worst_point_either_way(low, high):
+    # 0.9 mV over 0.9 V at one point and less at the other, in either order and sign
+    assert measure.line_regulation_mv_per_v(low, high, 2.7, 3.6) == pytest.approx(1.0, rel=1e-6)
+    assert measure.line_regulation_mv_per_v(high, low, 2.7, 3.6) == pytest.approx(1.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("low, high, supplies", [([1.2], [1.2, 1.2], (2.7, 3.6)), ([], [], (2.7, 3.6)),
+                                                 ([1.2], [1.2], (3.6, 2.7)), ([1.2], [float("inf")], (2.7, 3.6))])
+def test_line_regulation_refuses_bad_input(low, high, supplies):
+    with pytest.raises(MeasureError):
+        measure.line_regulation_mv_per_v(low, high, *supplies)
