@@ -4,10 +4,7 @@ from pathlib import Path
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 CASE = REPOSITORY / "tests" / "cases" / "doric_ref_pins.sch"
-
-# The macro's pins with the gain trim, as spice/doric_ref.spice declares them
-# once the gain trim is merged there.
-MACRO_SUBCKT = ".subckt doric_ref vdd vss vref trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 gain3 gain4"
+TOP_LEVEL = REPOSITORY / "spice" / "doric_ref.spice"
 
 # Net that the test case places on each pin of the symbol
 CASE_NETS = {
@@ -27,10 +24,12 @@ CASE_NETS = {
 }
 
 
-def subckt_pins(line):
-    fields = line.split()
-    assert fields[:2] == [".subckt", "doric_ref"], line
-    return fields[2:]
+def macro_pins():
+    """Pins of the .subckt doric_ref line of the hand-written top level."""
+    lines = [line.split() for line in TOP_LEVEL.read_text().splitlines()]
+    declarations = [fields[2:] for fields in lines if fields[:2] == [".subckt", "doric_ref"]]
+    assert len(declarations) == 1, f"{TOP_LEVEL} declares doric_ref {len(declarations)} times"
+    return declarations[0]
 
 
 def netlist_case(folder):
@@ -55,7 +54,7 @@ def test_symbol_nets_follow_the_macro_pin_order(tmp_path):
     assert len(instances) == 1, lines
     instance = instances[0]
     assert instance[-1] == "doric_ref"
-    expected = [CASE_NETS[pin] for pin in subckt_pins(MACRO_SUBCKT)]
+    expected = [CASE_NETS[pin] for pin in macro_pins()]
     assert instance[1:-1] == expected
 
 
@@ -65,6 +64,6 @@ def test_symbol_leaves_the_macro_to_the_spice_top_level(tmp_path):
 
 
 def test_case_names_every_macro_pin_once():
-    pins = subckt_pins(MACRO_SUBCKT)
+    pins = macro_pins()
     assert sorted(pins) == sorted(CASE_NETS)
     assert len(set(CASE_NETS.values())) == len(CASE_NETS)
