@@ -4,6 +4,10 @@ K {}
 V {}
 S {}
 E {}
+T {DRIVER AND MASTER} -120 -500 0 0 0.4 0.4 {}
+T {CASCODE BIAS} 330 -500 0 0 0.4 0.4 {}
+T {BRANCHES A, B, C AND BIAS OUTPUT} 860 -500 0 0 0.4 0.4 {}
+T {LOOP COMPENSATION} -560 0 0 0 0.4 0.4 {}
 T {W=2.5u L=3u: half a unit,
 4 uA sets vpg} -130 -320 0 1 0.2 0.2 {}
 T {W=5u L=1u: matches the Vsd of the units} -130 -195 0 1 0.2 0.2 {}
