@@ -46,8 +46,12 @@ PLOT_RUNS := trim trim2 noise model
 PLOT_RUNS_AT := psrr buffer_loop core_loop startup_1us startup_1ms
 
 plots: netlist layout
-	@for bench in $(PLOT_RUNS); do signoff sim signoff/doric_ref.toml $$bench --corner tt | tail -1 || exit 1; done
-	@for bench in $(PLOT_RUNS_AT); do signoff sim signoff/doric_ref.toml $$bench --corner tt $(PLOT_AT) | tail -1 || exit 1; done
+	@mkdir -p build/plots
+	@for bench in $(PLOT_RUNS) $(PLOT_RUNS_AT); do \
+	  at=; case " $(PLOT_RUNS_AT) " in *" $$bench "*) at="$(PLOT_AT)";; esac; \
+	  echo "signoff sim $$bench --corner tt $$at"; \
+	  signoff sim signoff/doric_ref.toml $$bench --corner tt $$at >build/plots/$$bench.txt 2>&1 || { tail -5 build/plots/$$bench.txt; exit 1; }; \
+	done
 	$(PYTHON) doc/img/plots.py
 	$(KLAYOUT_PYTHON) doc/img/layout_png.py
 
