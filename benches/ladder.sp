@@ -3,6 +3,11 @@ doric-ref trim ladder, every code
 .include benches/fixture.spice
 .param code=16
 .options method=gear reltol=1e-4
+* ready seeded high. From scratch at tt, 27 C and 3.3 V the operating point
+* failed at trim code 25 (time step too small at the core's Q2 units) and
+* settled with ready low at gain code 0. A nodeset only seeds the Newton
+* iteration; the start-up benches show the macro reaching this state.
+.nodeset v(xdut.xopen.ready)={vdd}
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
