@@ -20,7 +20,7 @@ MACRO_DECK = """doric-ref {title}
 vsupply supply 0 {supply}
 rsupply supply vdd 1
 xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 gain3 gain4 doric_ref
-xpins vdd 0 vref trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 gain3 gain4 doric_pins code={code}
+xpins vdd 0 vref trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 gain3 gain4 doric_pins code={code} gain={gain}
 
 .control
 {control}
@@ -40,10 +40,10 @@ def run_folder():
     return Path(os.environ["SIGNOFF_DIR"])
 
 
-def macro_deck(title, control, settings=".options method=gear reltol=1e-4", supply="{vdd}", code="16"):
+def macro_deck(title, control, settings=".options method=gear reltol=1e-4", supply="{vdd}", code="16", gain="16"):
     """A deck of the whole macro through signoff's header and netlists."""
     return MACRO_DECK.format(title=title, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                             root=ROOT, settings=settings, supply=supply, code=code, control=control)
+                             root=ROOT, settings=settings, supply=supply, code=code, gain=gain, control=control)
 
 
 def simulate(folder, name, text):

@@ -17,7 +17,7 @@ SUPPLIES = (2.7, 3.3, 3.6)
 TEMPERATURES = (125, -40, -5)
 MATCH_V = 1e-6
 
-SETTINGS = """.param vsupply={supply} code=16
+SETTINGS = """.param vsupply={supply} code=16 gain=16
 * gmin below its 1e-12 default: one ss_cold sample's temperature sweep
 * otherwise stopped between -40 and -30 C with a time step too small, after
 * gmin and source stepping had failed. It only makes the run more exact.
@@ -34,6 +34,7 @@ print reading > reading.txt
 """
 
 SWEEP = """alterparam code = {code}
+alterparam gain = {gain}
 alterparam vsupply = {supply}
 reset
 dc temp {start} {stop} {step}
@@ -51,9 +52,37 @@ def read_reading(folder):
     return float(words[2])
 
 
-def deck(title, supply, sweeps):
-    settings = SETTINGS.format(supply=supply, temperature=TRIM_TEMPERATURE)
-    return macro_deck(f"production trim, {title}", READING + sweeps, settings, supply="{vsupply}", code="{code}")
+def deck(title, supply, sweeps, temperature=TRIM_TEMPERATURE):
+    settings = SETTINGS.format(supply=supply, temperature=temperature)
+    return macro_deck(f"production trim, {title}", READING + sweeps, settings, supply="{vsupply}", code="{code}",
+                      gain="{gain}")
+
+
+def sweeps(code, gain=trim.MID_CODE):
+    start, stop, step = TEMPERATURES
+    return "".join(SWEEP.format(code=code, gain=gain, supply=supply, start=start, stop=stop, step=step, index=index)
+                   for index, supply in enumerate(SUPPLIES))
+
+
+def worst_sweep_error_pct(folder):
+    """Largest error over the trimmed sweeps at every supply, in % of the target."""
+    start, stop, step = TEMPERATURES
+    worst = 0.0
+    for index, supply in enumerate(SUPPLIES):
+        columns = list(read_wrdata(folder / f"sweep_{index}.txt").values())
+        temperature, output = columns[0], columns[1]
+        if temperature.size != int(round((stop - start) / step)) + 1:
+            raise BenchError(f"sweep at {supply} V has {temperature.size} points")
+        error = np.abs(output - trim.TARGET_V) / trim.TARGET_V * 100
+        worst = max(worst, float(np.max(error)))
+        print(f"sweep {supply} V: {np.min(output):.5f} to {np.max(output):.5f} V")
+    return worst
+
+
+def check_same_part(folder, reading):
+    repeated = read_reading(folder)
+    if abs(repeated - reading) > MATCH_V:
+        raise BenchError(f"the second run drew another part: {reading:.7f} V, then {repeated:.7f} V")
 
 
 def main():
@@ -66,24 +95,10 @@ def main():
     result = trim.trim_code(untrimmed)
 
     # TRIMMED SWEEP
-    start, stop, step = TEMPERATURES
-    sweeps = "".join(SWEEP.format(code=result.code, supply=supply, start=start, stop=stop, step=step, index=index)
-                     for index, supply in enumerate(SUPPLIES))
-    log = simulate(folder, "trimmed", deck(f"code {result.code}", TRIM_SUPPLY, sweeps))
+    log = simulate(folder, "trimmed", deck(f"code {result.code}", TRIM_SUPPLY, sweeps(result.code)))
     check_first_analysis_at(log, TRIM_TEMPERATURE, "trimmed.log")
-    repeated = read_reading(folder)
-    if abs(repeated - untrimmed) > MATCH_V:
-        raise BenchError(f"the second run drew another part: {untrimmed:.7f} V, then {repeated:.7f} V")
-
-    worst = 0.0
-    for index, supply in enumerate(SUPPLIES):
-        columns = list(read_wrdata(folder / f"sweep_{index}.txt").values())
-        temperature, output = columns[0], columns[1]
-        if temperature.size != int(round((stop - start) / step)) + 1:
-            raise BenchError(f"sweep at {supply} V has {temperature.size} points")
-        error = np.abs(output - trim.TARGET_V) / trim.TARGET_V * 100
-        worst = max(worst, float(np.max(error)))
-        print(f"sweep {supply} V: {np.min(output):.5f} to {np.max(output):.5f} V")
+    check_same_part(folder, untrimmed)
+    worst = worst_sweep_error_pct(folder)
 
     print(f"reading_temp_c = {reading_c:g}")
     print(f"vref_untrimmed_v = {untrimmed:.6f}")
