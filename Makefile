@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM   := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 TYPICAL  := --corner tt --at temp=27 --at vdd=3.3
 
-.PHONY: all netlist layout layout-png typical check test signoff pending core-tempco npn-mismatch buffer-step buffer-hold psrr-quiet-gates spread-families crossings sweeps clean
+.PHONY: all netlist layout layout-png typical check test signoff pending model-parameters trim-yield core-tempco npn-mismatch buffer-step buffer-hold psrr-quiet-gates spread-families crossings sweeps clean
 
 all: typical
 
@@ -64,6 +64,27 @@ signoff: netlist layout
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# MODEL
+# The typical parameter set comes from the model bench's run at tt.
+MODEL_RUN := build/signoff/doric_ref.sim.model/spec/model
+
+model-parameters: netlist layout
+	signoff sim signoff/doric_ref.toml model --corner tt
+	cp $(MODEL_RUN)/tt/parameters.json doric_ref/parameters/tt.json
+
+# Trim yield of 1,000 parts a corner, drawn from the model's spread at that
+# corner, after the one- and the two-temperature trim (results in doc/notes.rst)
+MODEL_CORNERS := tt ss_cold ff_hot
+
+trim-yield: netlist layout
+	@mkdir -p build/model
+	@for corner in $(MODEL_CORNERS); do \
+	  signoff sim signoff/doric_ref.toml model --corner $$corner >build/model/$$corner.txt 2>&1 || { tail -5 build/model/$$corner.txt; exit 1; }; \
+	  grep -E '^model ' build/model/$$corner.txt; \
+	  cp $(MODEL_RUN)/$$corner/parameters.json build/model/$$corner.json; \
+	done
+	$(PYTHON) -m doric_ref.trim_yield $(MODEL_CORNERS:%=build/model/%.json)
 
 # DESIGN SWEEPS, outside CI, results in doc/notes.rst
 core-tempco: netlist
