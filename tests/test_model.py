@@ -221,3 +221,17 @@ def test_read_printed(tmp_path):
         model_bench.read_printed(path, ("code", "tap_v"))
     with pytest.raises(BenchError):
         model_bench.read_printed(tmp_path / "absent.txt", ("code",))
+
+
+def test_sweep_columns_rising_and_checked(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(" temp-sweep v(vref)\n 125 1.201\n 42.5 1.202\n -40 1.199\n")
+    grid = (-40.0, 42.5, 125.0)
+    assert list(model_bench.sweep_columns(path, ("vref",), grid)["vref"]) == [1.199, 1.202, 1.201]
+    with pytest.raises(BenchError, match="grid"):
+        model_bench.sweep_columns(path, ("vref",), (-40.0, 27.0, 125.0))
+    with pytest.raises(BenchError, match="expected"):
+        model_bench.sweep_columns(path, ("vref", "tap"), grid)
+    path.write_text(" temp-sweep v(vref)\n 125 1.201\n 42.5 nan\n -40 1.199\n")
+    with pytest.raises(MeasureError):
+        model_bench.sweep_columns(path, ("vref",), grid)
