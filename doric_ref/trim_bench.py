@@ -52,8 +52,8 @@ def read_reading(folder):
     return float(words[2])
 
 
-def deck(title, supply, sweeps, temperature=TRIM_TEMPERATURE):
-    settings = SETTINGS.format(supply=supply, temperature=temperature)
+def deck(title, supply, sweeps, temperature=TRIM_TEMPERATURE, seeds=""):
+    settings = SETTINGS.format(supply=supply, temperature=temperature) + seeds
     return macro_deck(f"production trim, {title}", READING + sweeps, settings, supply="{vsupply}", code="{code}",
                       gain="{gain}")
 
