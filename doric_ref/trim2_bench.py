@@ -10,16 +10,46 @@ from doric_ref.trim_bench import TRIM_SUPPLY, TRIM_TEMPERATURE, check_same_part,
     worst_sweep_error_pct
 
 # The second reading's temperature. It sits 83 C from the first, so a reading
-# error reaches the ends of the range amplified at most 1.18 times, and it
-# keeps the handler 15 C below the top of the range, whose own error of a few
-# degrees would otherwise read as a PTAT error taken outside the model's range.
+# error reaches the ends of the range amplified at most 1.18 times, and a
+# handler a few degrees off still reads the part inside the range that the
+# model is fitted over.
 HOT_TEMPERATURE = 110
 
-# From scratch at 110 C the operating point of a tt sample failed with a time
-# step too small at the core's Q2 units after gmin and source stepping. The
-# nodeset only seeds the Newton iteration.
-SEEDS = """
-.nodeset v(xdut.xopen.ready)={vsupply}"""
+# STARTING GUESSES
+# From scratch, the macro's operating point fails now and then with a time
+# step too small at the core's Q2 units after gmin and source stepping: a tt
+# sample at 110 C, an ss_cold sample's sweep at 3.6 V from 125 C, another
+# ss_cold sample at 27 C with the designed state seeded. Each deck is tried
+# with ready seeded high, then with the designed state as buffer_loop seeds
+# it, then bare. A nodeset only seeds the Newton iteration, and every reading
+# is checked against the part's own mid-code reading.
+SEEDS = (
+    """
+.nodeset v(xdut.xopen.ready)={vsupply}""",
+    """
+.nodeset v(xdut.xopen.ready)={vsupply} v(xdut.xopen.vpg)={vsupply-1.18} v(xdut.vdrv)=0.84 v(xdut.xopen.ibias)=0.94
+.nodeset v(xdut.xopen.tap)=1.042 v(vref)=1.200 v(xdut.fb)=1.042 v(xdut.xopen.ina)=0.77 v(xdut.xopen.inb)=0.77""",
+    "",
+)
+
+
+# Another starting guess can land the same part's operating point a few uV
+# away, inside reltol, where another mismatch draw moves it by millivolts.
+MATCH_V = 50e-6
+
+
+def simulate_seeded(folder, name, title, sweep_text="", temperature=TRIM_TEMPERATURE):
+    failures = []
+    for index, seeds in enumerate(SEEDS):
+        try:
+            log = simulate(folder, name, deck(title, TRIM_SUPPLY, sweep_text, temperature=temperature, seeds=seeds))
+        except BenchError as error:
+            failures.append(str(error))
+            continue
+        if index:
+            print(f"{name}: operating point found with starting guess {index + 1} of {len(SEEDS)}")
+        return log
+    raise BenchError(f"{name}: no starting guess gave an operating point; last: {failures[-1]}")
 
 
 def main():
@@ -27,11 +57,11 @@ def main():
     started = time.monotonic()
 
     # READINGS AT MID CODES
-    log = simulate(folder, "reading_27", deck("reading at mid codes, 27 C", TRIM_SUPPLY, "", seeds=SEEDS))
+    log = simulate_seeded(folder, "reading_27", "reading at mid codes, 27 C")
     reading_c = check_first_analysis_at(log, TRIM_TEMPERATURE, "reading_27.log")
     reading_27 = read_reading(folder)
-    log = simulate(folder, "reading_hot", deck(f"reading at mid codes, {HOT_TEMPERATURE} C", TRIM_SUPPLY, "",
-                                               temperature=HOT_TEMPERATURE, seeds=SEEDS))
+    log = simulate_seeded(folder, "reading_hot", f"reading at mid codes, {HOT_TEMPERATURE} C",
+                          temperature=HOT_TEMPERATURE)
     hot_c = check_first_analysis_at(log, HOT_TEMPERATURE, "reading_hot.log")
     reading_hot = read_reading(folder)
 
@@ -42,10 +72,10 @@ def main():
     print(f"codes: PTAT {result.ptat_code} ({result.ptat_code:05b}), gain {result.gain_code} ({result.gain_code:05b})")
 
     # TRIMMED SWEEP
-    log = simulate(folder, "trimmed", deck(f"codes {result.ptat_code} and {result.gain_code}", TRIM_SUPPLY,
-                                           sweeps(result.ptat_code, result.gain_code), seeds=SEEDS))
+    log = simulate_seeded(folder, "trimmed", f"codes {result.ptat_code} and {result.gain_code}",
+                          sweeps(result.ptat_code, result.gain_code))
     check_first_analysis_at(log, TRIM_TEMPERATURE, "trimmed.log")
-    check_same_part(folder, reading_27)
+    check_same_part(folder, reading_27, MATCH_V)
     worst = worst_sweep_error_pct(folder)
 
     print(f"reading_temp_c = {reading_c:g}")

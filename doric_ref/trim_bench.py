@@ -79,9 +79,9 @@ def worst_sweep_error_pct(folder):
     return worst
 
 
-def check_same_part(folder, reading):
+def check_same_part(folder, reading, match_v=MATCH_V):
     repeated = read_reading(folder)
-    if abs(repeated - reading) > MATCH_V:
+    if abs(repeated - reading) > match_v:
         raise BenchError(f"the second run drew another part: {reading:.7f} V, then {repeated:.7f} V")
 
 
