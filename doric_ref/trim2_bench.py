@@ -5,8 +5,8 @@ import time
 
 from doric_ref import trim
 from doric_ref.measure import MeasureError, check_first_analysis_at
-from doric_ref.ngspice import BenchError, run_folder, simulate
-from doric_ref.trim_bench import TRIM_SUPPLY, TRIM_TEMPERATURE, check_same_part, deck, read_reading, sweeps, \
+from doric_ref.ngspice import BenchError, run_folder
+from doric_ref.trim_bench import MATCH_V, TRIM_TEMPERATURE, check_same_part, read_reading, simulate_seeded, sweeps, \
     worst_sweep_error_pct
 
 # The second reading's temperature. It sits 83 C from the first, so a reading
@@ -14,42 +14,6 @@ from doric_ref.trim_bench import TRIM_SUPPLY, TRIM_TEMPERATURE, check_same_part,
 # handler a few degrees off still reads the part inside the range that the
 # model is fitted over.
 HOT_TEMPERATURE = 110
-
-# STARTING GUESSES
-# From scratch, the macro's operating point fails now and then with a time
-# step too small at the core's Q2 units after gmin and source stepping: a tt
-# sample at 110 C, an ss_cold sample's sweep at 3.6 V from 125 C, another
-# ss_cold sample at 27 C with the designed state seeded. Each deck is tried
-# with ready seeded high, then with the designed state as buffer_loop seeds
-# it, then bare. A nodeset only seeds the Newton iteration, and every reading
-# is checked against the part's own mid-code reading.
-SEEDS = (
-    """
-.nodeset v(xdut.xopen.ready)={vsupply}""",
-    """
-.nodeset v(xdut.xopen.ready)={vsupply} v(xdut.xopen.vpg)={vsupply-1.18} v(xdut.vdrv)=0.84 v(xdut.xopen.ibias)=0.94
-.nodeset v(xdut.xopen.tap)=1.042 v(vref)=1.200 v(xdut.fb)=1.042 v(xdut.xopen.ina)=0.77 v(xdut.xopen.inb)=0.77""",
-    "",
-)
-
-
-# Another starting guess can land the same part's operating point a few uV
-# away, inside reltol, where another mismatch draw moves it by millivolts.
-MATCH_V = 50e-6
-
-
-def simulate_seeded(folder, name, title, sweep_text="", temperature=TRIM_TEMPERATURE):
-    failures = []
-    for index, seeds in enumerate(SEEDS):
-        try:
-            log = simulate(folder, name, deck(title, TRIM_SUPPLY, sweep_text, temperature=temperature, seeds=seeds))
-        except BenchError as error:
-            failures.append(str(error))
-            continue
-        if index:
-            print(f"{name}: operating point found with starting guess {index + 1} of {len(SEEDS)}")
-        return log
-    raise BenchError(f"{name}: no starting guess gave an operating point; last: {failures[-1]}")
 
 
 def main():

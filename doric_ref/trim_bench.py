@@ -15,7 +15,28 @@ SUPPLIES = (2.7, 3.3, 3.6)
 # already near, where a sweep from -40 C began from scratch at the cold end
 # and lost its operating point on some ss_cold samples.
 TEMPERATURES = (125, -40, -5)
-MATCH_V = 1e-6
+
+# STARTING GUESSES
+# From scratch, the macro's operating point fails now and then with a time
+# step too small at the core's Q1 or Q2 units after gmin and source stepping:
+# four tt samples' sweeps at 2.7 V from 125 C, a tt sample at 110 C, an
+# ss_cold sample's sweep at 3.6 V from 125 C, another ss_cold sample at 27 C
+# with the designed state seeded. Each deck is tried with ready seeded high,
+# then with the designed state as buffer_loop seeds it, then bare. A nodeset
+# only seeds the Newton iteration, and every reading is checked against the
+# part's own mid-code reading.
+SEEDS = (
+    """
+.nodeset v(xdut.xopen.ready)={vsupply}""",
+    """
+.nodeset v(xdut.xopen.ready)={vsupply} v(xdut.xopen.vpg)={vsupply-1.18} v(xdut.vdrv)=0.84 v(xdut.xopen.ibias)=0.94
+.nodeset v(xdut.xopen.tap)=1.042 v(vref)=1.200 v(xdut.fb)=1.042 v(xdut.xopen.ina)=0.77 v(xdut.xopen.inb)=0.77""",
+    "",
+)
+
+# Another starting guess can land the same part's operating point a few uV
+# away, inside reltol, where another mismatch draw moves it by millivolts.
+MATCH_V = 50e-6
 
 SETTINGS = """.param vsupply={supply} code=16 gain=16
 * gmin below its 1e-12 default: one ss_cold sample's temperature sweep
@@ -85,17 +106,31 @@ def check_same_part(folder, reading, match_v=MATCH_V):
         raise BenchError(f"the second run drew another part: {reading:.7f} V, then {repeated:.7f} V")
 
 
+def simulate_seeded(folder, name, title, sweep_text="", temperature=TRIM_TEMPERATURE):
+    failures = []
+    for index, seeds in enumerate(SEEDS):
+        try:
+            log = simulate(folder, name, deck(title, TRIM_SUPPLY, sweep_text, temperature=temperature, seeds=seeds))
+        except BenchError as error:
+            failures.append(str(error))
+            continue
+        if index:
+            print(f"{name}: operating point found with starting guess {index + 1} of {len(SEEDS)}")
+        return log
+    raise BenchError(f"{name}: no starting guess gave an operating point; last: {failures[-1]}")
+
+
 def main():
     folder = run_folder()
 
     # TRIM READING
-    log = simulate(folder, "untrimmed", deck("reading at mid code", TRIM_SUPPLY, ""))
+    log = simulate_seeded(folder, "untrimmed", "reading at mid code")
     reading_c = check_first_analysis_at(log, TRIM_TEMPERATURE, "untrimmed.log")
     untrimmed = read_reading(folder)
     result = trim.trim_code(untrimmed)
 
     # TRIMMED SWEEP
-    log = simulate(folder, "trimmed", deck(f"code {result.code}", TRIM_SUPPLY, sweeps(result.code)))
+    log = simulate_seeded(folder, "trimmed", f"code {result.code}", sweeps(result.code))
     check_first_analysis_at(log, TRIM_TEMPERATURE, "trimmed.log")
     check_same_part(folder, untrimmed)
     worst = worst_sweep_error_pct(folder)
