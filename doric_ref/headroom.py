@@ -121,7 +121,10 @@ def main():
     devices = read_listing((folder / "listing.txt").read_text())
 
     # OPERATING POINT
-    prints = "\n".join(f"print @{device.name}[vsat] >> vsat.txt" for device in devices)
+    # Only the judged devices are printed: ngspice reads the brackets of a
+    # vector instance's name (doric_gain's tree) as an index and stops.
+    judged = [device for device in devices if exempt_reason(device) is None]
+    prints = "\n".join(f"print @{device.name}[vsat] >> vsat.txt" for device in judged)
     log = simulate(folder, "operating_point", macro_deck("operating point, vds less vdsat", "op\n" + prints))
     if "SIGNOFF_TEMP" not in os.environ:
         raise BenchError("SIGNOFF_TEMP not set: run under signoff")
