@@ -11,13 +11,13 @@ T {WIRE LOADS} 1980 -120 0 0 0.4 0.4 {}
 T {Gain code c selects tap g[c]. g[0] is nearest out, so a higher code leaves less below fb and gives a higher vref.
 Code 16 leaves 4 units and 30 segments above fb and 32 units and 30 segments below, 38/33 as before.} -440 -600 0 0 0.2 0.2 {}
 T {1u/20u, 5.2 kOhm: the divider unit, 4 of the 5 upper units} 40 -500 0 0 0.15 0.15 {}
-T {4u/2.4u, 174 Ohm, a unit / 30: with 16 segments of RF completes the fifth upper unit at code 16} 40 -390 0 0 0.15 0.15 {}
-T {4u/2.4u: 31 fine segments, 0.1 % of vref a step.
-Width 4u keeps unit / segment within 1.6 % over -40 to 125 C, where 1u would drift 4 %} 40 -200 0 0 0.15 0.15 {}
-T {4u/2.4u: with 15 segments of RF completes the 33rd lower unit at code 16} 40 30 0 0 0.15 0.15 {}
+T {12u/7.7u, 173 Ohm, a unit / 30: with 16 segments of RF completes the fifth upper unit at code 16} 40 -390 0 0 0.15 0.15 {}
+T {12u/7.7u: 31 fine segments, 0.1 % of vref a step. Unit / segment moves 0.4 % over -40 to 125 C.
+At 4u/2.4u the short segments left the macro's operating point from scratch singular at ss_cold, -40 C} 40 -200 0 0 0.15 0.15 {}
+T {12u/7.7u: with 15 segments of RF completes the 33rd lower unit at code 16} 40 30 0 0 0.15 0.15 {}
 T {1u/20u: 32 lower units, 38 units in all, 6 uA from vref} 40 250 0 0 0.15 0.15 {}
-T {44u x 44u, 2.9 pF from out to g[16]: the tree's on half hangs about 0.4 pF
-on the fine section at 23 kOhm, which alone lags fb by 7 degrees at 4.5 MHz (ff_hot).
+T {56u x 56u, 4.7 pF from out to g[16]: the tree's on half and the segments hang
+about 1 pF on the fine section at 23 kOhm, which alone lags fb by 7 degrees or more at 4.5 MHz (ff_hot).
 CS makes the string a compensated divider} 730 -530 0 0 0.15 0.15 {}
 T {Level k passes odd inputs on gaink and even inputs on gaink_b} 300 -600 0 0 0.2 0.2 {}
 T {2u/0.45u: no DC current. 2u keeps the five in series well under the divider's own 23 kOhm,
@@ -67,13 +67,13 @@ C {ipin.sym} -440 520 0 0 {name=p9 lab=gain4}
 C {sg13g2_pr/rppd.sym} 0 -500 0 0 {name=RU[3:0] w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -530 0 1 {name=l1 sig_type=std_logic lab=out,u[2:0]}
 C {lab_pin.sym} 0 -470 0 1 {name=l2 sig_type=std_logic lab=u[2:0],ua}
-C {sg13g2_pr/rppd.sym} 0 -380 0 0 {name=RA[13:0] w=4u l=2.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -380 0 0 {name=RA[13:0] w=12u l=7.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -410 0 1 {name=l3 sig_type=std_logic lab=ua,a[12:0]}
 C {lab_pin.sym} 0 -350 0 1 {name=l4 sig_type=std_logic lab=a[12:0],g[0]}
-C {sg13g2_pr/rppd.sym} 0 -180 0 0 {name=RF[30:0] w=4u l=2.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -180 0 0 {name=RF[30:0] w=12u l=7.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -210 0 1 {name=l5 sig_type=std_logic lab=g[0:30]}
 C {lab_pin.sym} 0 -150 0 1 {name=l6 sig_type=std_logic lab=g[1:31]}
-C {sg13g2_pr/rppd.sym} 0 40 0 0 {name=RB[14:0] w=4u l=2.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 40 0 0 {name=RB[14:0] w=12u l=7.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 10 0 1 {name=l7 sig_type=std_logic lab=g[31],b[13:0]}
 C {lab_pin.sym} 0 70 0 1 {name=l8 sig_type=std_logic lab=b[13:0],lb}
 C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=RL[31:0] w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -128,7 +128,7 @@ C {lab_pin.sym} 1540 -30 0 1 {name=l46 sig_type=std_logic lab=n3[0]}
 C {lab_pin.sym} 1500 0 0 0 {name=l47 sig_type=std_logic lab=gain4_b}
 C {lab_pin.sym} 1540 0 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1580 -500 0 0 {name=CF model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 700 -500 0 0 {name=CS model=cap_cmim w=44u l=44u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 -500 0 0 {name=CS model=cap_cmim w=56u l=56u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -470 0 1 {name=l55 sig_type=std_logic lab=g[16]}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -640 0 0 {name=MPI[4:0] l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -640 0 1 {name=l49 sig_type=std_logic lab=vdd}
