@@ -145,8 +145,12 @@ def loops_plot():
 
 def startup_plot():
     figure, axes = plt.subplots(1, 2, figsize=(10, 3.6))
+    windows = {"startup_1us": 60e-6, "startup_1ms": None}
     for axis, bench, label in zip(axes, ("startup_1us", "startup_1ms"), ("1 us", "1 ms")):
         time, output, start, ramp, level = columns(folder(bench) / "settle.txt", 5)
+        if windows[bench] is not None:
+            shown = time <= windows[bench]
+            time, output = time[shown], output[shown]
         supply = np.clip((time - start[0]) / ramp[0], 0, 1) * level[0]
         axis.plot(time * 1e6, supply, color="grey", linewidth=0.8, label="vdd (source)")
         axis.plot(time * 1e6, output, label="vref")
