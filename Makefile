@@ -119,7 +119,7 @@ buffer-step: netlist
 
 # Each block's shortest bench at the crossings of the specification's ranges,
 # one bench at a time over every corner of benches/crossings.toml.
-CROSSING_BENCHES := dc ladder core_loop follower psrr startup_1us headroom
+CROSSING_BENCHES := dc ladder gain_ladder core_loop follower psrr startup_1us headroom
 
 crossings: netlist layout
 	@mkdir -p build/crossings; status=0; \

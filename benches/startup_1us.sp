@@ -2,12 +2,15 @@ doric-ref start-up, 1us supply ramp
 .include spice/doric_ref.spice
 .include benches/fixture.spice
 .param tstart=10u tramp=1u
-* gmin below its 1e-12 default and chgtol below its 1e-14 default: with the
-* defaults, the 1 us ramp at -40 C stops near 0.6 V of supply with a time step
-* too small in a Q1 device; gmin alone cleared tt but not ss_cold at 3.6 V or
-* ff_hot at 2.7 V, and the tighter charge tolerance cleared all three
-* (doc/notes.rst, start-up at -40 C). Both only make the run more exact.
-.options method=gear reltol=1e-4 gmin=1e-15 chgtol=1e-16
+* gmin below its 1e-12 default, chgtol below its 1e-14 default and abstol below
+* its 1e-12 default: with the defaults, the 1 us ramp at -40 C stops near 0.6 V
+* of supply with a time step too small in a Q1 device; gmin alone cleared tt
+* but not ss_cold at 3.6 V or ff_hot at 2.7 V, and the tighter charge
+* tolerance cleared all three (doc/notes.rst, start-up at -40 C). With the
+* gain trim's larger string and lead capacitors the same stop came back at
+* -40 C at ss_cold and ff_hot, at both supplies, and abstol at 1e-13 cleared
+* it. All three only make the run more exact.
+.options method=gear reltol=1e-4 gmin=1e-15 chgtol=1e-16 abstol=1e-13
 
 vsupply supply 0 pwl(0 0 {tstart} 0 {tstart+tramp} {vdd})
 rsupply supply vdd 1

@@ -7,7 +7,7 @@ from doric_ref import trim
 from doric_ref.measure import MeasureError, check_first_analysis_at
 from doric_ref.ngspice import BenchError, run_folder
 from doric_ref.trim_bench import MATCH_V, TRIM_TEMPERATURE, check_same_part, read_reading, simulate_seeded, sweeps, \
-    worst_sweep_error_pct
+    tempco_and_line, worst_sweep_error_pct
 
 # The second reading's temperature. It sits 83 C from the first, so a reading
 # error reaches the ends of the range amplified at most 1.18 times, and a
@@ -41,6 +41,7 @@ def main():
     check_first_analysis_at(log, TRIM_TEMPERATURE, "trimmed.log")
     check_same_part(folder, reading_27, MATCH_V)
     worst = worst_sweep_error_pct(folder)
+    tempco_ppm, line_mv_per_v = tempco_and_line(folder)
 
     print(f"reading_temp_c = {reading_c:g}")
     print(f"hot_temp_c = {hot_c:g}")
@@ -51,6 +52,8 @@ def main():
     print(f"clamped = {int(result.clamped)}")
     print(f"predicted_error_pct = {abs(result.error_pct):.4f}")
     print(f"error_pct = {worst:.4f}")
+    print(f"tempco_ppm = {tempco_ppm:.3f}")
+    print(f"line_mv_per_v = {line_mv_per_v:.4f}")
     print(f"run_s = {time.monotonic() - started:.1f}")
     return 0
 

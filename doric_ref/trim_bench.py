@@ -5,7 +5,8 @@ import sys
 import numpy as np
 
 from doric_ref import trim
-from doric_ref.measure import MeasureError, check_first_analysis_at, read_wrdata
+from doric_ref.measure import MeasureError, box_tempco_ppm, check_first_analysis_at, line_regulation_mv_per_v, \
+    read_wrdata
 from doric_ref.ngspice import BenchError, macro_deck, run_folder, simulate
 
 TRIM_SUPPLY = 3.3
@@ -21,7 +22,8 @@ TEMPERATURES = (125, -40, -5)
 # step too small at the core's Q1 or Q2 units after gmin and source stepping:
 # four tt samples' sweeps at 2.7 V from 125 C, a tt sample at 110 C, an
 # ss_cold sample's sweep at 3.6 V from 125 C, another ss_cold sample at 27 C
-# with the designed state seeded. Each deck is tried with ready seeded high,
+# with the designed state seeded, and tt sample 15 at 27 C, which converged
+# to the zero-current state with ready seeded. Each deck is tried with ready seeded high,
 # then with the designed state as buffer_loop seeds it, then bare. A nodeset
 # only seeds the Newton iteration, and every reading is checked against the
 # part's own mid-code reading.
@@ -100,18 +102,46 @@ def worst_sweep_error_pct(folder):
     return worst
 
 
+def tempco_and_line(folder):
+    """Box-method tempco at 3.3 V and line regulation from 2.7 to 3.6 V of the trimmed sweeps."""
+    sweeps = {supply: list(read_wrdata(folder / f"sweep_{index}.txt").values()) for index, supply in enumerate(SUPPLIES)}
+    temperature, output = sweeps[TRIM_SUPPLY][:2]
+    low, high = min(SUPPLIES), max(SUPPLIES)
+    line = line_regulation_mv_per_v(sweeps[low][1], sweeps[high][1], low, high)
+    return box_tempco_ppm(temperature, output), line
+
+
 def check_same_part(folder, reading, match_v=MATCH_V):
     repeated = read_reading(folder)
     if abs(repeated - reading) > match_v:
         raise BenchError(f"the second run drew another part: {reading:.7f} V, then {repeated:.7f} V")
 
 
+# A self-biased core has a second DC solution with no current, in which vref
+# sits at 0 V. The start-up benches show that the macro leaves it by itself;
+# an operating point that lands there is not the part's, so the next starting
+# guess is tried.
+HELD_V = 0.5
+
+
+def check_started(folder):
+    outputs = [read_reading(folder)]
+    for path in sorted(folder.glob("sweep_*.txt")):
+        columns = list(read_wrdata(path).values())
+        outputs.append(float(np.min(columns[1])))
+    if min(outputs) < HELD_V:
+        raise BenchError(f"vref at {min(outputs):.3g} V: the operating point is the core's zero-current state")
+
+
 def simulate_seeded(folder, name, title, sweep_text="", temperature=TRIM_TEMPERATURE):
     failures = []
     for index, seeds in enumerate(SEEDS):
+        for stale in [folder / "reading.txt", *folder.glob("sweep_*.txt")]:
+            stale.unlink(missing_ok=True)
         try:
             log = simulate(folder, name, deck(title, TRIM_SUPPLY, sweep_text, temperature=temperature, seeds=seeds))
-        except BenchError as error:
+            check_started(folder)
+        except (BenchError, MeasureError) as error:
             failures.append(str(error))
             continue
         if index:
@@ -134,12 +164,15 @@ def main():
     check_first_analysis_at(log, TRIM_TEMPERATURE, "trimmed.log")
     check_same_part(folder, untrimmed)
     worst = worst_sweep_error_pct(folder)
+    tempco_ppm, line_mv_per_v = tempco_and_line(folder)
 
     print(f"reading_temp_c = {reading_c:g}")
     print(f"vref_untrimmed_v = {untrimmed:.6f}")
     print(f"code = {result.code}")
     print(f"clamped = {int(result.clamped)}")
     print(f"error_pct = {worst:.4f}")
+    print(f"tempco_ppm = {tempco_ppm:.3f}")
+    print(f"line_mv_per_v = {line_mv_per_v:.4f}")
     return 0
 
 

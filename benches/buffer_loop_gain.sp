@@ -1,0 +1,51 @@
+doric-ref buffer loop gain in the macro, end gain codes
+.include spice/doric_ref.spice
+.include benches/fixture.spice
+.options method=gear reltol=1e-4 gmin=1e-15
+
+* Starting guesses as in buffer_loop.sp. With these two macros in the same
+* deck as the follower and the mid code, the operating point at ss_cold,
+* -40 C, 2.7 V fell back to a transient one that ran for over 20 minutes.
+* Alone, at the default gmin, it fell back to a transient one at tt, -40 C,
+* 3.6 V that left a macro held; gmin at 1e-15 found the designed state, as
+* in the trim bench. It only makes the run more exact.
+.nodeset v(xmacro0.ready)={vdd} v(xmacro0.vpg)={vdd-1.18} v(drv_m0)=0.84 v(xmacro0.ibias)=0.94
+.nodeset v(xmacro0.tap)=1.042 v(vref_m0)=1.182 v(fb_m0)=1.042 v(xmacro0.ina)=0.77 v(xmacro0.inb)=0.77
+.nodeset v(xmacro31.ready)={vdd} v(xmacro31.vpg)={vdd-1.18} v(drv_m31)=0.84 v(xmacro31.ibias)=0.94
+.nodeset v(xmacro31.tap)=1.042 v(vref_m31)=1.219 v(fb_m31)=1.042 v(xmacro31.ina)=0.77 v(xmacro31.inb)=0.77
+
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+
+* END GAIN CODES
+* As doric_ref connects it, with inn fed from the gain tree, whose path changes
+* with the gain code. Each end code is a macro of its own: an operating point
+* from scratch after reset at gain code 31 fell back to a transient one at tt,
+* -40 C, 3.6 V and left the macro held.
+xmacro0 vdd 0 vref_m0 z0 z1 z2 z3 z4 zg0 zg1 zg2 zg3 zg4 inn_m0 fb_m0 drv_m0 drv_m0 doric_ref_open
+xpins_m0 vdd 0 vref_m0 z0 z1 z2 z3 z4 zg0 zg1 zg2 zg3 zg4 doric_pins code=16 gain=0
+vprobe_m0 inn_m0 fb_m0 dc 0 ac 1
+iinject_m0 0 fb_m0 dc 0 ac 0
+xmacro31 vdd 0 vref_m31 t0 t1 t2 t3 t4 tg0 tg1 tg2 tg3 tg4 inn_m31 fb_m31 drv_m31 drv_m31 doric_ref_open
+xpins_m31 vdd 0 vref_m31 t0 t1 t2 t3 t4 tg0 tg1 tg2 tg3 tg4 doric_pins code=16 gain=31
+vprobe_m31 inn_m31 fb_m31 dc 0 ac 1
+iinject_m31 0 fb_m31 dc 0 ac 0
+
+* Middlebrook's double injection: a voltage run, then a current run.
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 40 10k 1g
+wrdata macro_gain0_v.txt v(inn_m0) v(fb_m0)
+wrdata macro_gain31_v.txt v(inn_m31) v(fb_m31)
+alter vprobe_m0 acmag=0
+alter vprobe_m31 acmag=0
+alter iinject_m0 acmag=1
+alter iinject_m31 acmag=1
+ac dec 40 10k 1g
+let probe_m0 = -i(vprobe_m0)
+let probe_m31 = -i(vprobe_m31)
+wrdata macro_gain0_i.txt probe_m0
+wrdata macro_gain31_i.txt probe_m31
+.endc
+.end
