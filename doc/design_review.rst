@@ -4,7 +4,8 @@ Design review
 Findings 1 to 6 come from the design review of the plan, written before any
 circuit existed. Cases 7 to 11 come from the review of the first cut's CI run
 and of revision 2 of the plan, and cases 12 and 13 from our own second look at
-the plan and the specification. The table gives the failing case, how bad it
+the plan and the specification. Case 14 comes from the same review's check of
+revision 2's gain trim. The table gives the failing case, how bad it
 was, what was changed, and the test or run that now shows it. Figures quoted
 here come from the runs named in the last column; "extracted" marks those
 taken with the drawn buffer, the rest are from the schematic.
@@ -173,3 +174,18 @@ taken with the drawn buffer, the rest are from the schematic.
      - tests/test_trim.py: 0.0, "0.000", 1203, "1203", 3.3, -1.2, 1.0999 and
        1.3001 raise and name the reading; 1.10 and 1.30 give the end codes,
        clamped; the command refuses "0.000" and "1203".
+   * - 14. The gain trim's selector tree sits between the divider and the
+       buffer's inn, inside the macro's loop. About 30 kOhm into inn's
+       0.22 pF takes the macro margin from 61.8 to about 54.5 degrees at
+       ff_hot, 125 C, 2.7 V, and the tree's own capacitance on the string
+       lags fb further.
+     - Major
+     - The lead capacitor CF (1.0 pF) runs from vref to fb after the tree,
+       so its zero and pole with inn's capacitance keep their ratio whatever
+       the tree leaves in series. CS (56u x 56u, 4.7 pF) from vref to the
+       middle tap makes the string a compensated divider. The switches are
+       2u/0.45u.
+     - Own rows buffer_phase_margin_macro_gain0 and
+       buffer_phase_margin_macro_gain31 beside the locked mid-code row: the
+       buffer_loop bench at every corner, -40/27/125 C and 2.7/3.3/3.6 V,
+       with each end gain code as a macro of its own.

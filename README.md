@@ -3,8 +3,10 @@
 doric-ref is a trimmed 1.200 V bandgap reference macro for IHP SG13G2. It runs
 from one 2.7 to 3.6 V rail over -40 to 125 C and drives 20 pF in parallel with
 40 kOhm through a buffer whose indirect compensation keeps at least 40 dB of
-supply rejection at 100 kHz. A 5-bit trim at 27 C and 3.3 V removes the
-PTAT-like part of the error. Every device is a kit device (sg13_hv MOS,
+supply rejection at 100 kHz. A 5-bit PTAT trim set from one reading at 27 C
+and 3.3 V removes the PTAT-like part of the error, and a 5-bit gain trim set
+from a second reading at 110 C removes the constant part as well. The
+datasheet is doc/datasheet.rst. Every device is a kit device (sg13_hv MOS,
 npn13G2, rppd, cap_cmim). The output buffer is drawn in Magic and every
 figure of the macro is taken with its extracted netlist; the other blocks
 are schematics with estimated wire loads.
@@ -20,7 +22,7 @@ are schematics with estimated wire loads.
    vdrv <------------------------------------- doric_ota out
    top, bot ---> doric_trim (31 rppd segments, 32 taps) -- tap --> doric_buffer inp
    ibias ------------------------------------------------------> doric_buffer ibias
-                          doric_buffer out = vref --> doric_gain (divider) -- fb --> doric_buffer inn
+                          doric_buffer out = vref --> doric_gain (divider, gain trim) -- fb --> doric_buffer inn
 ```
 
 The core is a current-mode bandgap. Cascoded PMOS sources on vpg feed Q1
@@ -30,7 +32,10 @@ equal through an NMOS driver into the diode-connected PMOS master, so the
 branch current is VT ln 8 / R1. Branch C is set for equal tap voltage at -40
 and 125 C (1.0436 V at code 16), and the buffer amplifies the selected tap by
 38/33 to 1.200 V through the divider in doric_gain. Trim code 16 is mid-span
-and a higher code gives a higher output, in steps of 2.33 mV.
+and a higher code gives a higher output, in steps of 2.33 mV. doric_gain's
+divider has a 32-tap fine section, selected by an NMOS tree on gain0 to
+gain4, which moves the gain in steps of about 0.1 % over 3.1 %. Gain code 16
+gives 38/33 and a higher code a higher output.
 
 At power-up the buffer's output stage is held off, and vref held at 0 V,
 until doric_startup asserts ready: the core's current runs and VDD is above
@@ -42,7 +47,11 @@ output therefore never follows VDD up during a slow ramp.
 | vdd | supply | 2.7 to 3.6 V |
 | vss | supply | ground |
 | vref | output | 1.200 V, for up to 20 pF in parallel with 40 kOhm |
-| trim0 to trim4 | input | static CMOS trim code, trim4 the MSB, on the vdd rail |
+| trim0 to trim4 | input | static CMOS PTAT trim code, trim4 the MSB, on the vdd rail |
+| gain0 to gain4 | input | static CMOS gain trim code, gain4 the MSB, on the vdd rail |
+
+xschem/doric_ref.sym is the macro's symbol, pinned as the subcircuit
+doric_ref of spice/doric_ref.spice, for a schematic of the die.
 
 ## Results
 
@@ -112,24 +121,37 @@ needs and calls it. The design sweeps outside CI are `make core-tempco`,
 `make psrr-quiet-gates`, `make spread-families` and `make crossings` (each
 block's shortest bench at the crossings of the specification's ranges, from
 benches/crossings.toml), whose last results are in doc/notes.rst.
-`make layout-png` redraws doc/img/doric_buffer_layout.png from the built GDS.
+`make trim-yield` predicts the trim yield of 1,000 parts a corner from the
+model, `make model-parameters` refreshes doric_ref/parameters/tt.json from
+the model bench at tt, `make plots` reruns the datasheet's benches at tt and
+redraws its plots in doc/img/, and `make area` prints the drawn buffer's area
+from its signoff report beside the estimates of the other cells.
 
-The production trim takes one reading of vref at 27 C and 3.3 V at code 16:
+The production trim reads vref at 3.3 V with both codes at 16. With one
+reading at 27 C it returns the PTAT code and leaves the gain code at 16:
 
 ```
 python3 -m doric_ref.trim 1.2034
 ```
 
-It prints the code and the predicted error after trim. A reading beyond the
-span but inside 1.10 to 1.30 V gives code 0 or 31 with its predicted error. A
+With a second reading at 110 C it returns both codes, chosen against the
+typical model for the least predicted error from -40 to 125 C:
+
+```
+python3 -m doric_ref.trim --hot 1.2012 --hot-temp 110 1.2034
+```
+
+Each prints the codes and the predicted error after trim. A reading beyond a
+span but inside 1.10 to 1.30 V gives the end code with its predicted error. A
 missing or garbled reading is refused, and so is one outside that window (an
-open probe reading 0.000, or a reading in millivolts such as 1203).
+open probe reading 0.000, or a reading in millivolts such as 1203), and a
+second temperature outside -40 to 125 C or within 40 C of 27 C.
 
 ## Tools
 
 The project needs ngspice (45), xschem (3.4), Magic (8.3), Netgen and
 KLayout (0.30), the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy and
-pytest, and `signoff`, the sign-off command installed on the machine.
+pytest (and matplotlib for `make plots` alone), and `signoff`, the sign-off command installed on the machine.
 `signoff run signoff/doric_ref.toml` judges every row of the specification's
 locked limits on the macro, and `signoff run signoff/doric_buffer.toml` runs
 DRC, LVS and extraction on the drawn buffer and judges its phase margin.
@@ -141,11 +163,11 @@ SIGNOFF OPEN means that every failure is listed in signoff/pending, which
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics, and in gen/ the scripts that write them |
+| xschem/ | leaf schematics drawn by hand, the macro's symbol, and in gen/ the script that writes the regular trim ladder |
 | spice/ | doric_ref.spice, the hand-written top level |
 | benches/ | ngspice decks, one per bench, and the design sweeps |
 | layout/ | doric_buffer.tcl, the Magic script that draws the buffer |
-| doric_ref/ | trim.py (production trim), the bench measurements, the trim and headroom benches |
+| doric_ref/ | trim.py (production trim), model.py (the model) with parameters/tt.json, the bench measurements, the command benches |
 | tests/ | pytest, with inputs written here in cases/ and the planted faults in faults/ |
 | signoff/ | doric_ref.toml, doric_buffer.toml, the locked limits and the pending list |
-| doc/ | design review, design notes, img/ with the layout picture and its script |
+| doc/ | datasheet, design review, design notes, img/ with the datasheet's plots and their scripts |
