@@ -117,7 +117,16 @@ def read_printed(path, code_name="code", output_name="vref_code"):
     return np.array(codes), np.array(outputs)
 
 
+def check_no_transient_op(path):
+    """A failed operating point that ngspice replaced by a transient one leaves the loops unsettled."""
+    if not path.is_file():
+        raise MeasureError(f"{path}: no simulation log")
+    if "Transient op started" in path.read_text():
+        raise MeasureError(f"{path}: an operating point fell back to a transient one, so its output is not the part's")
+
+
 def ladder(name="ladder", code_name="code", output_name="vref_code"):
+    check_no_transient_op(run_folder() / "run.log")
     path = run_folder() / f"{name}.txt"
     codes, outputs = read_printed(path, code_name, output_name)
     if not np.array_equal(codes, np.arange(32)):

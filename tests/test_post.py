@@ -13,6 +13,7 @@ CASES = Path(__file__).parent / "cases"
 @pytest.fixture
 def folder(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
     return tmp_path
 
 
@@ -56,6 +57,26 @@ def test_ladder_file(folder, capsys):
     printed = figures(capsys)
     assert printed["step_max_pct"] == pytest.approx(0.0023 / 1.2 * 100, rel=1e-3)
     assert printed["span_pct"] == pytest.approx(31 * 0.0023 / 1.2 * 100, rel=1e-3)
+
+
+def write_ladder(folder):
+    lines = []
+    for code in range(32):
+        lines += [f"code = {code:.10e}", f"vref_code = {1.2 + 0.0023 * (code - 16):.10e}"]
+    (folder / "ladder.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_ladder_after_a_transient_operating_point_fails(folder):
+    write_ladder(folder)
+    (folder / "run.log").write_text("Warning: source stepping failed\nNote: Transient op started\n"
+                                    "Note: Transient op finished successfully\n")
+    assert post.main(["ladder"]) == 1
+
+
+def test_ladder_without_its_log_fails(folder):
+    write_ladder(folder)
+    (folder / "run.log").unlink()
+    assert post.main(["ladder"]) == 1
 
 
 def test_ladder_file_with_a_garbled_value_fails(folder):
