@@ -387,6 +387,60 @@ specification's rows are at 27 C, where every corner passes. Outside its
 rows the step grows with absolute temperature (0.262 % at 125 C), as a PTAT
 trim must.
 
+Second run after the gain trim
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+``make crossings`` ran again on the drawn schematics with the gain trim
+(12u/7.7u segments), with gain_ladder added to its benches, extracted
+buffer:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and row
+     - Worst
+     - Where
+     - Result
+   * - dc, vref_untrimmed
+     - 1.1949 to 1.2088 V
+     - fast_wcs_hot
+     - met
+   * - ladder, trim_step and trim_span
+     - 0.1956 %, 5.940 %
+     - slow_bcs_cold, fast_wcs_cold
+     - met
+   * - gain_ladder, gain_step and gain_span
+     - 0.1036 %, 3.104 %
+     - fast_hot_low, fast_wcs_cold
+     - met (after the fix below)
+   * - core_loop, core_phase_margin
+     - 59.8 deg
+     - fast_hot_low
+     - met
+   * - follower, buffer_phase_margin
+     - 59.3 deg (extracted)
+     - fast_hot_low
+     - met
+   * - psrr, psrr_100k
+     - 58.2 dB, 7 of 7
+     - fast_wcs_hot
+     - met; slow_bcs_cold now converges
+   * - startup_1us, settling and peak
+     - 17.9 us, 1.255 V
+     - fast_wcs_cold, fast_hot_low
+     - met
+   * - headroom, saturation_margin
+     - 0.0071 V
+     - slow_bcs_hot
+     - missed as before (MNC), listed in signoff/pending
+
+The first gain_ladder run read a largest step of 2.52 % at slow_bcs_cold and
+slow_bcs_hot: gain code 10's operating point had failed gmin and source
+stepping, and the transient operating point that replaced it ended with fb
+11 mV above the tap (1.2196 V against 1.1906 V). Both ladder decks now run
+at gmin 1e-15, and their post script fails whenever the log shows a
+transient operating point. The second run above is with that fix.
+
 Schematics drawn by hand
 ------------------------
 
@@ -867,22 +921,24 @@ typical model, and checks the output from -40 to 125 C at 2.7, 3.3 and 3.6 V.
      - Worst
    * - tt
      - 100.0 %
-     - 0.757 %
+     - 0.747 %
      - 100.0 %
-     - 0.132 %
+     - 0.133 %
    * - ss_cold
      - 100.0 %
-     - 0.759 %
+     - 0.737 %
      - 100.0 %
-     - 0.142 %
+     - 0.137 %
    * - ff_hot
      - 100.0 %
-     - 0.805 %
+     - 0.703 %
      - 100.0 %
      - 0.142 %
 
-These figures are from the model, on the drawn schematics with the gain trim
-and the extracted buffer. The run took 7 min 10 s on one core. On the
+These figures are from the model, on the drawn schematics with the final
+gain trim (12u/7.7u segments) and the extracted buffer, with
+doric_ref/parameters/tt.json refreshed from the same run. The yield script
+took about 8 minutes on one core after the three model benches. On the
 generated schematics, whose spread read 1.21 %, the same run gave 100.0,
 99.8 and 100.0 % after one temperature (worst 1.154, 1.723 and 1.444 %, the
 ss_cold misses being parts beyond the PTAT span) and 100.0 % at every corner

@@ -20,18 +20,30 @@ TYPICAL = "tt_temp_27.0_vdd_3.3"
 TARGET_V = 1.200
 
 
+# Run folders of `make plots` (signoff sim) by default, or those of a whole
+# signoff run when its spec folder is given (build/signoff/doric_ref/spec).
+SPEC = None
+
+
+def bench_folder(bench):
+    if SPEC is not None:
+        return SPEC / bench
+    return RUNS / f"doric_ref.sim.{bench}" / "spec" / bench
+
+
 def folders(bench):
-    found = sorted(path for path in (RUNS / f"doric_ref.sim.{bench}" / "spec" / bench).glob("*") if path.is_dir())
+    found = sorted(path for path in bench_folder(bench).glob("*") if path.is_dir())
     if not found:
         raise SystemExit(f"no run folders of {bench}: run make plots")
     return found
 
 
 def folder(bench, condition=TYPICAL):
-    path = RUNS / f"doric_ref.sim.{bench}" / "spec" / bench / condition
-    if not path.is_dir():
-        raise SystemExit(f"{path}: no such run folder")
-    return path
+    for name in (condition, condition.replace(".0_", "_")):
+        path = bench_folder(bench) / name
+        if path.is_dir():
+            return path
+    raise SystemExit(f"{bench_folder(bench) / condition}: no such run folder")
 
 
 def columns(path, count):
@@ -53,6 +65,8 @@ def save(figure, name):
 def trimmed_sweeps(bench, sweep_file):
     curves = []
     for sample in folders(bench):
+        if not sample.name.startswith("tt_sample_"):
+            continue
         path = sample / sweep_file
         if path.is_file():
             temperature, output = columns(path, 2)
@@ -64,7 +78,7 @@ def trimmed_sweeps(bench, sweep_file):
 
 def trimmed_plot():
     panels = [("trim", "sweep_1.txt", "one temperature (27 C)")]
-    if (RUNS / "doric_ref.sim.trim2").is_dir():
+    if bench_folder("trim2").is_dir():
         panels.append(("trim2", "sweep_1.txt", "two temperatures"))
 
     figure, axes = plt.subplots(1, len(panels), figsize=(5 * len(panels), 3.6), sharey=True, squeeze=False)
@@ -143,18 +157,19 @@ def loops_plot():
 
 # START-UP
 
-def startup_plot():
+def startup_plot(condition=TYPICAL):
+    supply_v = condition.rsplit("_", 1)[1]
     figure, axes = plt.subplots(1, 2, figsize=(10, 3.6))
     windows = {"startup_1us": 60e-6, "startup_1ms": None}
     for axis, bench, label in zip(axes, ("startup_1us", "startup_1ms"), ("1 us", "1 ms")):
-        time, output, start, ramp, level = columns(folder(bench) / "settle.txt", 5)
+        time, output, start, ramp, level = columns(folder(bench, condition) / "settle.txt", 5)
         if windows[bench] is not None:
             shown = time <= windows[bench]
             time, output = time[shown], output[shown]
         supply = np.clip((time - start[0]) / ramp[0], 0, 1) * level[0]
         axis.plot(time * 1e6, supply, color="grey", linewidth=0.8, label="vdd (source)")
         axis.plot(time * 1e6, output, label="vref")
-        axis.set_title(f"Start-up, {label} ramp to 3.3 V, tt, 27 C", fontsize=9)
+        axis.set_title(f"Start-up, {label} ramp to {supply_v} V, tt, 27 C", fontsize=9)
         axis.set_xlabel("Time (us)")
         axis.set_ylabel("Voltage (V)")
         axis.legend(fontsize=8)
@@ -162,14 +177,18 @@ def startup_plot():
     save(figure, "startup.png")
 
 
-def main():
+def main(argv):
+    global SPEC
+    if argv:
+        SPEC = Path(argv[0]).resolve()
     trimmed_plot()
     psrr_plot()
     noise_plot()
     loops_plot()
-    startup_plot()
+    # a whole run has the start-up benches at 2.7 and 3.6 V only
+    startup_plot(TYPICAL if SPEC is None else "tt_temp_27_vdd_3.6")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -55,41 +55,48 @@ doric_ref of spice/doric_ref.spice, for a schematic of the die.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 7506b0f, 2026-12-25, with
-an empty HOME (6 min 41 s on 8 cores): `signoff run` on
+Figures from `.ci/run` on a clean clone of commit @CI_COMMIT@, @CI_DATE@, with
+an empty HOME (@CI_TIME@ on 8 cores): `signoff run` on
 signoff/doric_buffer.toml and on signoff/doric_ref.toml over tt, ss_cold and
 ff_hot, -40/27/125 C and the supplies each row names, from their
 build/signoff/NAME/spec/table.md. The buffer row of doric_buffer.toml is
 from the extracted layout alone. The macro rows of doric_ref.toml simulate
 the extracted buffer with the other blocks as schematics (xschem netlists
 with estimated wire loads), which signoff prints as "on the schematic"; we
-mark them "extracted buffer". The verdicts were SIGNOFF PASS for
-doric_buffer and SIGNOFF OPEN for doric_ref: the model row is open and
-listed in signoff/pending, so the macro is not signed off.
+mark them "extracted buffer". Both verdicts were SIGNOFF PASS. The
+datasheet, doc/datasheet.rst, gives the same figures with their typical
+values.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| vref_typical: output at mid code, tt, 3.3 V, 27 C | 1.188 to 1.212 V | 1.2019 V | tt | met, extracted buffer |
-| vref_untrimmed: output at mid code | 1.164 to 1.236 V | 1.2091 V (least 1.1950) | ss_cold, 125 C, 3.3 V | met, extracted buffer |
-| trim_step: largest step between adjacent codes | at most 0.2 % | 0.1956 % | ff_hot, 27 C, 3.3 V | met, extracted buffer |
-| trim_span: code 0 to code 31 | at least 5.4 % | 5.940 % | ss_cold, 27 C, 3.3 V | met, extracted buffer |
-| trimmed_error: error after trim at 27 C over supply and temperature | at most 1.5 % | 0.661 % | ss_cold, sample 11 of 20 | met, extracted buffer |
-| untrimmed_sigma (stretch) | at most 0.5 % | 1.27 % | tt, 20 samples | missed, gates nothing |
-| psrr_100k: output PSRR at 100 kHz | at least 40 dB | 49.2 dB | ss_cold, 125 C, 2.7 V | met, extracted buffer |
-| psrr_3meg (stretch) | at least 25 dB | 10.2 dB | tt, 125 C, 2.7 V | missed, gates nothing |
-| buffer_phase_margin (doric_buffer.toml): buffer alone, follower | at least 50 deg | 60.0 deg | ff_hot, 125 C, 2.7 V | met, extracted |
-| buffer_phase_margin: follower, in the macro deck | at least 50 deg | 58.0 deg | ff_hot, 125 C, 2.7 V | met, extracted buffer |
-| buffer_phase_margin_macro: as connected, through doric_gain | at least 50 deg | 60.8 deg | ff_hot, 125 C, 2.7 V | met, extracted buffer |
+| vref_typical: output at mid codes, tt, 3.3 V, 27 C | 1.188 to 1.212 V | 1.2018 V | tt | met, extracted buffer |
+| vref_untrimmed: output at mid codes | 1.164 to 1.236 V | 1.2088 V (least 1.1949) | ss_cold, 125 C, 2.7 V | met, extracted buffer |
+| trim_step: largest step between adjacent PTAT codes | at most 0.2 % | 0.1956 % | ff_hot, 27 C, 3.3 V | met, extracted buffer |
+| trim_span: PTAT code 0 to code 31 | at least 5.4 % | 5.940 % | ss_cold, 27 C, 3.3 V | met, extracted buffer |
+| trimmed_error: error after the one-temperature trim, over supply and temperature | at most 1.5 % | 0.620 % | ss_cold, sample 5 of 20 | met, extracted buffer |
+| untrimmed_sigma (stretch) | at most 0.5 % | 0.837 % | ff_hot, 20 samples | missed, gates nothing |
+| psrr_100k: output PSRR at 100 kHz | at least 40 dB | 57.7 dB | ss_cold, 125 C, 2.7 V | met, extracted buffer |
+| psrr_3meg (stretch) | at least 25 dB | 10.0 dB | tt, 125 C, 2.7 V | missed, gates nothing |
+| buffer_phase_margin (doric_buffer.toml): buffer alone, follower | at least 50 deg | 59.3 deg | ff_hot, 125 C, 2.7 V | met, extracted |
+| buffer_phase_margin: follower, in the macro deck | at least 50 deg | 57.4 deg | ff_hot, 125 C, 2.7 V | met, extracted buffer |
+| buffer_phase_margin_macro: as connected, through doric_gain, gain code 16 | at least 50 deg | 61.9 deg | ff_hot, 125 C, 2.7 V | met, extracted buffer |
 | core_phase_margin: core loop through the OTA | at least 45 deg | 59.5 deg | ff_hot, 27 C, 2.7 V | met, extracted buffer |
-| settle_ramp_1us: within 1 % after VDD passes 2.7 V | at most 50 us | 17.9 us | ss_cold, -40 C, 3.6 V | met, extracted buffer |
+| settle_ramp_1us: within 1 % after VDD passes 2.7 V | at most 50 us | 17.8 us | ss_cold, -40 C, 3.6 V | met, extracted buffer |
 | settle_ramp_1ms | at most 50 us | 0 us (1) | every point | met, extracted buffer |
 | supply_current: load included | at most 200 uA | 158.0 uA | tt | met, extracted buffer |
-| output_noise: density at 10 kHz, .noise | at most 500 nV/rtHz | 293.8 nV/rtHz | tt | met, extracted buffer |
-| model_agreement: model against transistors | at most 1 mV | not measured | | open: no model yet |
-| started_ramp_1us, started_ramp_1ms (own): final output | 1.164 to 1.236 V | 1.2091 V (least 1.1950) | ss_cold, 125 C, 3.6 V | met, extracted buffer |
-| peak_ramp_1us (own): highest output from zero supply | at most 1.32 V | 1.230 V | ff_hot, 125 C, 2.7 V | met, extracted buffer |
-| peak_ramp_1ms (own) | at most 1.32 V | 1.236 V | ff_hot, 125 C, 3.6 V | met, extracted buffer |
+| output_noise: density at 10 kHz, .noise | at most 500 nV/rtHz | 293.9 nV/rtHz | tt | met, extracted buffer |
+| model_agreement: model against transistors after trim | at most 1 mV | 0.042 mV | tt | met, model and extracted buffer |
+| model_agreement_corners (own) | at most 1 mV | 0.042 mV | ff_hot | met, model and extracted buffer |
+| two_temperature_error (own): error after the two-temperature trim | at most 0.5 % | 0.193 % | tt, sample 1 of 20 | met, extracted buffer |
+| gain_step (own): largest step between adjacent gain codes | at most 0.15 % | 0.1036 % | ff_hot, 27 C, 3.3 V | met, extracted buffer |
+| gain_span (own): gain code 0 to code 31 | at least 3.0 % | 3.104 % | ss_cold, 27 C, 3.3 V | met, extracted buffer |
+| buffer_phase_margin_macro_gain0 and _gain31 (own) | at least 50 deg | 60.6 and 61.7 deg | ff_hot, 125 C, 2.7 V | met, extracted buffer |
+| started_ramp_1us, started_ramp_1ms (own): final output | 1.164 to 1.236 V | 1.2088 V (least 1.1949) | ss_cold, 125 C, 3.6 V | met, extracted buffer |
+| peak_ramp_1us (own): highest output from zero supply | at most 1.32 V | 1.255 V | ff_hot, 125 C, 2.7 V | met, extracted buffer |
+| peak_ramp_1ms (own) | at most 1.32 V | 1.260 V | ff_hot, 125 C, 3.6 V | met, extracted buffer |
 | saturation_margin (own): least vds less vdsat | at least 0.1 V | 0.107 V | ff_hot, 125 C, 2.7 V | met, extracted buffer |
+| load_regulation (own): 100 uA load step | at most 1 mV/mA | 0.43 mV/mA | ff_hot, -40 C, 3.6 V | met, extracted buffer |
+| load_step_dip (own): dip for 100 uA in 100 ns | at most 24 mV | 15.1 mV | ss_cold, 125 C, 2.7 V | met, extracted buffer |
 
 (1) On the 1 ms ramp the output is already inside its 1 % band when VDD
 passes 2.7 V, so the settling time is zero; the started_ramp rows check that
@@ -98,14 +105,17 @@ this band is around a started reference and not a hung one.
 The drawn buffer passes DRC with no violation and LVS with 27 devices and 7
 ports matched. It covers 20582 um2 (doric_buffer.area_um2, about 152 x
 135 um), and its extracted wiring adds 1152 fF (doric_buffer.wiring_fF).
-Both planted faults were caught: the divider with six upper units fails
-vref_typical, and the Via4 left out of the capacitor's bottom plate fails
-LVS.
+The three planted faults were caught: the divider with six upper units fails
+vref_typical, the trim selector's last level with its gates swapped fails
+trim_step (it moves the model's PTAT trim table), and the Via4 left out of
+the capacitor's bottom plate fails LVS.
 
 The rows marked own are the project's, in signoff/doric_ref.toml. The two
 stretch rows are printed by signoff and gate nothing; they stand in
 signoff/pending with their best figures after three recorded attempts each.
-doc/img/doric_buffer_layout.png shows the drawn buffer.
+The whole run took longer than the 15 minutes that the plan aimed at,
+because the trim and trim2 benches simulate 20 samples at each corner, each
+with temperature sweeps at three supplies.
 
 ## Use
 
@@ -124,8 +134,11 @@ benches/crossings.toml), whose last results are in doc/notes.rst.
 `make trim-yield` predicts the trim yield of 1,000 parts a corner from the
 model, `make model-parameters` refreshes doric_ref/parameters/tt.json from
 the model bench at tt, `make plots` reruns the datasheet's benches at tt and
-redraws its plots in doc/img/, and `make area` prints the drawn buffer's area
-from its signoff report beside the estimates of the other cells.
+redraws its plots in doc/img/ (`python3 doc/img/plots.py
+build/signoff/doric_ref/spec` draws them from a whole `signoff run`
+instead), `make layout-png` redraws the layout picture from the built GDS,
+and `make area` prints the drawn buffer's area from its signoff report
+beside the estimates of the other cells.
 
 The production trim reads vref at 3.3 V with both codes at 16. With one
 reading at 27 C it returns the PTAT code and leaves the gain code at 16:
