@@ -575,8 +575,8 @@ Wire loads are estimates until the cell is drawn: 20 fF on ``out``, 10 fF on
 Gain trim figures
 ~~~~~~~~~~~~~~~~~
 
-gain_ladder bench, all 32 gain codes at trim code 16, 27 C and 3.3 V
-(schematic, extracted buffer):
+gain_ladder bench, all 32 gain codes at trim code 16, 27 C and 3.3 V, from
+the CI run on the final 12u/7.7u segments (schematic, extracted buffer):
 
 .. list-table::
    :header-rows: 1
@@ -584,19 +584,15 @@ gain_ladder bench, all 32 gain codes at trim code 16, 27 C and 3.3 V
    * - Corner
      - Largest step
      - Span
-     - Step
    * - tt
-     - 0.1037 %
-     - 3.119 %
-     - 1.209 mV
+     - 0.1034 %
+     - 3.110 %
    * - ss_cold
-     - 0.1029 %
-     - 3.095 %
-     - 1.206 mV
+     - 0.1032 %
+     - 3.104 %
    * - ff_hot
-     - 0.1047 %
-     - 3.148 %
-     - 1.217 mV
+     - 0.1036 %
+     - 3.116 %
 
 Operating points from scratch
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -764,8 +760,9 @@ fault reads 1.2334 V at tt; gain_ladder at tt reads 0.1034 % and 3.110 %,
 ladder at tt 0.1937 % and 6.004 %, and trim2 at tt with 5 samples 0.098 to
 0.146 % (23 to 27 s a sample). The operating-point failures met earlier in the
 ladder, buffer_loop and trim2 decks may share this cause; their seeds stay.
-The figures in the tables above were taken with the 4u/2.4u segments and
-CS of 44u x 44u, except where this paragraph gives newer ones.
+The trim2 and margin tables above were taken with the 4u/2.4u segments and
+CS of 44u x 44u; the README and the datasheet give the CI figures of the
+final cell.
 
 The headroom bench printed vsat for every PSP device, and ngspice reads the
 brackets of a vector instance's name as an index, so it stopped at

@@ -55,8 +55,8 @@ doric_ref of spice/doric_ref.spice, for a schematic of the die.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit @CI_COMMIT@, @CI_DATE@, with
-an empty HOME (@CI_TIME@ on 8 cores): `signoff run` on
+Figures from `.ci/run` on a clean clone of commit 0bf6cc6, 2026-12-25, with
+an empty HOME (21 min 8 s on 8 cores): `signoff run` on
 signoff/doric_buffer.toml and on signoff/doric_ref.toml over tt, ss_cold and
 ff_hot, -40/27/125 C and the supplies each row names, from their
 build/signoff/NAME/spec/table.md. The buffer row of doric_buffer.toml is
