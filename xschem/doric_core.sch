@@ -13,18 +13,18 @@ T {W=2.5u L=3u: half a unit,
 T {W=5u L=1u: matches the Vsd of the units} -130 -195 0 1 0.2 0.2 {}
 T {W=12.8u L=2u: cascode,
 keeps the driver's Vds off vdd} -130 -80 0 1 0.2 0.2 {}
-T {W=12.8u L=10u: Vgs at 4 uA
-matches the OTA load} 60 110 0 0 0.2 0.2 {}
+T {W=12.8u L=5u: Vgs at 4 uA matches the
+OTA load and leaves the OTA pair headroom} 60 110 0 0 0.2 0.2 {}
 T {50u x 50u: 3.8 pF,
 dominant pole of the loop} -340 100 0 0 0.2 0.2 {}
 T {w=1u l=30.7u: 8 kOhm,
 zero near 5 MHz for phase margin} -340 210 0 0 0.2 0.2 {}
 T {W=0.625u: 1 uA
 for the cascode bias} 370 -330 0 1 0.2 0.2 {}
-T {W=4u L=2u: stacked diode,
-driver cascode gate} 350 -50 0 1 0.2 0.2 {}
-T {MBN1, MBN2: W=2u L=10u,
-mirror, long L} 450 120 0 0 0.2 0.2 {}
+T {W=16u L=1u: stacked diode at low
+overdrive, leaves MNC 0.1 V at ss, 125 C, 2.7 V} 350 -50 0 1 0.2 0.2 {}
+T {MBN1, MBN2: W=6u L=10u,
+mirror, long L, low Vgs for ncas} 450 120 0 0 0.2 0.2 {}
 T {W=1u L=12u: weak diode, one cascode
 Vsg plus about 0.5 V} 650 -130 0 0 0.2 0.2 {}
 T {MPA, MPB, MPC, MPI: W=5u L=3u, 8 uA at Vsg 1.25 V,
@@ -235,13 +235,13 @@ C {lab_pin.sym} 2700 120 0 0 {name=l20 sig_type=std_logic lab=ibias}
 C {sg13g2_pr/sg13_hv_pmos.sym} 40 -300 0 1 {name=MPM l=3u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 40 -180 0 1 {name=MCM l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 40 -60 0 1 {name=MNC l=2u w=12.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 60 0 0 {name=MND l=10u w=12.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 60 0 0 {name=MND l=5u w=12.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -450 120 0 0 {name=CC model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -450 220 0 0 {name=RZ w=1u l=30.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -300 0 0 {name=MBP l=3u w=0.625u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -60 0 0 {name=MBN0 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 440 60 0 1 {name=MBN1 l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 60 0 0 {name=MBN2 l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -60 0 0 {name=MBN0 l=1u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 60 0 1 {name=MBN1 l=10u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 60 0 0 {name=MBN2 l=10u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -180 0 0 {name=MBD l=12u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -300 0 0 {name=MPA l=3u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -180 0 0 {name=MCA l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

@@ -8,8 +8,8 @@ T {W=6.25u L=3u: 10 uA tail from vpg,
 for 25 nV/rtHz} 240 -250 0 0 0.2 0.2 {}
 T {M1, M2: W=160u L=2u, weak inversion
 for low thermal and flicker noise} 290 -65 0 0 0.2 0.2 {}
-T {M3, M4: W=16u L=10u, long load
-whose Vgs matches the core driver} 320 35 0 0 0.2 0.2 {}
+T {M3, M4: W=16u L=5u, Vgs matches the
+core driver, short L for the mirror pole} 320 35 0 0 0.2 0.2 {}
 N 145 -300 300 -300 {lab=vdd}
 N 120 -300 120 -250 {lab=vdd}
 N 120 -220 145 -220 {lab=vdd}
@@ -61,5 +61,5 @@ C {lab_wire.sym} 80 0 0 0 {name=l2 sig_type=std_logic lab=d1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -220 0 0 {name=MT l=3u w=6.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} -20 -80 0 0 {name=M1 l=2u w=160u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 -80 0 1 {name=M2 l=2u w=160u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 20 60 0 1 {name=M3 l=10u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 60 0 0 {name=M4 l=10u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 20 60 0 1 {name=M3 l=5u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 60 0 0 {name=M4 l=5u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
