@@ -27,14 +27,18 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-layout: build/layout/doric_buffer.gds
+DRAWN := doric_buffer doric_core doric_ota
 
-build/layout/doric_buffer.gds: layout/doric_buffer.tcl
+layout: $(DRAWN:%=build/layout/%.gds)
+
+# Each script writes the cell's GDS and its LEF view
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
-	@rm -f $@
-	$(MAGIC) layout/doric_buffer.tcl </dev/null >build/layout/doric_buffer.log 2>&1 || { cat build/layout/doric_buffer.log; exit 1; }
-	@! grep -qiE "error|must be at least|couldn't find" build/layout/doric_buffer.log || { cat build/layout/doric_buffer.log; rm -f $@; exit 1; }
-	@test -s $@ || { cat build/layout/doric_buffer.log; echo "Magic wrote no GDS for doric_buffer"; exit 1; }
+	@rm -f $@ build/layout/$*.lef
+	$(MAGIC) $< </dev/null >build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
+	@! grep -qiE "error|must be at least|couldn't find" build/layout/$*.log || { cat build/layout/$*.log; rm -f $@; exit 1; }
+	@test -s $@ || { cat build/layout/$*.log; echo "Magic wrote no GDS for $*"; exit 1; }
+	@test -s build/layout/$*.lef || { cat build/layout/$*.log; rm -f $@; echo "Magic wrote no LEF for $*"; exit 1; }
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) doc/img/layout_png.py

@@ -1,26 +1,3 @@
 doric-ref core loop gain, broken at vdrv
-.include spice/doric_ref.spice
-.include benches/fixture.spice
-.options method=gear reltol=1e-4
-
-vsupply supply 0 {vdd}
-rsupply supply vdd 1
-xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 gain3 gain4 fb fb ota_out vdrv doric_ref_open
-xpins vdd 0 vref trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 gain3 gain4 doric_pins code=16
-
-* BREAK AT VDRV
-vprobe vdrv ota_out dc 0 ac 1
-iinject 0 ota_out dc 0 ac 0
-
-.control
-set wr_singlescale
-set wr_vecnames
-ac dec 40 100 1g
-wrdata core_v.txt v(vdrv) v(ota_out)
-alter vprobe acmag=0
-alter iinject acmag=1
-ac dec 40 100 1g
-let probe = -i(vprobe)
-wrdata core_i.txt probe
-.endc
+.include benches/core_loop.spice
 .end

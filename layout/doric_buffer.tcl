@@ -392,4 +392,5 @@ select top cell
 puts "OUTLINE [box values]"
 file mkdir $folder
 gds write [file join $folder $top.gds]
+lef write [file join $folder $top.lef]
 quit -noprompt
