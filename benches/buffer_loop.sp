@@ -20,16 +20,16 @@ rsupply supply vdd 1
 
 * FOLLOWER
 * The buffer's inn is fed from vref, as a plain follower.
-xfollower vdd 0 vref_f f0 f1 f2 f3 f4 fg0 fg1 fg2 fg3 fg4 inn_f fb_f drv_f drv_f doric_ref_open
-xpins_f vdd 0 vref_f f0 f1 f2 f3 f4 fg0 fg1 fg2 fg3 fg4 doric_pins code=16
+xfollower vdd 0 vref_f enable_f f0 f1 f2 f3 f4 fg0 fg1 fg2 fg3 fg4 inn_f fb_f drv_f drv_f doric_ref_open
+xpins_f vdd 0 vref_f enable_f f0 f1 f2 f3 f4 fg0 fg1 fg2 fg3 fg4 doric_pins code=16
 vprobe_f inn_f vref_f dc 0 ac 1
 iinject_f 0 vref_f dc 0 ac 0
 
 * MACRO
 * As doric_ref connects it, with inn fed from the gain tree. The end gain
 * codes are in benches/buffer_loop_gain.sp.
-xmacro vdd 0 vref_m m0 m1 m2 m3 m4 mg0 mg1 mg2 mg3 mg4 inn_m fb_m drv_m drv_m doric_ref_open
-xpins_m vdd 0 vref_m m0 m1 m2 m3 m4 mg0 mg1 mg2 mg3 mg4 doric_pins code=16 gain=16
+xmacro vdd 0 vref_m enable_m m0 m1 m2 m3 m4 mg0 mg1 mg2 mg3 mg4 inn_m fb_m drv_m drv_m doric_ref_open
+xpins_m vdd 0 vref_m enable_m m0 m1 m2 m3 m4 mg0 mg1 mg2 mg3 mg4 doric_pins code=16 gain=16
 vprobe_m inn_m fb_m dc 0 ac 1
 iinject_m 0 fb_m dc 0 ac 0
 

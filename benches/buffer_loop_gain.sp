@@ -22,12 +22,12 @@ rsupply supply vdd 1
 * with the gain code. Each end code is a macro of its own: an operating point
 * from scratch after reset at gain code 31 fell back to a transient one at tt,
 * -40 C, 3.6 V and left the macro held.
-xmacro0 vdd 0 vref_m0 z0 z1 z2 z3 z4 zg0 zg1 zg2 zg3 zg4 inn_m0 fb_m0 drv_m0 drv_m0 doric_ref_open
-xpins_m0 vdd 0 vref_m0 z0 z1 z2 z3 z4 zg0 zg1 zg2 zg3 zg4 doric_pins code=16 gain=0
+xmacro0 vdd 0 vref_m0 enable_m0 z0 z1 z2 z3 z4 zg0 zg1 zg2 zg3 zg4 inn_m0 fb_m0 drv_m0 drv_m0 doric_ref_open
+xpins_m0 vdd 0 vref_m0 enable_m0 z0 z1 z2 z3 z4 zg0 zg1 zg2 zg3 zg4 doric_pins code=16 gain=0
 vprobe_m0 inn_m0 fb_m0 dc 0 ac 1
 iinject_m0 0 fb_m0 dc 0 ac 0
-xmacro31 vdd 0 vref_m31 t0 t1 t2 t3 t4 tg0 tg1 tg2 tg3 tg4 inn_m31 fb_m31 drv_m31 drv_m31 doric_ref_open
-xpins_m31 vdd 0 vref_m31 t0 t1 t2 t3 t4 tg0 tg1 tg2 tg3 tg4 doric_pins code=16 gain=31
+xmacro31 vdd 0 vref_m31 enable_m31 t0 t1 t2 t3 t4 tg0 tg1 tg2 tg3 tg4 inn_m31 fb_m31 drv_m31 drv_m31 doric_ref_open
+xpins_m31 vdd 0 vref_m31 enable_m31 t0 t1 t2 t3 t4 tg0 tg1 tg2 tg3 tg4 doric_pins code=16 gain=31
 vprobe_m31 inn_m31 fb_m31 dc 0 ac 1
 iinject_m31 0 fb_m31 dc 0 ac 0
 

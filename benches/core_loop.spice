@@ -7,8 +7,8 @@
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
-xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 gain3 gain4 fb fb ota_out vdrv doric_ref_open
-xpins vdd 0 vref trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 gain3 gain4 doric_pins code=16
+xdut vdd 0 vref enable trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 gain3 gain4 fb fb ota_out vdrv doric_ref_open
+xpins vdd 0 vref enable trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 gain3 gain4 doric_pins code=16
 
 * BREAK AT VDRV
 vprobe vdrv ota_out dc 0 ac 1

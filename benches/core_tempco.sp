@@ -7,7 +7,8 @@ doric-ref core tap voltage against temperature at mid code
 .options method=gear reltol=1e-4
 
 vsupply vdd 0 {vdd}
-xstartup vdd 0 vpg ready doric_startup
+xstartup vdd 0 vpg ready enable vdrv doric_startup
+renable vdd enable 1k
 xcore vdd 0 vpg vdrv ina inb top bot ibias doric_core
 xota vdd 0 ina inb vdrv vpg doric_ota
 xtrim vdd 0 top bot tap trim0 trim1 trim2 trim3 trim4 doric_trim

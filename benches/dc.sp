@@ -6,8 +6,8 @@ doric-ref output at mid code
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
-xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 gain3 gain4 doric_ref
-xpins vdd 0 vref trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 gain3 gain4 doric_pins code={code}
+xdut vdd 0 vref enable trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 gain3 gain4 doric_ref
+xpins vdd 0 vref enable trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 gain3 gain4 doric_pins code={code}
 
 .control
 op

@@ -1,10 +1,11 @@
 * doric-ref bench fixture, hand-written
 
-* TRIM AND GAIN PINS AND LOAD
-* Trim and gain pins follow the macro's own vdd through 1 kOhm, as a static
-* CMOS driver on the same rail would. The bits are worked out from the code
-* and gain parameters so that one alterparam moves all five.
-.subckt doric_pins vdd vss vref trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 gain3 gain4 code=16 gain=16
+* ENABLE, TRIM AND GAIN PINS AND LOAD
+* Enable, trim and gain pins follow the macro's own vdd through 1 kOhm, as a
+* static CMOS driver on the same rail would. The bits are worked out from the
+* code and gain parameters so that one alterparam moves all five.
+.subckt doric_pins vdd vss vref enable trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 gain3 gain4 code=16 gain=16
+renable vdd enable 1k
 edrive0 drive0 vss vdd vss {code - 2*floor(code/2)}
 edrive1 drive1 vss vdd vss {floor(code/2) - 2*floor(code/4)}
 edrive2 drive2 vss vdd vss {floor(code/4) - 2*floor(code/8)}

@@ -5,8 +5,8 @@ doric-ref load step
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
-xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 gain3 gain4 doric_ref
-xpins vdd 0 vref trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 gain3 gain4 doric_pins code=16
+xdut vdd 0 vref enable trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 gain3 gain4 doric_ref
+xpins vdd 0 vref enable trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 gain3 gain4 doric_pins code=16
 
 * LOAD STEP
 * 100 uA more drawn from vref, on top of the 30 uA of the 40 kOhm load, with

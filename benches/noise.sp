@@ -5,8 +5,8 @@ doric-ref output noise
 
 vsupply supply 0 dc {vdd} ac 1
 rsupply supply vdd 1
-xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 gain3 gain4 doric_ref
-xpins vdd 0 vref trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 gain3 gain4 doric_pins code=16
+xdut vdd 0 vref enable trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 gain3 gain4 doric_ref
+xpins vdd 0 vref enable trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 gain3 gain4 doric_pins code=16
 
 .control
 set wr_singlescale

@@ -14,12 +14,12 @@ doric-ref tap rejection with the selector gates on a quiet rail
 * QUIET MACRO
 * As doric_ref_open, but with the trim complements driven from their own
 * rail, and the trim pins from sources that do not follow vdd.
-.subckt doric_ref_quiet vdd vss vref trim0 trim1 trim2 trim3 trim4 vgate
-xstartup vdd vss vpg ready doric_startup
+.subckt doric_ref_quiet vdd vss vref enable trim0 trim1 trim2 trim3 trim4 vgate
+xstartup vdd vss vpg ready enable vdrv doric_startup
 xcore vdd vss vpg vdrv ina inb top bot ibias doric_core
 xota vdd vss ina inb vdrv vpg doric_ota
 xtrim vdd vss top bot tap trim0 trim1 trim2 trim3 trim4 vgate doric_trim_quiet
-xbuffer vdd vss tap fb vref ibias doric_buffer
+xbuffer vdd vss tap fb vref ibias ready doric_buffer
 xgain vdd vss vref fb vss vss vss vss vgate doric_gain
 .ends doric_ref_quiet
 
@@ -27,12 +27,13 @@ vsupply supply 0 dc {vdd} ac 1
 rsupply supply vdd 1
 
 * AS IN THE PSRR BENCH
-xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 gain3 gain4 doric_ref
-xpins vdd 0 vref trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 gain3 gain4 doric_pins code=16
+xdut vdd 0 vref enable trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 gain3 gain4 doric_ref
+xpins vdd 0 vref enable trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 gain3 gain4 doric_pins code=16
 
 * QUIET GATES, CODE 16
 vgate vgate 0 {vdd}
-xquiet vdd 0 vref_q q0 q1 q2 q3 q4 vgate doric_ref_quiet
+xquiet vdd 0 vref_q enable_q q0 q1 q2 q3 q4 vgate doric_ref_quiet
+renable_q vdd enable_q 1k
 rq0 q0 0 1k
 rq1 q1 0 1k
 rq2 q2 0 1k

@@ -14,8 +14,8 @@ doric-ref start-up, 1us supply ramp
 
 vsupply supply 0 pwl(0 0 {tstart} 0 {tstart+tramp} {vdd})
 rsupply supply vdd 1
-xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 gain3 gain4 doric_ref
-xpins vdd 0 vref trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 gain3 gain4 doric_pins code=16
+xdut vdd 0 vref enable trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 gain3 gain4 doric_ref
+xpins vdd 0 vref enable trim0 trim1 trim2 trim3 trim4 gain0 gain1 gain2 gain3 gain4 doric_pins code=16
 
 * RAMP PARAMETERS
 * Read back by the settling script, so that it works from this run's own ramp.

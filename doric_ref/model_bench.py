@@ -48,7 +48,8 @@ PIN_DRIVE = """.subckt model_pins vdd {pins} code=16
 {sources}.ends model_pins
 """
 
-CORE = """xstartup{s} vdd 0 vpg{s} ready{s} doric_startup
+CORE = """xstartup{s} vdd 0 vpg{s} ready{s} enable{s} vdrv{s} doric_startup
+renable{s} vdd enable{s} 1k
 xcore{s} vdd 0 vpg{s} vdrv{s} ina{s} inb{s} top{s} bot{s} ibias{s} doric_core
 xota{s} vdd 0 ina{s} inb{s} vdrv{s} vpg{s} doric_ota
 xtrim{s} vdd 0 top{s} bot{s} tap{s} trim0{s} trim1{s} trim2{s} trim3{s} trim4{s} doric_trim

@@ -11,6 +11,7 @@ CASE_NETS = {
     "vdd": "supply",
     "vss": "ground",
     "vref": "reference",
+    "enable": "power_up",
     "trim0": "ptat_lsb",
     "trim1": "ptat_b1",
     "trim2": "ptat_b2",
@@ -45,7 +46,8 @@ def netlist_case(folder):
     assert result.returncode == 0, result.stdout + result.stderr
     netlist = folder / "doric_ref_pins.spice"
     assert netlist.is_file(), "xschem wrote no netlist"
-    return netlist.read_text().splitlines()
+    # xschem continues a long instance line with '+'
+    return netlist.read_text().replace("\n+", " ").splitlines()
 
 
 def test_symbol_nets_follow_the_macro_pin_order(tmp_path):

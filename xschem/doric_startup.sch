@@ -195,6 +195,8 @@ C {iopin.sym} -300 -500 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -300 160 0 1 {name=p2 lab=vss}
 C {iopin.sym} -300 -460 0 1 {name=p3 lab=vpg}
 C {opin.sym} 3700 -150 0 0 {name=p4 lab=ready}
+C {ipin.sym} -300 -420 0 0 {name=p5 lab=enable}
+C {iopin.sym} -300 -380 0 1 {name=p6 lab=vdrv}
 C {lab_wire.sym} 20 -200 0 1 {name=l1 sig_type=std_logic lab=sense}
 C {lab_wire.sym} 520 -150 0 0 {name=l2 sig_type=std_logic lab=kick}
 C {lab_wire.sym} 1400 -280 0 0 {name=l3 sig_type=std_logic lab=vgr}
