@@ -236,6 +236,48 @@ def settle_time(time, output, crossing, band=0.01):
     return max(0.0, last_outside - crossing)
 
 
+# WINDOWS OF A TRANSIENT
+
+def window(time, output, start, stop):
+    """The samples of a run inside start to stop (s), with both ends interpolated."""
+    time = np.asarray(time, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if time.size != output.size:
+        raise MeasureError("time and output differ in length")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the window {start:g} to {stop:g} s lies outside the run")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time does not increase")
+    inside = (time > start) & (time < stop)
+    if np.count_nonzero(inside) < 8:
+        raise MeasureError(f"the window {start:g} to {stop:g} s holds fewer than eight points")
+    points = np.concatenate(([start], time[inside], [stop]))
+    return points, np.interp(points, time, output)
+
+
+def window_mean(time, output, start, stop):
+    """Time average of the output from start to stop (s), with interpolated ends."""
+    time = np.asarray(time, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if time.size != output.size or time.size < 2:
+        raise MeasureError("a mean needs matching time and output")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time does not increase")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the window {start:g} to {stop:g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, output)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)) / (stop - start))
+
+
+def wake_figures(time, output, enable_rise, stop, band=0.01):
+    """Final value, peak and settling time (s) after enable rises, over enable_rise to stop."""
+    time, output = window(time, output, enable_rise, stop)
+    final = final_value(time, output)
+    return final, float(np.max(output)), settle_time(time, output, enable_rise, band)
+
+
 # SIMULATION LOGS
 
 ANALYSIS_TEMPERATURE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")

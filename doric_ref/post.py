@@ -171,12 +171,46 @@ def settle():
     figure("settle_us", measure.settle_time(time, output, crossing) * 1e6)
 
 
+# POWER-DOWN
+
+def power_down():
+    """Supply current and vref with enable low, then the wake-up after a long low period and after a pulse.
+
+    The currents are time averages over the 2 us before each reading, so that
+    the integration steps of one time point cannot decide them.
+    """
+    columns = measure.read_wrdata(run_folder() / "power_down.txt")
+    names = ["v(vref)", "idd", "v(par_toff)", "v(par_ton)", "v(par_tpulse)", "v(par_twidth)"]
+    time = next(iter(columns.values()))
+    output, idd, toff, ton, tpulse, twidth = (measure.column(columns, name, "power_down.txt") for name in names)
+    toff, ton, tpulse, twidth = (float(vector[0]) for vector in (toff, ton, tpulse, twidth))
+    if not toff + 20e-6 < ton < tpulse:
+        raise MeasureError(f"enable edges out of order: off {toff:g}, on {ton:g}, pulse {tpulse:g} s")
+
+    figure("idd_on_ua", measure.window_mean(time, idd, toff - 2e-6, toff) * 1e6)
+    figure("idd_off_20us_na", measure.window_mean(time, idd, toff + 18e-6, toff + 20e-6) * 1e9)
+    figure("idd_off_long_na", measure.window_mean(time, idd, ton - 2e-6, ton) * 1e9)
+    _, low = measure.window(time, output, toff + 20e-6, ton)
+    figure("vref_off_mv", float(np.max(np.abs(low))) * 1e3)
+
+    low_v, high_v = untrimmed_window()
+    wakes = (("wake", ton, tpulse), ("wake_pulse", tpulse + twidth, time[-1]))
+    for name, rise, stop in wakes:
+        final_v, peak_v, settle_s = measure.wake_figures(time, output, rise, stop)
+        figure(f"{name}_final_v", final_v)
+        figure(f"{name}_peak_v", peak_v)
+        if not low_v <= final_v <= high_v:
+            raise MeasureError(f"{name}: final vref {final_v:.4f} V lies outside {low_v} to {high_v} V: "
+                               "the reference has not started")
+        figure(f"{name}_us", settle_s * 1e6)
+
+
 def gain_ladder():
     ladder("gain_ladder", "gain", "vref_gain")
 
 
 COMMANDS = {"loop": loop, "psrr": psrr, "noise": noise, "ladder": ladder, "gain_ladder": gain_ladder,
-            "settle": settle}
+            "settle": settle, "power_down": power_down}
 
 
 def main(argv=None):

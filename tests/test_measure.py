@@ -291,3 +291,66 @@ def test_line_regulation_takes_the_worst_point_either_way(low, high):
 def test_line_regulation_refuses_bad_input(low, high, supplies):
     with pytest.raises(MeasureError):
         measure.line_regulation_mv_per_v(low, high, *supplies)
+
+
+# WINDOWS OF A TRANSIENT
+
+def test_window_mean_of_a_ramp_is_its_midpoint():
+    time = np.linspace(0, 10e-6, 11)
+    assert measure.window_mean(time, 2 * time, 2.5e-6, 7.5e-6) == pytest.approx(10e-6, rel=1e-9)
+
+
+def test_window_mean_reads_a_step_inside_the_window_only():
+    time = np.linspace(0, 10e-6, 101)
+    current = np.where(time < 5e-6, 150e-6, 20e-9)
+    assert measure.window_mean(time, current, 8e-6, 10e-6) == pytest.approx(20e-9, rel=1e-9)
+    assert measure.window_mean(time, current, 1e-6, 3e-6) == pytest.approx(150e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("start, stop", [(-1e-6, 2e-6), (5e-6, 11e-6), (6e-6, 4e-6)])
+def test_window_mean_outside_or_reversed_fails(start, stop):
+    time = np.linspace(0, 10e-6, 11)
+    with pytest.raises(MeasureError):
+        measure.window_mean(time, time, start, stop)
+
+
+def test_window_interpolates_both_ends():
+    time = np.linspace(0, 10e-6, 21)
+    inside_time, inside = measure.window(time, 3 * time, 1.2e-6, 8.8e-6)
+    assert inside_time[0] == 1.2e-6 and inside_time[-1] == 8.8e-6
+    assert inside[0] == pytest.approx(3.6e-6) and inside[-1] == pytest.approx(26.4e-6)
+
+
+def test_window_of_too_few_points_fails():
+    time = np.linspace(0, 10e-6, 11)
+    with pytest.raises(MeasureError):
+        measure.window(time, time, 1e-6, 4e-6)
+
+
+def wake(rise, settle, overshoot=0.0, final=1.2):
+    """Zero until rise, then an exponential rise to final with a bump of overshoot."""
+    time = np.linspace(0, 200e-6, 4001)
+    after = np.clip(time - rise, 0, None)
+    output = np.where(time < rise, 0.0, final * (1 - np.exp(-after / (settle / math.log(100)))))
+    output = output + overshoot * np.exp(-((time - rise - settle / 2) / 2e-6) ** 2)
+    return time, output
+
+
+def test_wake_figures_of_an_exponential_are_its_one_percent_time():
+    time, output = wake(50e-6, 20e-6)
+    final, peak, settle = measure.wake_figures(time, output, 50e-6, 200e-6)
+    assert final == pytest.approx(1.2, rel=1e-4)
+    assert peak == pytest.approx(1.2, rel=1e-4)
+    assert settle == pytest.approx(20e-6, rel=0.03)
+
+
+def test_wake_figures_count_from_the_enable_edge_not_from_the_run():
+    _, _, early = measure.wake_figures(*wake(30e-6, 20e-6), 30e-6, 200e-6)
+    _, _, late = measure.wake_figures(*wake(60e-6, 20e-6), 60e-6, 200e-6)
+    assert early == pytest.approx(late, rel=0.03)
+
+
+def test_wake_peak_finds_the_overshoot():
+    time, output = wake(50e-6, 20e-6, overshoot=0.2)
+    _, peak, _ = measure.wake_figures(time, output, 50e-6, 200e-6)
+    assert peak > 1.25

@@ -252,3 +252,58 @@ def test_loop_files(folder, capsys):
 
 def test_loop_with_a_bad_pair_fails(folder):
     assert post.main(["loop", "pm_deg"]) == 1
+
+
+# POWER-DOWN
+
+def write_power_down(folder, idd_low=20e-9, vref_low=0.0, wake_tau=4e-6, final=1.2,
+                     toff=100e-6, ton=1.1e-3, tpulse=1.2e-3, twidth=1e-6):
+    time = np.unique(np.concatenate((np.linspace(0, 1.3e-3, 2601), np.linspace(ton, ton + 60e-6, 601),
+                                     np.linspace(tpulse, tpulse + 60e-6, 601))))
+    # each edge takes effect just after its time, as a 5 ns edge does
+    running = (time <= toff) | ((time > ton) & (time <= tpulse)) | (time > tpulse + twidth)
+    idd = np.where(running, 158e-6, idd_low)
+    output = np.where(running, final, vref_low)
+    for rise in (ton, tpulse + twidth):
+        after = (time > rise) & (time < rise + 95e-6)
+        output[after] = final * (1 - np.exp(-(time[after] - rise) / wake_tau))
+    rows = [f"{t:.9e} {v:.9e} {i:.9e} {toff:.9e} {ton:.9e} {tpulse:.9e} {twidth:.9e}"
+            for t, v, i in zip(time, output, idd)]
+    header = "time v(vref) idd v(par_toff) v(par_ton) v(par_tpulse) v(par_twidth)"
+    (folder / "power_down.txt").write_text(header + "\n" + "\n".join(rows) + "\n")
+
+
+def test_power_down_figures(folder, capsys):
+    write_power_down(folder, idd_low=35e-9, vref_low=-2e-3, wake_tau=4e-6)
+    assert post.main(["power_down"]) == 0
+    printed = figures(capsys)
+    assert printed["idd_on_ua"] == pytest.approx(158, rel=1e-3)
+    assert printed["idd_off_20us_na"] == pytest.approx(35, rel=1e-3)
+    assert printed["idd_off_long_na"] == pytest.approx(35, rel=1e-3)
+    assert printed["vref_off_mv"] == pytest.approx(2, rel=1e-3)
+    # 1 % of an exponential takes ln 100 time constants
+    for name in ("wake_us", "wake_pulse_us"):
+        assert printed[name] == pytest.approx(4 * math.log(100), rel=0.03)
+    assert printed["wake_peak_v"] == pytest.approx(1.2, rel=1e-3)
+
+
+def test_power_down_of_a_reference_that_never_wakes_fails(folder):
+    write_power_down(folder, final=0.6)
+    assert post.main(["power_down"]) == 1
+
+
+def test_power_down_with_edges_out_of_order_fails(folder):
+    write_power_down(folder, ton=50e-6, tpulse=1.2e-3)
+    assert post.main(["power_down"]) == 1
+
+
+def test_power_down_without_file_fails(folder):
+    assert post.main(["power_down"]) == 1
+
+
+def test_power_down_with_a_missing_column_fails(folder):
+    write_power_down(folder)
+    path = folder / "power_down.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
+    assert post.main(["power_down"]) == 1
