@@ -247,6 +247,21 @@ Trim reading in the zero-current state
    try the next starting guess. The start-up benches show that the macro
    leaves that state by itself.
 
+Driver cascode and OTA pair short of saturation, slow MOS with fast passives
+   The crossings run left MNC 0.0071 V of vds less vdsat at ss MOS with bcs
+   passives, 125 C, 2.7 V. Its gate sat on a stack of two long diodes
+   (ncas 2.01 V) while vpg fell to 1.24 V. MBN0 at 16u/1u and MBN1 and MBN2
+   at 6u/10u lower ncas by 0.43 V there, which leaves MNC 0.35 V and MND
+   0.36 V. The OTA pair then set the least margin at 0.097 V, because its
+   drains sit one load Vgs above vss. The loads went from 16u/10u to 16u/5u
+   and MND from 12.8u/10u to 12.8u/5u, so that vdrv still matches the loads'
+   Vgs. The least margin at that crossing is now 0.216 V, and the shorter
+   loads raise the mirror pole, so core_loop gains about 9 degrees (68.7
+   degrees worst, ff_hot, 125 C, 2.7 V, schematic). Doubling the loads'
+   width instead gave the same headroom but took core_loop down to 41.4
+   degrees. Output noise at tt rises from 293.9 to 320.8 nV/rtHz
+   (schematic, `signoff sim` of noise at tt).
+
 Design sweeps
 -------------
 

@@ -1,4 +1,4 @@
-"""Area estimate of the undrawn leaf cells from their netlists' devices."""
+"""Areas of the drawn cells from their signoff reports, and estimates of the others from their devices."""
 
 import argparse
 import json
@@ -7,8 +7,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-REPORT = ROOT / "build" / "signoff" / "doric_buffer" / "report.json"
-DRAWN = "doric_buffer"
+REPORTS = ROOT / "build" / "signoff"
+DRAWN = ("doric_buffer", "doric_core", "doric_ota")
+REFERENCE = "doric_buffer"
 
 # DEVICE FOOTPRINTS
 # Each finger of an sg13_hv MOS gets a contacted diffusion strip of 0.6 um on
@@ -120,45 +121,52 @@ def device_area_um2(netlist):
     return total
 
 
-def drawn_area_um2(report=REPORT):
+def drawn_area_um2(report, cell=REFERENCE):
     path = Path(report)
     if not path.is_file():
-        raise AreaError(f"{path}: no signoff report of the drawn buffer; run signoff on signoff/doric_buffer.toml")
+        raise AreaError(f"{path}: no signoff report of {cell}; run signoff on signoff/{cell}.toml")
     try:
         figures = json.loads(path.read_text())["figures"]
-        return float(figures[f"{DRAWN}.area_um2"])
+        return float(figures[f"{cell}.area_um2"])
     except (KeyError, TypeError, ValueError, json.JSONDecodeError) as error:
-        raise AreaError(f"{path}: no {DRAWN}.area_um2 figure ({error})") from None
+        raise AreaError(f"{path}: no {cell}.area_um2 figure ({error})") from None
 
 
-def estimate(cells, folder, drawn_um2):
-    """Each cell's device area, and that area scaled by the drawn buffer's ratio."""
-    buffer_um2 = device_area_um2(Path(folder) / f"{DRAWN}.spice")
-    ratio = drawn_um2 / buffer_um2
+def estimate(cells, folder, drawn):
+    """Each cell's device area, and its drawn area or that area scaled by the reference cell's ratio.
+
+    drawn maps each drawn cell to its area from signoff; the reference cell
+    must be among them.
+    """
+    if REFERENCE not in drawn:
+        raise AreaError(f"no drawn area of {REFERENCE}, whose ratio scales the estimates")
+    ratio = drawn[REFERENCE] / device_area_um2(Path(folder) / f"{REFERENCE}.spice")
     rows = []
     for cell in cells:
         devices = device_area_um2(Path(folder) / f"{cell}.spice")
-        rows.append((cell, devices, drawn_um2 if cell == DRAWN else devices * ratio))
+        rows.append((cell, devices, drawn.get(cell, devices * ratio)))
     return ratio, rows
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m doric_ref.area")
     parser.add_argument("--netlists", default=str(ROOT / "build" / "xschem"))
-    parser.add_argument("--report", default=str(REPORT))
+    parser.add_argument("--reports", default=str(REPORTS), help="folder of the signoff runs")
     parser.add_argument("cells", nargs="+")
     arguments = parser.parse_args(argv)
     try:
-        ratio, rows = estimate(arguments.cells, arguments.netlists, drawn_area_um2(arguments.report))
+        drawn = {cell: drawn_area_um2(Path(arguments.reports) / cell / "report.json", cell)
+                 for cell in DRAWN if cell in arguments.cells}
+        ratio, rows = estimate(arguments.cells, arguments.netlists, drawn)
     except AreaError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    print(f"drawn {DRAWN} over its device footprints: {ratio:.2f}")
+    print(f"drawn {REFERENCE} over its device footprints: {ratio:.2f}")
     print(f"{'cell':16s} {'devices um2':>12s} {'area um2':>10s}  source")
     total = 0.0
     for cell, devices, area in rows:
-        source = "drawn, signoff" if cell == DRAWN else "estimate"
+        source = "drawn, signoff" if cell in DRAWN else "estimate"
         print(f"{cell:16s} {devices:12.0f} {area:10.0f}  {source}")
         total += area
     print(f"{'total':16s} {'':12s} {total:10.0f}")

@@ -20,10 +20,21 @@ def test_device_footprints_by_hand():
 
 
 def test_estimate_scales_by_drawn_buffer():
-    ratio, rows = area.estimate(["doric_core", "doric_buffer"], CASES, 2 * BUFFER_UM2)
+    ratio, rows = area.estimate(["doric_core", "doric_buffer"], CASES, {"doric_buffer": 2 * BUFFER_UM2})
     assert ratio == pytest.approx(2.0)
     assert rows[0] == ("doric_core", pytest.approx(CORE_UM2), pytest.approx(2 * CORE_UM2))
     assert rows[1][2] == pytest.approx(2 * BUFFER_UM2)
+
+
+def test_a_drawn_cell_takes_its_own_area():
+    drawn = {"doric_buffer": 2 * BUFFER_UM2, "doric_core": 7 * CORE_UM2}
+    _, rows = area.estimate(["doric_core", "doric_buffer"], CASES, drawn)
+    assert rows[0][2] == pytest.approx(7 * CORE_UM2)
+
+
+def test_estimate_without_the_buffer_fails():
+    with pytest.raises(AreaError, match="doric_buffer"):
+        area.estimate(["doric_core"], CASES, {"doric_core": 100.0})
 
 
 @pytest.mark.parametrize("name, words", [("garbled", "unreadable length"), ("nokit", "no known device model"),
@@ -40,5 +51,8 @@ def test_report_without_area_fails(tmp_path):
         area.drawn_area_um2(report)
     with pytest.raises(AreaError, match="no signoff report"):
         area.drawn_area_um2(tmp_path / "absent.json")
-    report.write_text(json.dumps({"figures": {"doric_buffer.area_um2": 123.5}}))
+    report.write_text(json.dumps({"figures": {"doric_buffer.area_um2": 123.5, "doric_core.area_um2": 99.0}}))
     assert area.drawn_area_um2(report) == 123.5
+    assert area.drawn_area_um2(report, "doric_core") == 99.0
+    with pytest.raises(AreaError, match="doric_ota.area_um2"):
+        area.drawn_area_um2(report, "doric_ota")
