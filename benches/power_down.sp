@@ -31,6 +31,6 @@ set wr_singlescale
 set wr_vecnames
 tran 0.5u 1.3m 0 0.5u
 let idd = -i(vsupply)
-wrdata power_down.txt v(vref) idd v(par_toff) v(par_ton) v(par_tpulse) v(par_twidth)
+wrdata power_down.txt v(vref) idd v(par_toff) v(par_ton) v(par_tpulse) v(par_twidth) v(xdut.xopen.ready)
 .endc
 .end

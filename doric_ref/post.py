@@ -180,9 +180,10 @@ def power_down():
     the integration steps of one time point cannot decide them.
     """
     columns = measure.read_wrdata(run_folder() / "power_down.txt")
-    names = ["v(vref)", "idd", "v(par_toff)", "v(par_ton)", "v(par_tpulse)", "v(par_twidth)"]
+    names = ["v(vref)", "idd", "v(par_toff)", "v(par_ton)", "v(par_tpulse)", "v(par_twidth)", "v(xdut.xopen.ready)"]
     time = next(iter(columns.values()))
-    output, idd, toff, ton, tpulse, twidth = (measure.column(columns, name, "power_down.txt") for name in names)
+    output, idd, toff, ton, tpulse, twidth, ready = (measure.column(columns, name, "power_down.txt")
+                                                     for name in names)
     toff, ton, tpulse, twidth = (float(vector[0]) for vector in (toff, ton, tpulse, twidth))
     if not toff + 20e-6 < ton < tpulse:
         raise MeasureError(f"enable edges out of order: off {toff:g}, on {ton:g}, pulse {tpulse:g} s")
@@ -192,6 +193,8 @@ def power_down():
     figure("idd_off_long_na", measure.window_mean(time, idd, ton - 2e-6, ton) * 1e9)
     _, low = measure.window(time, output, toff + 20e-6, ton)
     figure("vref_off_mv", float(np.max(np.abs(low))) * 1e3)
+    _, ready_low = measure.window(time, ready, toff + 20e-6, ton)
+    figure("ready_off_v", float(np.max(ready_low)))
 
     low_v, high_v = untrimmed_window()
     wakes = (("wake", ton, tpulse), ("wake_pulse", tpulse + twidth, time[-1]))

@@ -267,9 +267,10 @@ def write_power_down(folder, idd_low=20e-9, vref_low=0.0, wake_tau=4e-6, final=1
     for rise in (ton, tpulse + twidth):
         after = (time > rise) & (time < rise + 95e-6)
         output[after] = final * (1 - np.exp(-(time[after] - rise) / wake_tau))
-    rows = [f"{t:.9e} {v:.9e} {i:.9e} {toff:.9e} {ton:.9e} {tpulse:.9e} {twidth:.9e}"
-            for t, v, i in zip(time, output, idd)]
-    header = "time v(vref) idd v(par_toff) v(par_ton) v(par_tpulse) v(par_twidth)"
+    ready = np.where(running, 3.3, 0.01)
+    rows = [f"{t:.9e} {v:.9e} {i:.9e} {toff:.9e} {ton:.9e} {tpulse:.9e} {twidth:.9e} {r:.9e}"
+            for t, v, i, r in zip(time, output, idd, ready)]
+    header = "time v(vref) idd v(par_toff) v(par_ton) v(par_tpulse) v(par_twidth) v(xdut.xopen.ready)"
     (folder / "power_down.txt").write_text(header + "\n" + "\n".join(rows) + "\n")
 
 
@@ -281,6 +282,7 @@ def test_power_down_figures(folder, capsys):
     assert printed["idd_off_20us_na"] == pytest.approx(35, rel=1e-3)
     assert printed["idd_off_long_na"] == pytest.approx(35, rel=1e-3)
     assert printed["vref_off_mv"] == pytest.approx(2, rel=1e-3)
+    assert printed["ready_off_v"] == pytest.approx(0.01, rel=1e-3)
     # 1 % of an exponential takes ln 100 time constants
     for name in ("wake_us", "wake_pulse_us"):
         assert printed[name] == pytest.approx(4 * math.log(100), rel=0.03)
