@@ -247,6 +247,30 @@ Trim reading in the zero-current state
    try the next starting guess. The start-up benches show that the macro
    leaves that state by itself.
 
+Core loop without an operating point on the extracted OTA
+   The first ``signoff run signoff/doric_ota.toml`` gave no phase margin at
+   12 of its 27 points. Dynamic gmin, true gmin and source stepping failed,
+   and ngspice's transient operating point then stopped with a time step too
+   small in a Q1 or Q3 unit. Gmin stepping loads every node, the internal
+   gate and bulk nodes of each PSP instance included, so with the pair's
+   bulk on tail the 32 input fingers and 8 dummy fingers drain the 10 uA
+   tail long before gmin reaches its final value. In a deck of the OTA
+   alone at gshunt 1e-7, tail stays at 1.31 V with one instance a side and
+   falls to 0.86 V, with out at 0.1 mV, with 16 a side. At tt, 27 C, 3.3 V
+   the schematic, with one instance a side, converges by dynamic gmin
+   stepping, while the same pair split into four or more instances a side
+   fails it. Two units a side with two dummies still lost 4 of the 27
+   points, so no matched layout of the pair avoids it. Nodesets of the 26
+   main nodes, gmin at 1e-15, KLU and gminfactor 2 did not bring gmin
+   stepping through, and a 100 us transient operating point in place of the
+   stepping lost 13 of the 27 points. The extracted netlist with its parallel
+   fingers merged into one instance per schematic device (w, ad, as, pd and
+   ps summed, pre_layout=0, every extracted capacitance kept) converges at
+   all 27 points and agrees within 0.03 degrees with the unmerged netlist
+   where both converge. Given to signoff through its ``extracted`` key, it
+   passes the row (see Drawn OTA). The headroom bench on the macro with the
+   unmerged netlist stops the same way (ff_hot, 125 C, 2.7 V).
+
 Design sweeps
 -------------
 
@@ -977,3 +1001,64 @@ of sample 6's deck with only ``ready`` seeded ran in 21 s. The trim bench
 now tries the same three starting guesses as trim2 and accepts the same part
 within 50 uV. At tt with 20 samples, two samples then needed the designed
 state as their guess, and every sample gave a figure.
+
+Drawn OTA
+---------
+
+layout/doric_ota.tcl draws doric_ota with the band router of the buffer's
+script: rows of PCell units, drains and gates rising on Metal2 to Metal3
+buses above their row, sources falling to the tie strip below it, and Metal4
+trunks west of the array that join the buses and carry the port labels.
+From the bottom up the cell holds:
+
+- MT alone in a well on vdd. Its drain riser lands on the tail tie of the
+  pair's well just above it, and vbp is one short bus to its trunk.
+- Two rows of the input pair in one well on tail. M1 and M2 are eight units
+  each of two 10u/2u fingers, in the order 1 2 2 1 1 2 2 1 in the lower row
+  and 2 1 1 2 2 1 1 2 in the upper one, so that both devices share one
+  centroid. A dummy unit with every terminal on tail ends each row.
+- The loads between two substrate ties, four 4u/5u units a device in the
+  order 3 4 4 3 3 4 4 3, with a dummy on vss at each end.
+
+LVS drops the shorted dummies after merging the parallel fingers, so the
+schematic carries none. doc/img/doric_ota_layout.png shows the cell.
+
+Results
+^^^^^^^
+
+From ``signoff run signoff/doric_ota.toml`` unless the table says otherwise.
+The merged netlist is the extraction with its parallel fingers merged (see
+Failures), given to a copy of the configuration in build/dev/ through
+signoff's ``extracted`` key or, for the macro, as the OTA's netlist in a
+copy of signoff/doric_ref.toml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Result
+   * - DRC, LEF
+     - No violation, LU.b included. LEF 73.22 x 53.81 um with 6 pins.
+   * - LVS
+     - 5 devices and 6 ports match. The layout holds 51 devices, 10 of them
+       dummy fingers.
+   * - doric_ota.area_um2
+     - 3979.2 um2
+   * - doric_ota.wiring_fF
+     - 257.8 fF in all. By net, each coupling counted on both of its nets:
+       tail 128.1, d1 97.4, inn 82.7, inp 82.1, out 68.6, vss 48.7, vdd 4.1
+       and vbp 3.9 fF.
+   * - ota_loop.pm_deg, extracted
+     - 67.3 to 75.8 degrees at the 15 points that converged, none at the
+       other 12.
+   * - ota_loop.pm_deg, merged netlist
+     - 66.96 degrees worst, at ff_hot, 125 C, 2.7 V, and at most 75.79
+       degrees (SIGNOFF PASS of the copy). The schematic gives 69.05 and the
+       extracted layout 67.30 degrees at ff_hot, 27 C, 2.7 V.
+   * - Saturation margin of M1 and M2, merged netlist
+     - 0.216 V least, at ff_hot, 125 C, 2.7 V (headroom bench at 2.7 V over
+       -40, 27 and 125 C, and at 3.6 V at -40 and 27 C). The macro's least
+       stays 0.1232 V at ss_cold, -40 C, 2.7 V, as on the schematic.
+
+Making the first M1 unit of the lower pair row an M2 unit (line 24 of the
+script) fails LVS with M1 at W=140 and M2 at W=180 against 160.
