@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM   := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 TYPICAL  := --corner tt --at temp=27 --at vdd=3.3
 
-.PHONY: all netlist layout layout-png plots area typical check test signoff pending model-parameters trim-yield core-tempco npn-mismatch buffer-step buffer-hold psrr-quiet-gates spread-families crossings sweeps clean
+.PHONY: all netlist layout merged layout-png plots area typical check test signoff pending model-parameters trim-yield core-tempco npn-mismatch buffer-step buffer-hold psrr-quiet-gates spread-families crossings sweeps clean
 
 all: typical
 
@@ -39,6 +39,19 @@ build/layout/%.gds: layout/%.tcl
 	@! grep -qiE "error|must be at least|couldn't find" build/layout/$*.log || { cat build/layout/$*.log; rm -f $@; exit 1; }
 	@test -s $@ || { cat build/layout/$*.log; echo "Magic wrote no GDS for $*"; exit 1; }
 	@test -s build/layout/$*.lef || { cat build/layout/$*.log; rm -f $@; echo "Magic wrote no LEF for $*"; exit 1; }
+
+# MERGED FINGERS
+# The extracted OTA's 40 input fingers on its tail bulk defeat ngspice's gmin
+# stepping, so the cells below are simulated from Magic's extraction with
+# each device's parallel fingers merged into one instance (doc/notes.rst).
+MERGED := doric_ota
+
+merged: $(MERGED:%=build/merged/%.spice)
+
+build/merged/%.spice: build/layout/%.gds build/xschem/%.spice
+	@mkdir -p build/merged
+	signoff extract layout/extract.toml $* >build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
+	$(PYTHON) -m doric_ref.merge_fingers build/extracted/$*.spice $@
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) doc/img/layout_png.py
@@ -72,7 +85,7 @@ typical: netlist layout
 # CHECK
 # Every step runs, so that a failed test still leaves the signoff verdict
 # and the pending list in the log.
-check: netlist layout
+check: netlist layout merged
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
@@ -82,7 +95,7 @@ check: netlist layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout
+signoff: netlist layout merged
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
