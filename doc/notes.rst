@@ -247,6 +247,41 @@ Trim reading in the zero-current state
    try the next starting guess. The start-up benches show that the macro
    leaves that state by itself.
 
+Core loop with no operating point on the first drawn core
+   The first ``signoff run signoff/doric_core.toml`` gave no phase margin at
+   6 of 27 points, all at 2.7 V (tt at 27 C, ss_cold at -40, 27 and 125 C,
+   ff_hot at -40 and 27 C). The operating point failed gmin and source
+   stepping, and the transient one stopped with a time step too small in an
+   npn13G2 of the core. MNC, MND and MBN0 were drawn as 2, 2 and 4 fingers,
+   which Magic extracts as that many devices. On copies of the ss_cold,
+   -40 C, 2.7 V deck the schematic's MOS lines in place of the extracted
+   ones converged at once, and so did the schematic with only its PMOS
+   split into the drawn units, while the schematic with MBN0 split into
+   four 4u fingers, or MNC into two, failed as the layout did. Four narrow
+   fingers are not one wide device to the model, and MBN0 sets ncas, which
+   leaves MNC little margin at 2.7 V. The three are now single fingers as in
+   the schematic, and the row converges at every point (65 s of spec run in
+   place of 280 s). Before that, copies of the configuration were tried and
+   each still left points without a value: gmin 1e-15 (5 of 27), selft=0 on
+   every extracted npn13G2 (4), the 30 dummy units taken out of the
+   extracted netlist (5), and the designed state seeded by .nodeset at gmin
+   1e-15 as in benches/buffer_loop.sp (6).
+
+Metal2 below its minimum area at the resistor heads
+   The first DRC run of the core found M2.d (0.144 um2) at six rppd heads
+   whose via had no Metal2 wire: the dummy segments' heads, and both heads
+   of the R2 link across R1, which rises to Metal3. The dummies' heads now
+   reach their ptap strips on Metal1 with no via, and the link's heads
+   carry a 0.3 x 0.6 um Metal2 pad.
+
+pSD gaps beside the kit's npn13G2
+   In a trial cell with units 7.0 um apart and a ptap strip 0.3 um below
+   the ring, KLayout's deck reported pSD.b (0.31 um) in the 0.3 um gaps
+   between the kit cells' pSD rings and between a ring and the strip. The
+   units now abut at 6.7 um, so that their rings merge, and pSD drawn as a
+   mask hint on the top cell closes the gap between every tie and the rings
+   beside it.
+
 Design sweeps
 -------------
 
@@ -521,6 +556,110 @@ ports, as the die's trim logic would.
 xschem finds doric_ref.sym by name only with PDK=ihp-sg13g2, as the
 Makefile sets it. With PDK naming another kit, the project's folder did not
 reach xschem's library path, so the test sets PDK itself.
+
+Drawn core
+----------
+
+layout/doric_core.tcl draws doric_core in Magic with the kit's generators,
+and takes the npn13G2 cell from the kit's GDS after ``gds readonly true``,
+since the kit's Magic generator gives an npn13G2 that the DRC deck refuses.
+``make build/layout/doric_core.gds`` writes the GDS and the LEF view, and
+doc/img/doric_core_layout.png shows the cell.
+
+- The bipolar array is 10 columns by 7 rows of the kit's cell at 6.7 by
+  7.91 um. The outer ring holds 30 dummy units with every terminal on vss.
+  Counted from 0 at the bottom, rows 1, 3 and 5 hold Q2 and rows 2 and 4
+  both read D 2 1 3 2 2 3 1 2 D (D a dummy, digits the device), so that
+  the centroids of Q1, Q2 and Q3 all fall on the array's centre. Base and
+  collector are joined on Metal1 beside the emitter, the emitters run on
+  Metal2 rails to vss, and each row's nets run on Metal3 above it. A ptap
+  strip lies under every row and above the last, with a column at each
+  side, so every collector lies within about 4 um of a tie (LU.b asks
+  20 um).
+- R1 and R2 share one rppd segment, w=1u l=26.2u, in a row of nine at
+  2 um pitch: a dummy, three of R2, R1, three of R2 and a dummy. R2's six
+  segments are in series, with the link across R1 on Metal3. RZ
+  (l=30.7u) stands beside the row under CC. Every rppd has bar 0, and
+  EXTBlock is drawn as a mask hint over the row and over RZ, since Magic
+  writes none.
+- The PMOS sources lie in one row: a dummy, MPA, MPB, MPC, MPI, MPM, MPI,
+  MPC, MPB, MPA and a dummy, then MBP and MBD. Every source is a 2.5u/3u
+  finger (MPM one, the others two), and every cascode a 5u/1u finger
+  standing over its source unit in the same order. The NMOS driver, its
+  cascode and the cascode bias are below them, single fingers as in the
+  schematic (see Failures).
+- CC (cap_cmim, 50 x 50 um) has its top plate on vdrv through TopMetal1
+  and its bottom plate on RZ through Metal5. Every port is labelled on a
+  Metal4 trunk, bot on Metal3.
+
+The schematic now draws R2 as the vector instance R2[5:0] of six
+segments, and its estimated wire loads are gone.
+
+Resistor ratio
+^^^^^^^^^^^^^^
+
+Six segments make R2 157.2u long in place of 157u, with five more pairs of
+contact heads. With the core as a schematic and the buffer extracted:
+
+- ``signoff sim signoff/doric_ref.toml dc --corner tt --at temp=27 --at
+  vdd=3.3``: vref 1.2055 V and tap 1.047 V, against 1.2018 V and 1.0436 V
+  with R2 as one segment. The 3.7 mV is about 1.6 PTAT trim steps, well
+  inside the span.
+- ``signoff sim signoff/doric_ref.toml ladder --corner tt``: largest step
+  0.193 %, span 5.985 %, step 2.327 mV.
+
+Sign-off
+^^^^^^^^
+
+From ``signoff run signoff/doric_core.toml`` on the committed layout
+(SIGNOFF PASS):
+
+==================  ===================================================
+Check               Result
+==================  ===================================================
+drc                 no violation in the kit's KLayout deck, LU.b included
+lvs                 match, 24 devices and 9 ports once parallel units
+                    and series segments are merged; 110 devices extracted
+pex                 366.4 fF of wiring (doric_core.wiring_fF), 38.3 fF
+                    of it on vpg against the 50 fF estimated before
+lef                 3 of 3 items
+area                17132 um2 (doric_core.area_um2), 138.5 x 123.7 um
+core_phase_margin   69.76 deg worst (ff_hot, 125 C, 2.7 V), 78.67 deg
+                    greatest, extracted core
+==================  ===================================================
+
+LVS drops the 30 dummy npn13G2 units, the four dummy PMOS and the two
+dummy rppd segments, whose terminals all sit on one supply, so none of them
+enters the schematic. The extracted netlist that the benches simulate keeps
+them: 70 npn13G2 against the schematic's 40.
+
+Trim bench on the extracted core
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The trim bench was timed at tt on a copy of signoff/doric_ref.toml, once as
+it is and once with a ``layout`` key for doric_core as well, each by
+``signoff sim -j 2 CONFIG trim --corner tt`` (20 samples, two cores, the
+machine shared with other work):
+
+==========================  ===========  ========  ==========  =========
+Core in the trim bench      npn13G2      CPU       Wall        Wall,
+                            instances                          repeat
+==========================  ===========  ========  ==========  =========
+schematic                   40           336.2 s   172.5 s     175.0 s
+extracted                   70           545.6 s   278.5 s     247.8 s
+==========================  ===========  ========  ==========  =========
+
+The extracted core holds 110 devices against the schematic's 66: the 30
+dummy units, 12 more MOS (the units split as drawn and four dummies) and
+two dummy rppd segments, with 366 fF of wiring. The bench took 62 % more
+CPU time. trim2 simulates the same macro and was not timed. Both runs
+trimmed every sample.
+The worst trimmed error was 0.6105 % on the schematic core and 0.6526 % on
+the extracted one. untrimmed_sigma read 0.926 % and 1.152 %, against
+0.835 % at tt before R2 was split. With more mismatch instances every
+later device draws another value, and 20 samples leave about 16 % of
+uncertainty on a sigma, so these runs do not show that the drawn core
+spreads more.
 
 Gain trim and the two-temperature procedure
 -------------------------------------------

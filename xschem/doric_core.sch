@@ -37,14 +37,14 @@ area ratio 8} 1300 140 0 0 0.2 0.2 {}
 T {4 units as Q1} 1600 140 0 0 0.2 0.2 {}
 T {Every npn13G2 has selft=0: a unit at 0.25 to 2 uA heats nothing,
 and the thermal node stalls the solver cold and at zero current} 880 320 0 0 0.2 0.2 {}
+T {The layout's dummies (30 npn13G2, 4 PMOS, 2 rppd, every terminal
+on a supply) are not drawn here: LVS drops them} 880 370 0 0 0.2 0.2 {}
 T {w=1u l=26.2u: 6.8 kOhm,
 I0 = NF VT ln 8 / R1 = 8.1 uA} 1190 20 0 1 0.2 0.2 {}
-T {w=1u l=157u: 40.4 kOhm, equal tap
-voltage at -40 and 125 C at code 16} 1650 20 0 0 0.2 0.2 {}
+T {six segments as R1, 157.2u in all: equal
+tap voltage at -40 and 125 C at code 16} 1650 20 0 0 0.2 0.2 {}
 T {trim ladder between top and bot} 1620 -70 0 0 0.2 0.2 {}
-T {Estimated wire loads until the cell is drawn} 2150 60 0 0 0.2 0.2 {}
 N 1830 -400 1900 -400 {lab=vdd}
-N 2700 300 2750 300 {lab=vss}
 N 1780 -360 2100 -360 {lab=vpg}
 N 1480 -240 1780 -240 {lab=vpc}
 N 20 -400 20 -330 {lab=vdd}
@@ -137,19 +137,12 @@ N 1220 150 1220 300 {lab=vss}
 N 1520 -150 1520 -100 {lab=top}
 N 1520 -100 1600 -100 {lab=top}
 N 1520 -20 1600 -20 {lab=bot}
-N 1520 -20 1520 10 {lab=bot}
 N 1520 90 1520 120 {lab=q3}
 N 1480 90 1480 150 {lab=q3}
 N 1480 90 1520 90 {lab=q3}
 N 1520 150 1520 300 {lab=vss}
 N 1820 -150 1820 -100 {lab=ibias}
 N 1820 -100 1900 -100 {lab=ibias}
-N 2200 180 2200 300 {lab=vss}
-N 2300 180 2300 300 {lab=vss}
-N 2400 180 2400 300 {lab=vss}
-N 2500 180 2500 300 {lab=vss}
-N 2600 180 2600 300 {lab=vss}
-N 2700 180 2700 300 {lab=vss}
 N 10 -400 20 -400 {lab=vdd}
 N -700 -400 10 -400 {lab=vdd}
 N 20 -150 20 -120 {lab=vpg}
@@ -195,14 +188,7 @@ N 630 300 920 300 {lab=vss}
 N 1220 -150 1220 -100 {lab=inb}
 N 1220 70 1220 90 {lab=q2}
 N 920 300 1220 300 {lab=vss}
-N 1520 70 1520 90 {lab=q3}
 N 1220 300 1520 300 {lab=vss}
-N 1520 300 2200 300 {lab=vss}
-N 2200 300 2300 300 {lab=vss}
-N 2300 300 2400 300 {lab=vss}
-N 2400 300 2500 300 {lab=vss}
-N 2500 300 2600 300 {lab=vss}
-N 2600 300 2700 300 {lab=vss}
 C {iopin.sym} -700 -400 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -700 300 0 1 {name=p2 lab=vss}
 C {opin.sym} 2100 -360 0 0 {name=p3 lab=vpg}
@@ -226,12 +212,6 @@ C {lab_wire.sym} 1220 100 0 1 {name=l11 sig_type=std_logic lab=q2}
 C {lab_wire.sym} 1520 100 0 1 {name=l12 sig_type=std_logic lab=q3}
 C {lab_pin.sym} 20 -60 0 0 {name=l13 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 -60 0 1 {name=l14 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2200 120 0 0 {name=l15 sig_type=std_logic lab=vpg}
-C {lab_pin.sym} 2300 120 0 0 {name=l16 sig_type=std_logic lab=ina}
-C {lab_pin.sym} 2400 120 0 0 {name=l17 sig_type=std_logic lab=inb}
-C {lab_pin.sym} 2500 120 0 0 {name=l18 sig_type=std_logic lab=top}
-C {lab_pin.sym} 2600 120 0 0 {name=l19 sig_type=std_logic lab=bot}
-C {lab_pin.sym} 2700 120 0 0 {name=l20 sig_type=std_logic lab=ibias}
 C {sg13g2_pr/sg13_hv_pmos.sym} 40 -300 0 1 {name=MPM l=3u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 40 -180 0 1 {name=MCM l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 40 -60 0 1 {name=MNC l=2u w=12.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -254,11 +234,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -180 0 0 {name=MCI l=1u w=10u ng=1 m=1 model
 C {sg13g2_pr/npn13G2.sym} 900 150 0 0 {name=Q1[3:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {sg13g2_pr/rppd.sym} 1220 40 0 0 {name=R1 w=1u l=26.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 1200 150 0 0 {name=Q2[31:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/rppd.sym} 1520 40 0 0 {name=R2 w=1u l=157u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1520 40 0 0 {name=R2[5:0] w=1u l=26.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1520 10 0 1 {name=l15 sig_type=std_logic lab=bot,r2[4:0]}
+C {lab_pin.sym} 1520 70 0 1 {name=l16 sig_type=std_logic lab=r2[4:0],q3}
 C {sg13g2_pr/npn13G2.sym} 1500 150 0 0 {name=Q3[3:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {sg13g2_pr/cap_cpara.sym} 2200 150 0 0 {name=CW0 model=cparasitic C=50f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2300 150 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2400 150 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2500 150 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2600 150 0 0 {name=CW4 model=cparasitic C=30f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2700 150 0 0 {name=CW5 model=cparasitic C=50f spiceprefix=X}
