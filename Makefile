@@ -44,7 +44,9 @@ build/layout/%.gds: layout/%.tcl
 # The extracted OTA's 40 input fingers on its tail bulk defeat ngspice's gmin
 # stepping, so the cells below are simulated from Magic's extraction with
 # each device's parallel fingers merged into one instance (doc/notes.rst).
-MERGED := doric_ota
+# The same step drops the core's 30 dummy npn13G2, which LVS drops too, and
+# gives every npn13G2 the schematic's selft=0.
+MERGED := doric_core doric_ota
 
 merged: $(MERGED:%=build/merged/%.spice)
 

@@ -1,4 +1,9 @@
-"""Magic's extracted netlist with the parallel MOS fingers of each device merged into one instance."""
+"""Magic's extracted netlist made ready for simulation.
+
+Each device's parallel MOS fingers become one instance, dummies with every
+terminal on one net are dropped, as LVS drops them, and every npn13G2 gets
+the schematic's selft=0.
+"""
 
 import argparse
 import re
@@ -39,6 +44,21 @@ def read_mos(fields, where):
     return drain, gate, source, bulk, model, sizes
 
 
+def other_device(fields, where):
+    """A kit device other than MOS: None for a shorted dummy, else its line, npn13G2 without self-heating."""
+    names = [word for word in fields[1:] if "=" not in word]
+    if len(names) < 2:
+        raise MergeError(f"{where}: no nets and model in {' '.join(fields)!r}")
+    nets, model = names[:-1], names[-1]
+    if len(set(nets)) == 1:
+        return None
+    # The schematic's units run at 0.25 to 2 uA and heat nothing, and the
+    # thermal node stalls the solver cold and at zero current.
+    if model.lower() == "npn13g2" and not any(word.lower().startswith("selft=") for word in fields):
+        fields = fields + ["selft=0"]
+    return " ".join(fields)
+
+
 def merge(lines):
     """Lines of a flat extracted subcircuit, with each group of parallel MOS fingers as one instance.
 
@@ -51,10 +71,15 @@ def merge(lines):
     merged = []
     for number_, line in enumerate(lines, 1):
         fields = line.split()
-        if not fields or fields[0][0] not in "xX" or len(fields) < 6 or fields[5] not in MOS_MODELS:
-            if fields and fields[0].startswith("+"):
-                raise MergeError(f"line {number_}: continuation lines are not read")
+        if fields and fields[0].startswith("+"):
+            raise MergeError(f"line {number_}: continuation lines are not read")
+        if not fields or fields[0][0] not in "xX":
             merged.append(line)
+            continue
+        if len(fields) < 6 or fields[5] not in MOS_MODELS:
+            other = other_device(fields, f"line {number_}")
+            if other:
+                merged.append(other)
             continue
         drain, gate, source, bulk, model, sizes = read_mos(fields, f"line {number_}")
         if drain == gate == source == bulk:

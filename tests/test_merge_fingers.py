@@ -45,7 +45,8 @@ def test_shorted_dummy_dropped_and_other_lines_kept():
     lines = merged_lines()
     devices = instances(lines)
     assert not [fields for fields in devices.values() if fields[1:5] == ["tail"] * 4]
-    assert "X5 q q vss vss npn13G2 Nx=1 le=0.9u we=0.07u" in lines
+    assert "X8 top a vss rppd l=26.2u w=1u" in lines
+    assert not [line for line in lines if line.startswith(("X6 ", "X7 "))]
     assert "C0 tail vdd 7.2743e-16" in lines
     assert lines[1].startswith(".subckt pair") and lines[-1] == ".ends pair"
 
@@ -62,3 +63,10 @@ def test_netlist_without_mos_fails():
 
 def test_missing_netlist_fails(tmp_path):
     assert merge_fingers.main([str(tmp_path / "absent.spice"), str(tmp_path / "out.spice")]) == 1
+
+
+def test_npn_gets_the_schematic_selft():
+    lines = merged_lines()
+    assert "X5 q q vss vss npn13G2 Nx=1 le=0.9u we=0.07u selft=0" in lines
+    again = merge_fingers.merge(lines)
+    assert [line for line in again if line.startswith("X5 ")] == ["X5 q q vss vss npn13G2 Nx=1 le=0.9u we=0.07u selft=0"]
