@@ -25,13 +25,18 @@ EXEMPT = (
     ("xbuffer", "stage1", "*", "vdd", "MH1 holds the output stage off, off once released"),
     ("xbuffer", "*", "hold", "*", "MH2 holds vref at 0 V, off once released"),
     ("xstartup", "kick", "sense", "*", "MN2 holds kick low while the core runs, in triode"),
-    ("xstartup", "kick", "0", "*", "MU is the weak pull-up of kick, in triode"),
+    ("xstartup", "pullup", "0", "*", "MU is the weak pull-up of kick, in triode"),
     ("xstartup", "vpg", "kick", "*", "MK is off once the core runs"),
     ("xstartup", "rs", "*", "*", "MRT feeds the ready replica, in triode while ready"),
     ("xstartup", "hold", "rd", "*", "MRM pulls hold low, in triode while ready"),
     ("xstartup", "hh*", "*", "*", "MH0 and MH1 are the core-free pull-up, without current once ready"),
     ("xstartup", "hold", "ready", "*", "MHS switches the pull-up out once ready"),
     ("xstartup", "ready", "hold", "*", "MIP and MIN form the ready inverter, logic"),
+    ("xstartup", "enable_b", "enable", "*", "MEP and MEN form the enable inverter, logic"),
+    ("xstartup", "vpg", "enable", "*", "MPG holds vpg at vdd in power-down, off while enabled"),
+    ("xstartup", "hold", "enable", "*", "MHE lifts hold in power-down, off while enabled"),
+    ("xstartup", "vdrv", "enable_b", "*", "MDD empties the driver's gate in power-down, off while enabled"),
+    ("xstartup", "kick", "enable_b", "*", "MUE passes the kick pull-up, in triode, and MKD holds kick low in power-down"),
 )
 
 # n.xdut.xopen.xcore.xmpa.nsg13_hv_pmos d g s b model ...

@@ -82,3 +82,19 @@ def test_garbled_value_fails(text):
 def test_listing_without_devices_fails():
     with pytest.raises(MeasureError, match="no PSP device"):
         headroom.read_listing("   120 : rdrive0 xpins.drive0 trim0 1k\n")
+
+
+@pytest.mark.parametrize("drain, gate, source, expected", [
+    ("xdut.xopen.vpg", "enable", "vdd", "MPG"),
+    ("xdut.vdrv", "xdut.xopen.xstartup.enable_b", "0", "MDD"),
+    ("xdut.xopen.xstartup.pullup", "0", "vdd", "MU"),
+    ("xdut.xopen.xstartup.hold", "0", "xdut.xopen.xstartup.hh0", "MH0 and MH1"),
+    ("xdut.xopen.xstartup.hold", "xdut.xopen.vpg", "vdd", None),
+])
+def test_power_down_switches_are_exempt_and_the_replica_source_is_judged(drain, gate, source, expected):
+    device = headroom.Device("n.xdut.xopen.xstartup.x1.nsg13_hv_pmos", drain, gate, source)
+    reason = headroom.exempt_reason(device)
+    if expected is None:
+        assert reason is None
+    else:
+        assert reason.startswith(expected)

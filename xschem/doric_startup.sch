@@ -4,11 +4,12 @@ K {}
 V {}
 S {}
 E {}
+T {POWER-DOWN} -1300 -620 0 0 0.4 0.4 {}
 T {KICK} -20 -620 0 0 0.4 0.4 {}
 T {SUPPLY DETECTOR} 1130 -620 0 0 0.4 0.4 {}
 T {HOLD AND READY} 2230 -620 0 0 0.4 0.4 {}
 T {In triode or off by design: MN2 (triode once the core runs), MK (off once the core runs), MRT and MRM (triode while ready),
-MH0 and MH1 (no current once ready), MHS, MIP and MIN (switches)} -300 -700 0 0 0.2 0.2 {}
+MH0 and MH1 (no current once ready), MHS, MIP and MIN (switches), MEP and MEN (enable inverter), MUE (switch), MPG, MHE, MDD and MKD (off while enabled)} -1300 -700 0 0 0.2 0.2 {}
 T {W=0.5u L=4.8u:
 senses I0 / 16} 145 -420 0 0 0.2 0.2 {}
 T {W=1u L=10u: mirror
@@ -16,7 +17,10 @@ input, long L} -110 -10 0 1 0.2 0.2 {}
 T {W=2u L=10u: twice
 the sense current} 495 -20 0 0 0.2 0.2 {}
 T {W=0.5u L=200u: weak
-pull-up, about 0.2 uA} 495 -420 0 0 0.2 0.2 {}
+pull-up, about 0.2 uA} 395 -490 0 0 0.2 0.2 {}
+T {W=0.5u L=0.5u: cuts MU off with
+enable low, on the kick side, so
+that MU's channel stays formed} 395 -360 0 0 0.2 0.2 {}
 T {W=0.5u L=80u: kick held
 under the master current} 845 -20 0 0 0.2 0.2 {}
 T {W=0.5u L=4.8u:
@@ -50,7 +54,67 @@ T {W=4u L=0.5u} 3245 -60 0 0 0.2 0.2 {}
 T {10u x 10u: keeps ready low on
 a fast ramp against the drain of MIP} 3570 -20 0 0 0.2 0.2 {}
 T {Estimated wire loads until the cell is drawn} 3900 -20 0 0 0.2 0.2 {}
+T {MEP W=1u, MEN W=0.5u, L=0.5u:
+plain CMOS on vdd, drives
+the gate of MU (100 um2)} -1155 -20 0 0 0.2 0.2 {}
+T {W=0.5u L=0.5u: under
+1 fF of overlap on vpg} -915 -440 0 0 0.2 0.2 {}
+T {W=1u L=0.5u: lifts hold
+against MRM and CH, so
+ready falls at once} -735 -440 0 0 0.2 0.2 {}
+T {W=1u L=1u: empties CC
+and the driver's gate
+in tens of ns} -915 -20 0 0 0.2 0.2 {}
+T {W=0.5u L=1u: holds kick
+low, so MK stays off} -735 -20 0 0 0.2 0.2 {}
 N 3130 -500 3150 -500 {lab=vdd}
+N -1400 -500 -1180 -500 {lab=vdd}
+N -1180 -500 -1170 -500 {lab=vdd}
+N -1170 -500 -940 -500 {lab=vdd}
+N -940 -500 -930 -500 {lab=vdd}
+N -930 -500 -760 -500 {lab=vdd}
+N -760 -500 -750 -500 {lab=vdd}
+N -750 -500 -300 -500 {lab=vdd}
+N -1400 160 -1180 160 {lab=vss}
+N -1180 160 -1170 160 {lab=vss}
+N -1170 160 -940 160 {lab=vss}
+N -940 160 -930 160 {lab=vss}
+N -930 160 -760 160 {lab=vss}
+N -760 160 -750 160 {lab=vss}
+N -750 160 -300 160 {lab=vss}
+N -1180 -500 -1180 -280 {lab=vdd}
+N -1180 -250 -1170 -250 {lab=vdd}
+N -1170 -500 -1170 -250 {lab=vdd}
+N -1180 -220 -1180 -150 {lab=enable_b}
+N -1180 -150 -1180 -80 {lab=enable_b}
+N -1180 -20 -1180 160 {lab=vss}
+N -1180 -50 -1170 -50 {lab=vss}
+N -1170 -50 -1170 160 {lab=vss}
+N -1400 -150 -1220 -150 {lab=enable}
+N -1220 -250 -1220 -150 {lab=enable}
+N -1220 -150 -1220 -50 {lab=enable}
+N -1180 -150 -1000 -150 {lab=enable_b}
+N -1000 -150 -820 -150 {lab=enable_b}
+N -1000 -150 -1000 -50 {lab=enable_b}
+N -1000 -50 -980 -50 {lab=enable_b}
+N -820 -150 -820 -50 {lab=enable_b}
+N -820 -50 -800 -50 {lab=enable_b}
+N -940 -500 -940 -430 {lab=vdd}
+N -940 -400 -930 -400 {lab=vdd}
+N -930 -500 -930 -400 {lab=vdd}
+N -940 -370 -940 -330 {lab=vpg}
+N -760 -500 -760 -430 {lab=vdd}
+N -760 -400 -750 -400 {lab=vdd}
+N -750 -500 -750 -400 {lab=vdd}
+N -760 -370 -760 -330 {lab=hold}
+N -940 -80 -940 -120 {lab=vdrv}
+N -940 -20 -940 160 {lab=vss}
+N -940 -50 -930 -50 {lab=vss}
+N -930 -50 -930 160 {lab=vss}
+N -760 -80 -760 -120 {lab=kick}
+N -760 -20 -760 160 {lab=vss}
+N -760 -50 -750 -50 {lab=vss}
+N -750 -50 -750 160 {lab=vss}
 N 4050 160 4100 160 {lab=vss}
 N 1480 -460 1830 -460 {lab=vpg}
 N 20 -500 20 -430 {lab=vdd}
@@ -67,9 +131,12 @@ N 20 30 20 160 {lab=vss}
 N 370 0 380 0 {lab=vss}
 N 380 0 380 160 {lab=vss}
 N 370 30 370 160 {lab=vss}
-N 370 -500 370 -430 {lab=vdd}
-N 370 -400 380 -400 {lab=vdd}
-N 380 -500 380 -400 {lab=vdd}
+N 370 -500 370 -450 {lab=vdd}
+N 370 -420 380 -420 {lab=vdd}
+N 370 -340 380 -340 {lab=vdd}
+N 380 -500 380 -420 {lab=vdd}
+N 380 -420 380 -340 {lab=vdd}
+N 370 -390 370 -370 {lab=pullup}
 N 370 -150 370 -30 {lab=kick}
 N 370 -150 660 -150 {lab=kick}
 N 660 -150 660 0 {lab=kick}
@@ -152,7 +219,7 @@ N 370 160 380 160 {lab=vss}
 N 20 160 370 160 {lab=vss}
 N 30 -500 370 -500 {lab=vdd}
 N 370 -500 380 -500 {lab=vdd}
-N 370 -370 370 -150 {lab=kick}
+N 370 -310 370 -150 {lab=kick}
 N -20 -460 720 -460 {lab=vpg}
 N 720 160 730 160 {lab=vss}
 N 380 160 720 160 {lab=vss}
@@ -195,7 +262,7 @@ C {iopin.sym} -300 -500 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -300 160 0 1 {name=p2 lab=vss}
 C {iopin.sym} -300 -460 0 1 {name=p3 lab=vpg}
 C {opin.sym} 3700 -150 0 0 {name=p4 lab=ready}
-C {ipin.sym} -300 -420 0 0 {name=p5 lab=enable}
+C {ipin.sym} -1400 -150 0 0 {name=p5 lab=enable}
 C {iopin.sym} -300 -380 0 1 {name=p6 lab=vdrv}
 C {lab_wire.sym} 20 -200 0 1 {name=l1 sig_type=std_logic lab=sense}
 C {lab_wire.sym} 520 -150 0 0 {name=l2 sig_type=std_logic lab=kick}
@@ -205,7 +272,10 @@ C {lab_wire.sym} 1520 -150 0 1 {name=l5 sig_type=std_logic lab=rd}
 C {lab_wire.sym} 2100 -150 0 0 {name=l6 sig_type=std_logic lab=hold}
 C {lab_wire.sym} 2270 -370 0 1 {name=l7 sig_type=std_logic lab=hh0}
 C {lab_wire.sym} 2270 -270 0 1 {name=l8 sig_type=std_logic lab=hh1}
-C {lab_pin.sym} 330 -400 0 0 {name=l9 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 330 -420 0 0 {name=l9 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 330 -340 0 0 {name=l22 sig_type=std_logic lab=enable_b}
+C {lab_wire.sym} 370 -380 0 1 {name=l23 sig_type=std_logic lab=pullup}
+C {sg13g2_pr/sg13_hv_pmos.sym} 350 -340 0 0 {name=MUE l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2230 -420 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2230 -320 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2230 -220 0 0 {name=l12 sig_type=std_logic lab=ready}
@@ -214,7 +284,7 @@ C {lab_pin.sym} 4050 60 0 0 {name=l14 sig_type=std_logic lab=vgr}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=MS l=4.8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 40 0 0 1 {name=MN1 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 350 0 0 0 {name=MN2 l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 350 -400 0 0 {name=MU l=200u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 350 -420 0 0 {name=MU l=200u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=MK l=80u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1150 -400 0 0 {name=MRG l=4.8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1190 0 0 1 {name=MRQ l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -232,3 +302,16 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 3100 -50 0 0 {name=MIN l=0.5u w=4u ng=1 m=1 model
 C {sg13g2_pr/cap_cmim.sym} 3450 0 0 0 {name=CR model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 3950 90 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 4050 90 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
+C {lab_wire.sym} -1100 -150 0 0 {name=l15 sig_type=std_logic lab=enable_b}
+C {lab_pin.sym} -980 -400 0 0 {name=l16 sig_type=std_logic lab=enable}
+C {lab_pin.sym} -800 -400 0 0 {name=l17 sig_type=std_logic lab=enable}
+C {lab_pin.sym} -940 -330 0 1 {name=l18 sig_type=std_logic lab=vpg}
+C {lab_pin.sym} -760 -330 0 1 {name=l19 sig_type=std_logic lab=hold}
+C {lab_pin.sym} -940 -120 0 1 {name=l20 sig_type=std_logic lab=vdrv}
+C {lab_pin.sym} -760 -120 0 1 {name=l21 sig_type=std_logic lab=kick}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1200 -250 0 0 {name=MEP l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1200 -50 0 0 {name=MEN l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -960 -400 0 0 {name=MPG l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -780 -400 0 0 {name=MHE l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -960 -50 0 0 {name=MDD l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -780 -50 0 0 {name=MKD l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
