@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM   := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 TYPICAL  := --corner tt --at temp=27 --at vdd=3.3
 
-.PHONY: all netlist layout layout-png plots area typical check test signoff pending model-parameters trim-yield core-tempco npn-mismatch buffer-step buffer-hold psrr-quiet-gates spread-families crossings sweeps clean
+.PHONY: all netlist layout layout-png plots area typical check test signoff pending model-parameters trim-yield core-tempco npn-mismatch buffer-step buffer-hold psrr-quiet-gates spread-families crossings ramp-100ms sweeps clean
 
 all: typical
 
@@ -131,6 +131,11 @@ crossings: netlist layout
 	  signoff sim benches/crossings.toml $$bench >build/crossings/$$bench.txt 2>&1 || status=1; \
 	  grep -E '^row ' build/crossings/$$bench.txt || { tail -5 build/crossings/$$bench.txt; status=1; }; \
 	done; exit $$status
+
+# A 100 ms supply ramp at ss, -40 C and 3.3 V with ngspice's default
+# tolerances, as a chip-level deck would run the macro.
+ramp-100ms: netlist build/layout/doric_buffer.gds
+	signoff sim benches/integration.toml ramp_100ms --corner ss_cold_33
 
 buffer-hold: netlist
 	benches/run_deck.sh ss_cold benches/buffer_hold.sp

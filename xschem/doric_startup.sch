@@ -9,7 +9,7 @@ T {KICK} -20 -620 0 0 0.4 0.4 {}
 T {SUPPLY DETECTOR} 1130 -620 0 0 0.4 0.4 {}
 T {HOLD AND READY} 2230 -620 0 0 0.4 0.4 {}
 T {In triode or off by design: MN2 (triode once the core runs), MK (off once the core runs), MRT and MRM (triode while ready),
-MH0 and MH1 (no current once ready), MHS, MIP and MIN (switches), MEP and MEN (enable inverter), MUE (switch), MPG, MHE, MDD and MKD (off while enabled)} -1300 -700 0 0 0.2 0.2 {}
+MH0 and MH1 (triode), MIP and MIN (switches), MEP and MEN (enable inverter), MUE (switch), MPG, MHE, MDD and MKD (off while enabled)} -1300 -700 0 0 0.2 0.2 {}
 T {W=0.5u L=4.8u:
 senses I0 / 16} 145 -420 0 0 0.2 0.2 {}
 T {W=1u L=10u: mirror
@@ -18,6 +18,9 @@ T {W=2u L=10u: twice
 the sense current} 495 -20 0 0 0.2 0.2 {}
 T {W=0.5u L=200u: weak
 pull-up, about 0.2 uA} 395 -490 0 0 0.2 0.2 {}
+T {15u x 15u: 0.34 pF holds pullup near vdd
+against the channel charge of MU while
+MUE is off, as CH does for hold} 120 -590 0 0 0.2 0.2 {}
 T {W=0.5u L=0.5u: cuts MU off with
 enable low, on the kick side, so
 that MU's channel stays formed} 395 -360 0 0 0.2 0.2 {}
@@ -40,10 +43,11 @@ to pull hold low} 1995 -420 0 0 0.2 0.2 {}
 T {MH0, MH1: W=0.5u L=200u,
 5 nA at 0.9 V and 125 C, more
 than the replica passes while
-the core current is a few nA} 2395 -440 0 0 0.2 0.2 {}
-T {W=1u L=0.5u: drops MH0
-and MH1 once ready,
-for hysteresis} 2395 -235 0 0 0.2 0.2 {}
+the core current is a few nA.
+Wired to hold for good: a switch
+on ready formed a latch that
+stopped cold simulations.
+0.12 uA into MRM once ready} 2395 -440 0 0 0.2 0.2 {}
 T {30u x 30u: 1.35 pF, so that a
 fast ramp lifts hold with vdd
 against the channel charge
@@ -136,7 +140,8 @@ N 370 -420 380 -420 {lab=vdd}
 N 370 -340 380 -340 {lab=vdd}
 N 380 -500 380 -420 {lab=vdd}
 N 380 -420 380 -340 {lab=vdd}
-N 370 -390 370 -370 {lab=pullup}
+N 370 -390 370 -380 {lab=pullup}
+N 370 -380 370 -370 {lab=pullup}
 N 370 -150 370 -30 {lab=kick}
 N 370 -150 660 -150 {lab=kick}
 N 660 -150 660 0 {lab=kick}
@@ -187,10 +192,7 @@ N 2280 -500 2280 -420 {lab=vdd}
 N 2270 -390 2270 -350 {lab=hh0}
 N 2270 -320 2280 -320 {lab=vdd}
 N 2280 -420 2280 -320 {lab=vdd}
-N 2270 -290 2270 -250 {lab=hh1}
-N 2270 -220 2280 -220 {lab=vdd}
-N 2280 -320 2280 -220 {lab=vdd}
-N 2270 -190 2270 -150 {lab=hold}
+N 2270 -290 2270 -150 {lab=hold}
 N 2650 -500 2650 -330 {lab=vdd}
 N 2650 -270 2650 -150 {lab=hold}
 N 3120 -500 3120 -280 {lab=vdd}
@@ -217,7 +219,11 @@ N -300 160 10 160 {lab=vss}
 N 10 160 20 160 {lab=vss}
 N 370 160 380 160 {lab=vss}
 N 20 160 370 160 {lab=vss}
-N 30 -500 370 -500 {lab=vdd}
+N 30 -500 270 -500 {lab=vdd}
+N 270 -500 370 -500 {lab=vdd}
+N 270 -500 270 -470 {lab=vdd}
+N 270 -410 270 -380 {lab=pullup}
+N 270 -380 370 -380 {lab=pullup}
 N 370 -500 380 -500 {lab=vdd}
 N 370 -310 370 -150 {lab=kick}
 N -20 -460 720 -460 {lab=vpg}
@@ -271,14 +277,13 @@ C {lab_wire.sym} 1520 -355 0 1 {name=l4 sig_type=std_logic lab=rs}
 C {lab_wire.sym} 1520 -150 0 1 {name=l5 sig_type=std_logic lab=rd}
 C {lab_wire.sym} 2100 -150 0 0 {name=l6 sig_type=std_logic lab=hold}
 C {lab_wire.sym} 2270 -370 0 1 {name=l7 sig_type=std_logic lab=hh0}
-C {lab_wire.sym} 2270 -270 0 1 {name=l8 sig_type=std_logic lab=hh1}
 C {lab_pin.sym} 330 -420 0 0 {name=l9 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 330 -340 0 0 {name=l22 sig_type=std_logic lab=enable_b}
-C {lab_wire.sym} 370 -380 0 1 {name=l23 sig_type=std_logic lab=pullup}
+C {lab_wire.sym} 320 -380 0 0 {name=l23 sig_type=std_logic lab=pullup}
+C {sg13g2_pr/cap_cmim.sym} 270 -440 0 0 {name=CU model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 350 -340 0 0 {name=MUE l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2230 -420 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2230 -320 0 0 {name=l11 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2230 -220 0 0 {name=l12 sig_type=std_logic lab=ready}
 C {lab_pin.sym} 3950 60 0 0 {name=l13 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 4050 60 0 0 {name=l14 sig_type=std_logic lab=vgr}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=MS l=4.8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -295,7 +300,6 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1850 0 0 0 {name=MRM l=10u w=1u ng=1 m=1 model=sg
 C {sg13g2_pr/sg13_hv_pmos.sym} 1850 -400 0 0 {name=MRP l=4.8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2250 -420 0 0 {name=MH0 l=200u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2250 -320 0 0 {name=MH1 l=200u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2250 -220 0 0 {name=MHS l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2650 -300 0 0 {name=CH model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -250 0 0 {name=MIP l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3100 -50 0 0 {name=MIN l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
