@@ -5,7 +5,8 @@ Findings 1 to 6 come from the design review of the plan, written before any
 circuit existed. Cases 7 to 11 come from the review of the first cut's CI run
 and of revision 2 of the plan, and cases 12 and 13 from our own second look at
 the plan and the specification. Case 14 comes from the same review's check of
-revision 2's gain trim. The table gives the failing case, how bad it
+revision 2's gain trim. Cases 15 to 17 come from the review of revision 3
+(power-down, and the core and the OTA drawn). The table gives the failing case, how bad it
 was, what was changed, and the test or run that now shows it. Figures quoted
 here come from the runs named in the last column; "extracted" marks those
 taken with the drawn buffer, the rest are from the schematic.
@@ -189,3 +190,42 @@ taken with the drawn buffer, the rest are from the schematic.
        buffer_phase_margin_macro_gain31 beside the locked mid-code row: the
        buffer_loop bench at every corner, -40/27/125 C and 2.7/3.3/3.6 V,
        with each end gain code as a macro of its own.
+   * - 15. Power-down leaves the core's driver conducting. MND is not
+       mirrored from vpg, and its gate vdrv keeps CC's charge once the OTA's
+       tail is off, so MND sinks near its running current through the vpg
+       switch for a millisecond, and a short low pulse restarts the core
+       through MND rather than the kick.
+     - Major
+     - MDD (1u/1u NMOS in doric_startup) pulls vdrv to vss while enable is
+       low, so every wake-up starts from the power-up state.
+     - Own rows of the power_down bench at every corner, -40/27/125 C and
+       2.7/3.6 V: supply current 20 us after enable falls on a running
+       macro and at the end of a 1 ms low period, at most 1 uA; wake-up
+       after the long low period and after a 1 us pulse. The circuit fault
+       vdrv_pulldown_wrong_polarity (MDD's gate on enable) fails wake_long.
+   * - 16. The weak pull-ups named for switching off were the wrong ones.
+       MH0 and MH1 draw nothing in power-down and are the only devices that
+       keep hold high, while MU, the kick's pull-up, draws current against
+       the kick clamp.
+     - Minor
+     - MUE disconnects MU from kick and MKD holds kick at vss while enable
+       is low. MHE lifts hold, so ready falls at once. The MH chain stays.
+     - The power_down bench's disabled currents at ff_hot, 125 C, 3.6 V,
+       vref with enable low (own row, at most 10 mV) and the ready line's
+       highest level with enable low (printed as ready_off_v).
+   * - 17. The core's area and run-time budgets left out the ring of dummy
+       npn13G2 units, which would add 75 % more bipolar devices to every
+       macro bench if they entered the simulated netlist.
+     - Minor
+     - LVS drops the 30 dummy npn13G2, the dummy PMOS and the dummy rppd,
+       so they stay out of the schematic. The simulated netlist of the core
+       is Magic's extraction with its shorted dummies dropped and parallel
+       fingers merged (``make merged``).
+     - The trim bench timed at tt on the extracted core, recorded in
+       doc/notes.rst (Drawn core), and the time of the CI run named in the
+       README.
+
+One finding of that review was not confirmed. It reported a duplicated
+segment XRB[7] in doric_gain, but the netlist holds XRB[14] to XRB[0] once
+each (15 segments), so nothing was changed.
+

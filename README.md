@@ -7,19 +7,23 @@ supply rejection at 100 kHz. A 5-bit PTAT trim set from one reading at 27 C
 and 3.3 V removes the PTAT-like part of the error, and a 5-bit gain trim set
 from a second reading at 110 C removes the constant part as well. The
 datasheet is doc/datasheet.rst. Every device is a kit device (sg13_hv MOS,
-npn13G2, rppd, cap_cmim). The output buffer is drawn in Magic and every
-figure of the macro is taken with its extracted netlist; the other blocks
-are schematics with estimated wire loads.
+npn13G2, rppd, cap_cmim). An enable pin powers the macro down to a few tens
+of nA. The bandgap core, its amplifier and the output buffer are drawn in
+Magic, and every figure of the macro is taken with their extracted
+netlists; the start-up, the trim ladder and the gain network are schematics
+with estimated wire loads.
 
 ```
-              vdd
-               |
- doric_startup-+--------- vpg (PMOS gate line, pulled low until the core runs)
-      ready ---|-----------------------------------------------> doric_buffer enable
-               |
- doric_core ---+-- vpg --------------------> doric_ota (tail on vpg)
-   ina, inb ---------------------------------> doric_ota inp, inn
-   vdrv <------------------------------------- doric_ota out
+                             vdd
+                              |
+ enable --> doric_startup ----+-- vpg (PMOS gate line, pulled low until the core runs,
+                |             |        held at vdd while enable is low)
+                +-- vdrv held at vss while enable is low
+      ready ------------------|-----------------------------> doric_buffer enable
+                              |
+ doric_core ------------------+-- vpg ------------> doric_ota (tail on vpg)
+   ina, inb ---------------------------------------> doric_ota inp, inn
+   vdrv <------------------------------------------- doric_ota out
    top, bot ---> doric_trim (31 rppd segments, 32 taps) -- tap --> doric_buffer inp
    ibias ------------------------------------------------------> doric_buffer ibias
                           doric_buffer out = vref --> doric_gain (divider, gain trim) -- fb --> doric_buffer inn
@@ -30,7 +34,8 @@ The core is a current-mode bandgap. Cascoded PMOS sources on vpg feed Q1
 ladder and R2 into Q3 (4 npn13G2). The OTA holds the tops of Q1 and of R1
 equal through an NMOS driver into the diode-connected PMOS master, so the
 branch current is VT ln 8 / R1. Branch C is set for equal tap voltage at -40
-and 125 C (1.0436 V at code 16), and the buffer amplifies the selected tap by
+and 125 C (1.0436 V at code 16; R2 built from six R1 segments in the drawn
+core gives 1.047 V), and the buffer amplifies the selected tap by
 38/33 to 1.200 V through the divider in doric_gain. Trim code 16 is mid-span
 and a higher code gives a higher output, in steps of 2.33 mV. doric_gain's
 divider has a 32-tap fine section, selected by an NMOS tree on gain0 to
@@ -42,11 +47,17 @@ until doric_startup asserts ready: the core's current runs and VDD is above
 2.15 to 2.50 V, which leaves the buffer's input pair its headroom. The
 output therefore never follows VDD up during a slow ramp.
 
+With enable low, doric_startup holds vpg at vdd, so every current mirrored
+from it stops, pulls the core driver's gate vdrv to vss, disconnects the
+kick's pull-up and lifts hold, so that ready falls at once and vref is held
+at 0 V. When enable rises the core starts as it does at power-up.
+
 | Pin | Direction | Function |
 |---|---|---|
 | vdd | supply | 2.7 to 3.6 V |
 | vss | supply | ground |
 | vref | output | 1.200 V, for up to 20 pF in parallel with 40 kOhm |
+| enable | input | static CMOS on the vdd rail; high runs the macro, low powers it down |
 | trim0 to trim4 | input | static CMOS PTAT trim code, trim4 the MSB, on the vdd rail |
 | gain0 to gain4 | input | static CMOS gain trim code, gain4 the MSB, on the vdd rail |
 
@@ -121,16 +132,19 @@ with temperature sweeps at three supplies.
 
 ```
 make          # netlists and layout, then vref, supply current and PSRR at 100 kHz at tt, 3.3 V, 27 C
-make layout   # build/layout/doric_buffer.gds from layout/doric_buffer.tcl (Magic)
+make layout   # GDS and LEF of the buffer, the core and the OTA in build/layout/ (Magic)
+make merged   # the extracted core and OTA with parallel fingers merged, as the benches simulate them
 make check    # netlists, layout, pytest, signoff run on every configuration, and the pending list
 ```
 
 `make check` is the project's test command, and `.ci/run` installs what it
 needs and calls it. The design sweeps outside CI are `make core-tempco`,
 `make npn-mismatch`, `make buffer-step`, `make buffer-hold`,
-`make psrr-quiet-gates`, `make spread-families` and `make crossings` (each
+`make psrr-quiet-gates`, `make spread-families`, `make crossings` (each
 block's shortest bench at the crossings of the specification's ranges, from
-benches/crossings.toml), whose last results are in doc/notes.rst.
+benches/crossings.toml) and `make ramp-100ms` (a 100 ms supply ramp at ss,
+-40 C with ngspice's default tolerances, from benches/integration.toml),
+whose last results are in doc/notes.rst.
 `make trim-yield` predicts the trim yield of 1,000 parts a corner from the
 model, `make model-parameters` refreshes doric_ref/parameters/tt.json from
 the model bench at tt, `make plots` reruns the datasheet's benches at tt and
@@ -166,8 +180,9 @@ The project needs ngspice (45), xschem (3.4), Magic (8.3), Netgen and
 KLayout (0.30), the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy and
 pytest (and matplotlib for `make plots` alone), and `signoff`, the sign-off command installed on the machine.
 `signoff run signoff/doric_ref.toml` judges every row of the specification's
-locked limits on the macro, and `signoff run signoff/doric_buffer.toml` runs
-DRC, LVS and extraction on the drawn buffer and judges its phase margin.
+locked limits on the macro, and `signoff run` on signoff/doric_buffer.toml,
+signoff/doric_core.toml and signoff/doric_ota.toml runs DRC, LVS, extraction
+and the LEF check on each drawn block and judges its locked phase margin.
 The last line of each is the verdict. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failure is listed in signoff/pending, which
 `make check` prints.
@@ -179,8 +194,8 @@ SIGNOFF OPEN means that every failure is listed in signoff/pending, which
 | xschem/ | leaf schematics drawn by hand, the macro's symbol, and in gen/ the script that writes the regular trim ladder |
 | spice/ | doric_ref.spice, the hand-written top level |
 | benches/ | ngspice decks, one per bench, and the design sweeps |
-| layout/ | doric_buffer.tcl, the Magic script that draws the buffer |
+| layout/ | doric_buffer.tcl, doric_core.tcl and doric_ota.tcl, the Magic scripts of the drawn blocks (each writes its GDS and LEF into build/layout/), and extract.toml, which `make merged` hands to `signoff extract` |
 | doric_ref/ | trim.py (production trim), model.py (the model) with parameters/tt.json, the bench measurements, the command benches |
 | tests/ | pytest, with inputs written here in cases/ and the planted faults in faults/ |
-| signoff/ | doric_ref.toml, doric_buffer.toml, the locked limits and the pending list |
+| signoff/ | doric_ref.toml, doric_buffer.toml, doric_core.toml, doric_ota.toml, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, img/ with the datasheet's plots and their scripts |
