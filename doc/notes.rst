@@ -247,6 +247,42 @@ Trim reading in the zero-current state
    try the next starting guess. The start-up benches show that the macro
    leaves that state by itself.
 
+Kick below ground at wake-up
+   The first power-down gated MU by its own gate on enable_b. When enable
+   rose, the 100 um2 gate pulled kick to -0.76 V, and at ff_hot, -40 C,
+   2.7 V the wake-up stopped 1.3 us later with a time step too small in a Q1
+   unit (development deck with the start-up options). A switch between vdd
+   and MU still pulled kick to -0.96 V, because MU's 200u channel then forms
+   at every wake-up and its drain supplies part of the charge. MU keeps its
+   gate on vss and its channel, and MUE (0.5u/0.5u) connects it to kick.
+   kick now stays within 54 mV of vss at wake-up.
+
+Kick pull-up node driven to -12.9 V at power-up
+   With MUE between MU and kick, the node between them (pullup) is held
+   only by two devices in weak inversion below about 0.7 V of supply, and
+   the charge that MU's long channel gives up as vdd rises drove it to
+   -12.9 V. The supply bench (10 us ramp, tt, 27 C, extracted buffer)
+   stopped at 5.1 us with a time step too small in a Q1 unit. CU, a 15u x
+   15u cap_cmim from vdd to pullup, outweighs that charge as CH does for
+   hold, and the bench reads 158.14 uA.
+
+Ready latch stopped cold runs at default tolerances
+   MHS switched the core-free pull-up MH0, MH1 out of hold once ready rose,
+   so hold, ready and MHS formed a latch. A 100 ms supply ramp to 3.3 V at
+   ss, -40 C with ``method=gear reltol=1e-4`` alone stopped with a time step
+   too small in a Q1 unit at 67.47 ms, VDD 2.226 V, as ready began to rise.
+   On copies of that deck, gmin 1e-15 alone and chgtol 1e-16 alone still
+   stopped there, abstol 1e-13 alone cleared it, and so did MHS held on. A
+   hysteresis with more current behind it, an I0/32 pull-up switched out by
+   ready, stopped at 73.7 ms, so the loop itself was at fault. Switching the
+   chain from the kick through an inverter cut it below 0.74 V of supply,
+   where kick is still low, and the node between MH1 and the switch fell to
+   -1.66 V on the 1 ms ramp. MHS is removed and MH1 drives hold directly.
+   ready has no hysteresis now, where it had the chain's tens of nA, and
+   the chain draws 0.12 uA through MRM once ready (tt, 3.3 V). On the 1 ms
+   ramp the rising threshold moved by less than 0.3 mV at four corners, and
+   the 100 ms ramp runs at the default tolerances (Design sweeps).
+
 Design sweeps
 -------------
 
@@ -289,6 +325,11 @@ included.
      - tt, 20 seeds a family
      - Untrimmed sigma over mean with one family's mismatch drawn: MOS
        0.415 %, npn13G2 0.663 %, rppd 0.134 %.
+   * - ``make ramp-100ms``
+     - ss, wcs, -40 C, 3.3 V, default tolerances
+     - Passes: ready at VDD 2.226 V, vref peaks at 1.2149 V as the buffer is
+       released and ends at 1.2051 V. Before the ready latch was removed it
+       stopped at 67.47 ms (Failures).
 
 Stretch rows
 ------------
@@ -977,3 +1018,130 @@ of sample 6's deck with only ``ready`` seeded ran in 21 s. The trim bench
 now tries the same three starting guesses as trim2 and accepts the same part
 within 50 uV. At tt with 20 samples, two samples then needed the designed
 state as their guess, and every sample gave a figure.
+
+Power-down
+----------
+
+enable high runs the macro and enable low powers it down. Every power-down
+device sits in doric_startup, so the core and the OTA keep their ports.
+With enable low, the gate line vpg sits at vdd, so every current mirrored
+from it stops, and the driver MND is cut at its gate, so the vpg switch
+carries no current. MH0 and MH1 carry none either, since hold sits at vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - With enable low
+   * - MEP, MEN
+     - 1u and 0.5u, L=0.5u
+     - enable_b at vdd (plain CMOS on vdd)
+   * - MPG
+     - 0.5u/0.5u PMOS
+     - holds vpg at vdd (0.5u keeps its overlap on vpg under 1 fF)
+   * - MDD
+     - 1u/1u NMOS
+     - pulls vdrv, with CC and the driver's gate, to vss
+   * - MUE
+     - 0.5u/0.5u PMOS
+     - disconnects the weak pull-up MU from kick
+   * - MKD
+     - 0.5u/1u NMOS
+     - holds kick at vss, so MK stays off
+   * - MHE
+     - 1u/0.5u PMOS
+     - lifts hold, so ready falls at once and the buffer holds vref at 0 V
+   * - CU
+     - 15u x 15u cap_cmim
+     - keeps pullup near vdd (Failures)
+
+When enable rises, MUE hands MU's charge to kick, MK pulls vpg down and the
+core starts as it does at power-up. vref stays at 0 V until ready and then
+settles. vpg rises up to 0.34 V above vdd for a few tens of ns as kick
+jumps, which only holds the PMOS sources off harder.
+
+A development deck (schematic blocks, start-up options) runs the macro
+from a 1 us supply ramp, pulls enable low through 1 kOhm with 5 ns edges
+at 100 us for 300 us, and then gives a 1 us low pulse. Worst over tt,
+ss_cold and ff_hot at -40, 27 and 125 C and 2.7 and 3.6 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst
+     - Where
+   * - Supply current 20 us after enable falls
+     - 54.0 nA
+     - ff_hot, 125 C, 3.6 V
+   * - Supply current after 300 us low
+     - 8.2 nA
+     - ff_hot, 125 C, 3.6 V
+   * - vref with enable low
+     - 2 uV
+     - ff_hot, 125 C
+   * - Wake-up to 1 %, after 300 us low
+     - 18.0 us
+     - ss_cold, -40 C, 3.6 V
+   * - Wake-up to 1 %, after a 1 us pulse
+     - 19.3 us
+     - ss_cold, -40 C, 3.6 V
+   * - Peak of vref during a wake-up
+     - 1.2506 V
+     - ff_hot, 125 C, 2.7 V
+
+The current 20 us after enable falls is still the tail of the discharge of
+the core's nodes, and the current after 300 us is leakage.
+
+With the rest unchanged, at tt, 27 C, 3.3 V (extracted buffer):
+psrr_100k 61.5975 dB against 61.5979 dB before, supply current 158.138 uA
+against 158.023 uA (the MH chain's 0.12 uA), saturation margin 0.1619 V
+over 153 judged devices as before. startup_1us and startup_1ms at every
+corner give 16.87 us and 0 us of settling and peaks of 1.2550 and
+1.2480 V.
+
+Default tolerances
+^^^^^^^^^^^^^^^^^^
+
+An integrator's deck runs the macro with ngspice's defaults. The
+configuration benches/integration.toml sets only ``method=gear
+reltol=1e-4`` and holds two decks: the 100 ms ramp of ``make ramp-100ms``
+and op_codes, a plain operating point at trim codes 4 and 28 at 27 C with
+a temperature sweep from -40 C up after each. ``signoff sim
+benches/integration.toml op_codes --corner tt --samples 12`` gave, over
+the 24 operating points and 24 sweeps of 12 mismatch samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - Operating points that fell back
+     - Sweeps that fell back
+     - Result of the fallback
+   * - Before power-down (25e19f7)
+     - 0 of 24
+     - 1 of 24
+     - sample 3 at code 4 landed with ready low and vref at 0 V
+   * - Final
+     - 0 of 24
+     - 1 of 24
+     - sample 11 at code 4: the transient operating point failed
+
+The samples are not the same parts, because the added devices move the
+mismatch draws. A sweep that fell back did so at its first points (-40 to
+-30 C), after singular-matrix warnings at doric_gain's string nodes and the
+rppd model's vmax warnings, which a Newton step gives when it puts volts
+across single segments. On the failing sample of the final circuit, a plain
+operating point at -40 C failed as well, and succeeded at once with
+``.nodeset`` on vpg at vdd less 1.18 V. The same sample swept from 125 C
+down to -40 C ran without a fallback, while the sweep from -40 C up still
+fell back with gmin 1e-15 alone and with the three start-up options.
+
+Start-up from zero current at -40 C still needs the options. With the
+defaults, the 1 us ramp (startup_1us, extracted buffer) stopped 0.1 to
+0.15 us into the ramp at 4 of 6 points (tt, ss and ff at -40 C, 2.7 and
+3.6 V), while the 1 ms ramp passed at all six. In the development deck,
+which reaches the running state on a 1 ms ramp, 11 of 12 wake-ups at -40 C
+ran with the defaults and the wake-up after the 1 us pulse at ss_cold,
+2.7 V stopped 0.98 us after enable rose. chgtol 1e-16 alone cleared it.
