@@ -18,6 +18,8 @@ T {W=2u L=10u: twice
 the sense current} 495 -20 0 0 0.2 0.2 {}
 T {W=0.5u L=200u: weak
 pull-up, about 0.2 uA} 395 -490 0 0 0.2 0.2 {}
+T {CM 15u x 15u: holds hh0 near vdd against the
+channel charge of MH0 and MH1, as CU does} 2250 -590 0 0 0.2 0.2 {}
 T {15u x 15u: 0.34 pF holds pullup near vdd
 against the channel charge of MU while
 MUE is off, as CH does for hold} 120 -590 0 0 0.2 0.2 {}
@@ -253,7 +255,9 @@ N 3060 -250 3060 -150 {lab=hold}
 N 1880 -500 2270 -500 {lab=vdd}
 N 2270 -500 2280 -500 {lab=vdd}
 N 1870 -150 2270 -150 {lab=hold}
-N 2280 -500 2650 -500 {lab=vdd}
+N 2280 -500 2340 -500 {lab=vdd}
+N 2340 -500 2650 -500 {lab=vdd}
+N 2340 -500 2340 -470 {lab=vdd}
 N 2270 -150 2650 -150 {lab=hold}
 N 2650 -500 3120 -500 {lab=vdd}
 N 3120 -500 3130 -500 {lab=vdd}
@@ -277,6 +281,8 @@ C {lab_wire.sym} 1520 -355 0 1 {name=l4 sig_type=std_logic lab=rs}
 C {lab_wire.sym} 1520 -150 0 1 {name=l5 sig_type=std_logic lab=rd}
 C {lab_wire.sym} 2100 -150 0 0 {name=l6 sig_type=std_logic lab=hold}
 C {lab_wire.sym} 2270 -370 0 1 {name=l7 sig_type=std_logic lab=hh0}
+C {sg13g2_pr/cap_cmim.sym} 2340 -440 0 0 {name=CM model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
+C {lab_pin.sym} 2340 -410 3 0 {name=l26 sig_type=std_logic lab=hh0}
 C {lab_pin.sym} 330 -420 0 0 {name=l9 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 330 -340 0 0 {name=l22 sig_type=std_logic lab=enable_b}
 C {lab_wire.sym} 320 -380 0 0 {name=l23 sig_type=std_logic lab=pullup}
