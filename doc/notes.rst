@@ -340,6 +340,13 @@ Kick pull-up node driven to -12.9 V at power-up
    15u cap_cmim from vdd to pullup, outweighs that charge as CH does for
    hold, and the bench reads 158.14 uA.
 
+Node between MH0 and MH1 driven to -14 V
+   With the drawn core the supply bench (10 us ramp, tt, 27 C) stopped at
+   5.28 us, 1.74 V of supply, with a time step too small in an npn13G2 of
+   the core. hh0, between the two 200u devices of the core-free pull-up,
+   had fallen to -14.1 V, in the same way as pullup. CM, 15u x 15u from vdd
+   to hh0, holds it, and the bench reads 157.94 uA with the drawn blocks.
+
 Ready latch stopped cold runs at default tolerances
    MHS switched the core-free pull-up MH0, MH1 out of hold once ready rose,
    so hold, ready and MHS formed a latch. A 100 ms supply ramp to 3.3 V at
@@ -401,9 +408,10 @@ included.
        0.415 %, npn13G2 0.663 %, rppd 0.134 %.
    * - ``make ramp-100ms``
      - ss, wcs, -40 C, 3.3 V, default tolerances
-     - Passes: ready at VDD 2.226 V, vref peaks at 1.2149 V as the buffer is
-       released and ends at 1.2051 V. Before the ready latch was removed it
-       stopped at 67.47 ms (Failures).
+     - Passes with the drawn core, OTA and buffer extracted: ready at VDD
+       2.218 V, vref peaks at 1.2182 V as the buffer is released and ends at
+       1.2079 V (2.226, 1.2149 and 1.2051 V with the schematic core). Before
+       the ready latch was removed it stopped at 67.47 ms (Failures).
 
 Stretch rows
 ------------
@@ -1294,16 +1302,20 @@ carries no current. MH0 and MH1 carry none either, since hold sits at vdd.
    * - CU
      - 15u x 15u cap_cmim
      - keeps pullup near vdd (Failures)
+   * - CM
+     - 15u x 15u cap_cmim
+     - keeps hh0 near vdd (Failures)
 
 When enable rises, MUE hands MU's charge to kick, MK pulls vpg down and the
 core starts as it does at power-up. vref stays at 0 V until ready and then
 settles. vpg rises up to 0.34 V above vdd for a few tens of ns as kick
 jumps, which only holds the PMOS sources off harder.
 
-A development deck (schematic blocks, start-up options) runs the macro
-from a 1 us supply ramp, pulls enable low through 1 kOhm with 5 ns edges
-at 100 us for 300 us, and then gives a 1 us low pulse. Worst over tt,
-ss_cold and ff_hot at -40, 27 and 125 C and 2.7 and 3.6 V:
+The power_down bench holds the limits of this mode. It runs the macro from a
+1 us supply ramp, pulls enable low through 1 kOhm with 5 ns edges for
+1 ms, and then gives a 1 us low pulse. Worst over tt, ss_cold and ff_hot at
+-40, 27 and 125 C and 2.7 and 3.6 V, with the drawn core, OTA and buffer
+extracted (``signoff sim signoff/doric_ref.toml power_down``):
 
 .. list-table::
    :header-rows: 1
@@ -1312,33 +1324,38 @@ ss_cold and ff_hot at -40, 27 and 125 C and 2.7 and 3.6 V:
      - Worst
      - Where
    * - Supply current 20 us after enable falls
-     - 54.0 nA
+     - 67.4 nA
      - ff_hot, 125 C, 3.6 V
-   * - Supply current after 300 us low
-     - 8.2 nA
+   * - Supply current at the end of the low period
+     - 5.38 nA
      - ff_hot, 125 C, 3.6 V
    * - vref with enable low
-     - 2 uV
-     - ff_hot, 125 C
-   * - Wake-up to 1 %, after 300 us low
-     - 18.0 us
+     - 4.5 uV
+     - ss_cold, 125 C, 2.7 V
+   * - Wake-up to 1 %, after 1 ms low
+     - 18.9 us
      - ss_cold, -40 C, 3.6 V
    * - Wake-up to 1 %, after a 1 us pulse
-     - 19.3 us
+     - 20.0 us
      - ss_cold, -40 C, 3.6 V
    * - Peak of vref during a wake-up
-     - 1.2506 V
+     - 1.2599 V
      - ff_hot, 125 C, 2.7 V
 
 The current 20 us after enable falls is still the tail of the discharge of
-the core's nodes, and the current after 300 us is leakage.
+the core's nodes, and the current at the end is leakage. signoff gives the
+power_down_vref row no value, since it reads 0.0045 mV against 10 mV as a
+figure printed without its unit prefix. A development deck of the same
+sequence on the schematic blocks, before the drawn core, gave at most
+54 nA, 8.2 nA, 2 uV, 19.3 us and 1.2506 V.
 
-With the rest unchanged, at tt, 27 C, 3.3 V (extracted buffer):
-psrr_100k 61.5975 dB against 61.5979 dB before, supply current 158.138 uA
-against 158.023 uA (the MH chain's 0.12 uA), saturation margin 0.1619 V
-over 153 judged devices as before. startup_1us and startup_1ms at every
-corner give 16.87 us and 0 us of settling and peaks of 1.2550 and
-1.2480 V.
+Before the drawn blocks, at tt, 27 C, 3.3 V with the extracted buffer,
+psrr_100k read 61.5975 dB against 61.5979 dB before the power-down, the
+supply current 158.138 uA against 158.023 uA (the MH chain's 0.12 uA), and
+the saturation margin 0.1619 V over 153 judged devices as before. With the
+drawn core, OTA and buffer the same benches read 61.78 dB, 157.94 uA and
+0.1627 V, and startup_1us and startup_1ms at every corner give 17.10 us
+and 0 us of settling and peaks of 1.2601 and 1.2544 V.
 
 Default tolerances
 ^^^^^^^^^^^^^^^^^^
@@ -1362,7 +1379,7 @@ the 24 operating points and 24 sweeps of 12 mismatch samples:
      - 0 of 24
      - 1 of 24
      - sample 3 at code 4 landed with ready low and vref at 0 V
-   * - Final
+   * - Final, schematic core
      - 0 of 24
      - 1 of 24
      - sample 11 at code 4: the transient operating point failed
