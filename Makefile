@@ -149,7 +149,7 @@ crossings: netlist layout
 
 # A 100 ms supply ramp at ss, -40 C and 3.3 V with ngspice's default
 # tolerances, as a chip-level deck would run the macro.
-ramp-100ms: netlist build/layout/doric_buffer.gds
+ramp-100ms: netlist layout merged
 	signoff sim benches/integration.toml ramp_100ms --corner ss_cold_33
 
 buffer-hold: netlist
