@@ -56,7 +56,7 @@ build/merged/%.spice: build/layout/%.gds build/xschem/%.spice
 	$(PYTHON) -m doric_ref.merge_fingers build/extracted/$*.spice $@
 
 layout-png: layout
-	$(KLAYOUT_PYTHON) doc/img/layout_png.py
+	@for cell in $(DRAWN); do $(KLAYOUT_PYTHON) doc/img/layout_png.py build/layout/$$cell.gds doc/img/$${cell}_layout.png || exit 1; done
 
 # DATASHEET
 # Fresh runs at tt for the datasheet's plots, then the plots themselves
@@ -72,7 +72,7 @@ plots: netlist layout
 	  signoff sim signoff/doric_ref.toml $$bench --corner tt $$at >build/plots/$$bench.txt 2>&1 || { tail -5 build/plots/$$bench.txt; exit 1; }; \
 	done
 	$(PYTHON) doc/img/plots.py
-	$(KLAYOUT_PYTHON) doc/img/layout_png.py
+	$(MAKE) layout-png
 
 # The drawn buffer's area from the signoff report, the other cells estimated
 area: netlist
@@ -138,9 +138,9 @@ buffer-step: netlist
 
 # Each block's shortest bench at the crossings of the specification's ranges,
 # one bench at a time over every corner of benches/crossings.toml.
-CROSSING_BENCHES := dc ladder gain_ladder core_loop follower psrr startup_1us headroom
+CROSSING_BENCHES := dc ladder gain_ladder core_loop follower psrr startup_1us power_down headroom
 
-crossings: netlist layout
+crossings: netlist layout merged
 	@mkdir -p build/crossings; status=0; \
 	for bench in $(CROSSING_BENCHES); do \
 	  signoff sim benches/crossings.toml $$bench >build/crossings/$$bench.txt 2>&1 || status=1; \
@@ -176,7 +176,7 @@ spread-families: netlist
 	    printf "%s: %d samples, mean %.5f V, sigma %.3f %%\n", family, NR, mean, 100 * sqrt(var / (NR - 1)) / mean }'; \
 	done
 
-sweeps: core-tempco npn-mismatch buffer-step buffer-hold psrr-quiet-gates spread-families crossings
+sweeps: core-tempco npn-mismatch buffer-step buffer-hold psrr-quiet-gates spread-families crossings ramp-100ms
 
 clean:
 	rm -rf build spec

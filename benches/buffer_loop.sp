@@ -1,19 +1,17 @@
 doric-ref buffer loop gain, follower and macro connection
 .include spice/doric_ref.spice
 .include benches/fixture.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 gmin=1e-15
 
-* The designed state as a starting guess (tt, -40 C values, vpg and ready
-* taken from vdd). With two whole macros in one deck, the operating point from
-* zero failed at ff_hot, -40 C, 3.3 V, and with the ready latch at ss_cold,
-* -40 C, 2.7 V once the seeds were those of 3.3 V (doc/notes.rst, buffer loop
-* operating point). A nodeset only seeds the Newton iteration; the start-up
-* benches show that the macro reaches this state by itself.
+* Without a seed the operating point left a macro held at tt, -40 C, 2.7 V.
+* Seeds of the whole designed cold state made it fail at 125 C once the
+* blocks were drawn, and ready alone still failed at two of the 27 points,
+* so ready and the gate line vpg are seeded, vpg at a mid value between its
+* cold and hot states (doc/notes.rst). A nodeset only seeds the Newton
+* iteration; the start-up benches show that the macro reaches this state by
+* itself.
 .nodeset v(xfollower.ready)={vdd} v(xmacro.ready)={vdd}
-.nodeset v(xfollower.vpg)={vdd-1.18} v(drv_f)=0.84 v(xfollower.ibias)=0.94
-.nodeset v(xfollower.tap)=1.042 v(vref_f)=1.042 v(xfollower.ina)=0.77 v(xfollower.inb)=0.77
-.nodeset v(xmacro.vpg)={vdd-1.18} v(drv_m)=0.84 v(xmacro.ibias)=0.94
-.nodeset v(xmacro.tap)=1.042 v(vref_m)=1.200 v(fb_m)=1.042 v(xmacro.ina)=0.77 v(xmacro.inb)=0.77
+.nodeset v(xfollower.vpg)={vdd-1.1} v(xmacro.vpg)={vdd-1.1}
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1

@@ -3,16 +3,13 @@ doric-ref buffer loop gain in the macro, end gain codes
 .include benches/fixture.spice
 .options method=gear reltol=1e-4 gmin=1e-15
 
-* Starting guesses as in buffer_loop.sp. With these two macros in the same
-* deck as the follower and the mid code, the operating point at ss_cold,
-* -40 C, 2.7 V fell back to a transient one that ran for over 20 minutes.
-* Alone, at the default gmin, it fell back to a transient one at tt, -40 C,
-* 3.6 V that left a macro held; gmin at 1e-15 found the designed state, as
-* in the trim bench. It only makes the run more exact.
-.nodeset v(xmacro0.ready)={vdd} v(xmacro0.vpg)={vdd-1.18} v(drv_m0)=0.84 v(xmacro0.ibias)=0.94
-.nodeset v(xmacro0.tap)=1.042 v(vref_m0)=1.182 v(fb_m0)=1.042 v(xmacro0.ina)=0.77 v(xmacro0.inb)=0.77
-.nodeset v(xmacro31.ready)={vdd} v(xmacro31.vpg)={vdd-1.18} v(drv_m31)=0.84 v(xmacro31.ibias)=0.94
-.nodeset v(xmacro31.tap)=1.042 v(vref_m31)=1.219 v(fb_m31)=1.042 v(xmacro31.ina)=0.77 v(xmacro31.inb)=0.77
+* gmin below its 1e-12 default: alone, at the default gmin, this deck fell
+* back to a transient operating point at tt, -40 C, 3.6 V that left a macro
+* held. It only makes the run more exact. Seeds of the designed cold state
+* made the operating point fail at 125 C once the blocks were drawn, while
+* the deck without seeds left a macro held at tt, -40 C, 3.3 V, so ready
+* alone is seeded (doc/notes.rst).
+.nodeset v(xmacro0.ready)={vdd} v(xmacro31.ready)={vdd}
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1

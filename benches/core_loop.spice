@@ -2,7 +2,16 @@
 * macro's deck and the decks of the drawn core and OTA
 .include spice/doric_ref.spice
 .include benches/fixture.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 gmin=1e-15
+
+* gmin below its 1e-12 default, ready seeded high and the gate line vpg at
+* a mid value between its cold and hot states: with the OTA drawn and the
+* default gmin, the operating point at tt, -40 C, 2.7 V failed through gmin
+* and source stepping and the transient fallback, and with the core drawn it
+* still failed at ss_cold, -40 C, 2.7 V with ready alone seeded
+* (doc/notes.rst). A nodeset only seeds the Newton iteration; the start-up
+* benches show that the macro reaches this state by itself.
+.nodeset v(xdut.ready)={vdd} v(xdut.vpg)={vdd-1.1}
 
 
 vsupply supply 0 {vdd}

@@ -364,6 +364,29 @@ Ready latch stopped cold runs at default tolerances
    ramp the rising threshold moved by less than 0.3 mV at four corners, and
    the 100 ms ramp runs at the default tolerances (Design sweeps).
 
+Loop decks lost their operating point with the drawn blocks
+   With the core, the OTA and the buffer extracted, the CI run of 83cfe98
+   gave no value at four points: the buffer_loop deck and the
+   buffer_loop_gain deck at tt, 125 C, 2.7 V, and the OTA's own core loop
+   deck at tt, -40 C, 2.7 V. Each failed gmin and source stepping and then
+   the transient operating point. The two buffer decks seeded the whole
+   designed state at -40 C (ina and inb at 0.77 V), far from the hot state;
+   the core loop deck had no seed and the default gmin. Ready alone
+   seeded, with gmin 1e-15, still failed at ss_cold, -40 C, 2.7 V and ff_hot,
+   27 C, 3.3 V (buffer_loop) and at ss_cold, -40 C, 2.7 V (the drawn core's
+   deck); chgtol 1e-16 and abstol 1e-13 did not help, and ngspice's
+   transient operating point over 200 us (optran) ran for over ten minutes
+   at ss_cold, -40 C. The fix seeds ready at vdd and the gate line vpg at
+   vdd less 1.1 V, between its cold (1.18 V) and hot values, with gmin
+   1e-15: buffer_loop and the three core loop decks then converge at all
+   27 points. One of the 108 operating points still fell back to the
+   transient one, the drawn core's deck at ff_hot, -40 C, 3.3 V, and it
+   ended in the running state (70.43 degrees, beside 70.38 and 70.43 at
+   2.7 and 3.6 V). buffer_loop_gain converges
+   at all 27 with ready alone seeded and gmin 1e-15. The seeds only start
+   the Newton iteration; the start-up and power_down benches reach the
+   same state from zero by transient.
+
 Design sweeps
 -------------
 

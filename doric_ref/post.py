@@ -173,6 +173,11 @@ def settle():
 
 # POWER-DOWN
 
+# A wake-up window at least this long (s), twice the specification's 50 us,
+# bounds a wake-up that has not ended by the window's end
+WAKE_BOUND_S = 90e-6
+
+
 def power_down():
     """Supply current and vref with enable low, then the wake-up after a long low period and after a pulse.
 
@@ -202,10 +207,17 @@ def power_down():
         final_v, peak_v, settle_s = measure.wake_figures(time, output, rise, stop)
         figure(f"{name}_final_v", final_v)
         figure(f"{name}_peak_v", peak_v)
-        if not low_v <= final_v <= high_v:
-            raise MeasureError(f"{name}: final vref {final_v:.4f} V lies outside {low_v} to {high_v} V: "
-                               "the reference has not started")
-        figure(f"{name}_us", settle_s * 1e6)
+        if low_v <= final_v <= high_v:
+            figure(f"{name}_us", settle_s * 1e6)
+            continue
+        # Not started by the window's end: the wake-up takes at least the
+        # window, which is a figure only where the window outlasts the limit.
+        if stop - rise < WAKE_BOUND_S:
+            raise MeasureError(f"{name}: final vref {final_v:.4f} V lies outside {low_v} to {high_v} V "
+                               f"and the window of {(stop - rise) * 1e6:.1f} us is too short to bound the wake-up")
+        print(f"note: {name}: final vref {final_v:.4f} V lies outside {low_v} to {high_v} V: the reference "
+              f"has not started, and the figure is the window's length, a lower bound", file=sys.stderr)
+        figure(f"{name}_us", (stop - rise) * 1e6)
 
 
 def gain_ladder():

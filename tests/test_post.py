@@ -289,8 +289,17 @@ def test_power_down_figures(folder, capsys):
     assert printed["wake_peak_v"] == pytest.approx(1.2, rel=1e-3)
 
 
-def test_power_down_of_a_reference_that_never_wakes_fails(folder):
+def test_power_down_of_a_reference_that_never_wakes_gives_the_window_as_a_lower_bound(folder, capsys):
     write_power_down(folder, final=0.6)
+    assert post.main(["power_down"]) == 0
+    printed = figures(capsys)
+    # windows: ton to tpulse, and tpulse + twidth to the run's end
+    assert printed["wake_us"] == pytest.approx(100, rel=1e-3)
+    assert printed["wake_pulse_us"] == pytest.approx(99, rel=1e-3)
+
+
+def test_power_down_of_a_reference_that_never_wakes_in_a_short_window_fails(folder):
+    write_power_down(folder, final=0.6, tpulse=1.15e-3)
     assert post.main(["power_down"]) == 1
 
 
