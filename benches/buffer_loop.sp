@@ -1,7 +1,11 @@
 doric-ref buffer loop gain, follower and macro connection
 .include spice/doric_ref.spice
 .include benches/fixture.spice
-.options method=gear reltol=1e-4 gmin=1e-15
+.options method=gear reltol=1e-4 gmin=1e-15 noopiter
+* noopiter: the operating point goes straight to gmin stepping. At -40 C the
+* direct Newton iteration first spent about 95 s failing before the gmin
+* stepping that found the point in 9 s; the point is the same to 6 uV
+* (doc/notes.rst, CI time).
 
 * Without a seed the operating point left a macro held at tt, -40 C, 2.7 V.
 * Seeds of the whole designed cold state made it fail at 125 C once the

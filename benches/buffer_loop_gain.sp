@@ -1,7 +1,11 @@
 doric-ref buffer loop gain in the macro, end gain codes
 .include spice/doric_ref.spice
 .include benches/fixture.spice
-.options method=gear reltol=1e-4 gmin=1e-15
+.options method=gear reltol=1e-4 gmin=1e-15 noopiter
+* noopiter: the operating point goes straight to gmin stepping. At -40 C the
+* direct Newton iteration first spent about 95 s failing before the gmin
+* stepping that found the point in 9 s; the point is the same to 6 uV
+* (doc/notes.rst, CI time).
 
 * gmin below its 1e-12 default: alone, at the default gmin, this deck fell
 * back to a transient operating point at tt, -40 C, 3.6 V that left a macro
