@@ -86,36 +86,19 @@ typical: netlist layout
 
 # CHECK
 # Every step runs, so that a failed test still leaves the signoff verdict
-# and the pending list in the log. The drawn blocks' configurations run at
-# once, since most of their time is single-threaded DRC, LVS and extraction;
-# their logs are printed in order when all three have ended, and the macro's
-# configuration runs after them.
-BLOCK_CONFIGS := $(filter-out signoff/doric_ref.toml,$(CONFIGS))
-
-define run_configs
-	status=0; mkdir -p build/check; \
-	for config in $(BLOCK_CONFIGS); do \
-	  name=$$(basename $$config .toml); rm -f build/check/$$name.rc; \
-	  { signoff run $$config >build/check/$$name.log 2>&1; echo $$? >build/check/$$name.rc; } & \
-	done; wait; \
-	for config in $(BLOCK_CONFIGS); do \
-	  name=$$(basename $$config .toml); cat build/check/$$name.log; \
-	  test "$$(cat build/check/$$name.rc 2>/dev/null)" = 0 || status=1; \
-	done; \
-	signoff run signoff/doric_ref.toml || status=1
-endef
-
+# and the pending list in the log.
 check: netlist layout merged
-	@$(PYTHON) -m pytest -q tests; tests=$$?; \
-	$(run_configs); \
+	@status=0; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; \
-	test $$tests = 0 && exit $$status || exit 1
+	exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist layout merged
-	@$(run_configs); exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "== signoff/pending"

@@ -11,7 +11,10 @@ doric-ref gain ladder, every gain code at mid trim code
 * failed at trim code 25 (time step too small at the core's Q2 units) and
 * settled with ready low at gain code 0. A nodeset only seeds the Newton
 * iteration; the start-up benches show the macro reaching this state.
-.nodeset v(xdut.xopen.ready)={vdd}
+* With the core and the OTA drawn, a code's operating point at ss MOS with
+* bcs passives, 27 C, fell back to the transient one again, so the gate line
+* vpg is seeded too, at the loop decks' mid value (doc/notes.rst, Crossings).
+.nodeset v(xdut.xopen.ready)={vdd} v(xdut.xopen.vpg)={vdd-1.1}
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1

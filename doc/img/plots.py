@@ -103,7 +103,7 @@ def psrr_plot():
     axis.axvline(1e5, color="grey", linestyle=":", linewidth=0.8)
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("PSRR (dB)")
-    axis.set_title("Supply rejection, tt, 27 C, 3.3 V, extracted buffer", fontsize=9)
+    axis.set_title("Supply rejection, tt, 27 C, 3.3 V, extracted core, OTA and buffer", fontsize=9)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3, which="both")
     save(figure, "psrr.png")
@@ -148,7 +148,7 @@ def loops_plot():
     magnitude.set_ylabel("Loop gain (dB)")
     phase.set_ylabel("Phase (deg)")
     phase.set_xlabel("Frequency (Hz)")
-    magnitude.set_title("Loop gains, tt, 27 C, 3.3 V, extracted buffer", fontsize=9)
+    magnitude.set_title("Loop gains, tt, 27 C, 3.3 V, extracted core, OTA and buffer", fontsize=9)
     magnitude.legend(fontsize=8)
     for axis in (magnitude, phase):
         axis.grid(alpha=0.3, which="both")
