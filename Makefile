@@ -87,10 +87,17 @@ typical: netlist layout
 # CHECK
 # Every step runs, so that a failed test still leaves the signoff verdict
 # and the pending list in the log.
+# signoff shares its workers evenly among the faults, and doric_ref's
+# power-down fault has 18 transients against the others' four runs, so it
+# held the faults stage with two workers while the other cores idled. With
+# half as many workers again as cores it gets four (doc/notes.rst, CI time);
+# ngspice still runs one thread a run.
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+
 check: netlist layout merged
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
@@ -98,7 +105,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist layout merged
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; exit $$status
 
 pending:
 	@echo "== signoff/pending"
