@@ -17,10 +17,12 @@ Block diagram
 
 ::
 
-                  vdd
-                   |
-   doric_startup --+------ vpg (PMOS gate line, pulled low until the core runs)
-        ready -----|------------------------------------------> doric_buffer enable
+                           vdd
+                            |
+   enable --> doric_startup +-- vpg (PMOS gate line, pulled low until the core runs,
+                  |         |        held at vdd while enable is low)
+                  +-- vdrv held at vss while enable is low
+        ready --------------|---------------------------------> doric_buffer enable
                    |
    doric_core -----+-- vpg ----------------------> doric_ota (tail on vpg)
      ina, inb -----------------------------------> doric_ota inp, inn
@@ -48,6 +50,10 @@ Pins
    * - vref
      - output
      - 1.200 V after trim, for up to 20 pF in parallel with 40 kOhm
+   * - enable
+     - input
+     - static CMOS level on the vdd rail; high runs the macro, low powers
+       it down and holds vref at 0 V
    * - trim0 to trim4
      - input
      - PTAT trim code, trim4 the MSB, static CMOS levels on the vdd rail;
@@ -57,7 +63,7 @@ Pins
      - gain trim code, gain4 the MSB, static CMOS levels on the vdd rail;
        code 16 gives a gain of 38/33 and a higher code a higher output
 
-The trim and gain pins have no pull resistors and must be driven. xschem
+The enable, trim and gain pins have no pull resistors and must be driven. xschem
 symbol: xschem/doric_ref.sym, pinned as the subcircuit doric_ref in
 spice/doric_ref.spice.
 
@@ -101,14 +107,16 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Figures are from ``.ci/run`` on a clean clone of commit 0bf6cc6
-(2026-12-25), from the tables that ``signoff run`` wrote, over the corners tt
+Figures are from ``.ci/run`` on a clean clone of commit 955320d
+(2026-12-26), from the tables that ``signoff run`` wrote, over the corners tt
 (3.3 V, 27 C), ss_cold (ss MOS, wcs passives and npn13G2) and ff_hot (ff
 MOS, bcs passives and npn13G2), at -40, 27 and 125 C and the supplies that
-each row names, with 20 pF in parallel with 40 kOhm on vref. The buffer is
-simulated from its extracted layout and the other blocks as schematics with
-estimated wire loads (marked extracted buffer). Model figures come from the
-Python model, fitted by the model bench at the same corner.
+each row names, with 20 pF in parallel with 40 kOhm on vref. The core, the
+OTA and the buffer are simulated from their extracted layouts (the core and
+the OTA with parallel fingers merged and dummies dropped) and the start-up,
+the trim ladder and the gain network as schematics with estimated wire
+loads. Every transistor figure below is of that netlist. Model figures come
+from the Python model, fitted by the model bench at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -124,28 +132,28 @@ Python model, fitted by the model bench at the same corner.
    * - Output voltage, untrimmed, mid codes
      - tt, 27 C, 3.3 V
      -
-     - 1.2018
+     - 1.2056
      -
      - V
-     - extracted buffer (dc)
+     - dc
    * - Output voltage, untrimmed, mid codes
      - every corner, -40 to 125 C, 2.7 to 3.6 V
-     - 1.1949
+     - 1.2000
      -
-     - 1.2088
+     - 1.2131
      - V
-     - extracted buffer (dc)
+     - dc
    * - Output sigma over mean, untrimmed
      - 20 mismatch samples, 27 C, 3.3 V, each corner
      -
-     - 0.835
-     - 0.837
+     - 0.786
+     - 0.787
      - %
-     - extracted buffer (trim)
+     - trim
    * - Output sigma over mean, untrimmed
      - model spread, each corner
      -
-     - 0.83
+     - 0.79
      -
      - %
      - model
@@ -153,163 +161,177 @@ Python model, fitted by the model bench at the same corner.
      - 20 samples a corner, -40 to 125 C, 2.7 to 3.6 V
      -
      -
-     - 0.620
+     - 0.738
      - %
-     - extracted buffer (trim)
+     - trim
    * - Error after the two-temperature trim
      - 20 samples a corner, -40 to 125 C, 2.7 to 3.6 V
      -
      -
-     - 0.193
+     - 0.159
      - %
-     - extracted buffer (trim2)
+     - trim2
    * - Temperature coefficient, box method, one-temperature trim
      - 20 samples a corner, 3.3 V
      -
-     - 15.6
-     - 46.2
+     - 18.7
+     - 53.3
      - ppm/C
-     - extracted buffer (trim)
+     - trim
    * - Temperature coefficient, box method, two-temperature trim
      - 20 samples a corner, 3.3 V
      -
-     - 9.2
-     - 12.2
+     - 9.7
+     - 11.9
      - ppm/C
-     - extracted buffer (trim2)
+     - trim2
    * - Line regulation
      - 2.7 to 3.6 V, worst temperature, trimmed
      -
-     - 0.019
-     - 0.069
+     - 0.022
+     - 0.037
      - mV/V
-     - extracted buffer (trim)
+     - trim
    * - Load regulation
      - 100 uA step on top of 40 kOhm
      - 0.10
      -
      - 0.43
      - mV/mA
-     - extracted buffer (load_step)
+     - load_step
    * - Output dip, 100 uA load step in 100 ns
      -
-     - 8.9
+     - 8.97
      -
-     - 15.1
+     - 15.18
      - mV
-     - extracted buffer (load_step)
+     - load_step
    * - PTAT trim step, largest
      - 27 C, 3.3 V, each corner
      -
-     - 0.194
+     - 0.193
      - 0.196
      - %
-     - extracted buffer (ladder)
+     - ladder
    * - PTAT trim span, code 0 to 31
      - 27 C, 3.3 V, each corner
-     - 5.94
-     - 6.00
+     - 5.92
+     - 5.99
      -
      - %
-     - extracted buffer (ladder)
+     - ladder
    * - Gain trim step, largest
      - 27 C, 3.3 V, each corner
      -
      - 0.103
      - 0.104
      - %
-     - extracted buffer (gain_ladder)
+     - gain_ladder
    * - Gain trim span, code 0 to 31
      - 27 C, 3.3 V, each corner
      - 3.10
      - 3.11
      -
      - %
-     - extracted buffer (gain_ladder)
+     - gain_ladder
    * - PSRR at 100 kHz
      - every corner and condition
-     - 57.7
-     - 60.8
+     - 59.2
+     - 61.8
      -
      - dB
-     - extracted buffer (psrr)
+     - psrr
    * - PSRR at 3 MHz
      - every corner and condition
-     - 10.0
-     - 10.7
+     - 11.0
+     - 12.5
      -
      - dB
-     - extracted buffer (psrr), stretch row of 25 dB missed
+     - psrr, stretch row of 25 dB missed
    * - Output noise density at 10 kHz
      - tt, 27 C, 3.3 V
      -
-     - 293.9
+     - 323.1
      -
      - nV/rtHz
-     - .noise estimate, extracted buffer (noise)
+     - .noise estimate (noise)
    * - Output noise density at 10 kHz
      - model, tt
      -
-     - 294.0
+     - 323.1
      -
      - nV/rtHz
      - model
    * - Supply current, load included
      - tt, 27 C, 3.3 V
      -
-     - 158.0
+     - 157.9
      -
      - uA
-     - extracted buffer (supply)
+     - supply
+   * - Supply current, enable low
+     - every corner, -40 to 125 C, 2.7 and 3.6 V, end of 1 ms low
+     -
+     -
+     - 5.4
+     - nA
+     - power_down
    * - Settling to 1 % after VDD passes 2.7 V, 1 us ramp
      - -40 to 125 C, 2.7 and 3.6 V
-     - 8.3
+     - 7.2
      -
-     - 17.8
+     - 17.1
      - us
-     - extracted buffer (startup_1us)
+     - startup_1us
    * - Settling to 1 % after VDD passes 2.7 V, 1 ms ramp
      - -40 to 125 C, 2.7 and 3.6 V
      -
      - 0
      - 0
      - us
-     - extracted buffer (startup_1ms)
+     - startup_1ms
    * - Output peak from zero supply, 1 us and 1 ms ramps
      - -40 to 125 C, 2.7 and 3.6 V
      -
      -
      - 1.260
      - V
-     - extracted buffer (startup_1us, startup_1ms)
+     - startup_1us, startup_1ms
+   * - Wake-up to 1 % after enable rises
+     - -40 to 125 C, 2.7 and 3.6 V
+     - 6.6
+     -
+     - 20.0
+     - us
+     - power_down
    * - Buffer phase margin, follower, buffer alone
      - every corner and condition
      - 59.3
      -
      -
      - deg
-     - extracted (doric_buffer follower)
+     - doric_buffer.toml, buffer extracted
    * - Buffer phase margin in the macro, gain codes 16, 0, 31
      - every corner and condition
-     - 60.6
-     - 69.8
+     - 60.1
+     - 69.4
      -
      - deg
-     - extracted buffer (buffer_loop, buffer_loop_gain)
+     - buffer_loop, buffer_loop_gain
    * - Core loop phase margin
      - every corner and condition
-     - 59.5
-     - 64.4
+     - 68.0
+     - 72.9
      -
      - deg
-     - extracted buffer (core_loop)
+     - core_loop
    * - Model against transistors, trimmed output over temperature
      - tt, ss_cold, ff_hot, 3.3 V
      -
      - 0.042
      - 0.042
      - mV
-     - model and extracted buffer (model)
+     - model
 
 Typ is tt at 27 C and 3.3 V, or the median of the 20 samples at tt for the
 trimmed figures; Min and Max are over every corner and condition that the
@@ -330,29 +352,31 @@ The output error is given against 1.200 V, from -40 to 125 C and 2.7 to
      - Source
    * - Before trim, nominal parts
      - 16, 16
-     - -0.43 to +0.73 % (1.1949 to 1.2088 V)
-     - extracted buffer (dc, every corner and condition)
+     - 0.00 to +1.09 % (1.2000 to 1.2131 V)
+     - dc, every corner and condition
    * - Before trim, mismatch
      - 16, 16
-     - sigma 0.84 % at 27 C and 3.3 V
-     - extracted buffer (trim, 20 samples a corner)
+     - sigma 0.79 % at 27 C and 3.3 V
+     - trim, 20 samples a corner
    * - After the one-temperature trim
      - PTAT code from the 27 C reading, gain 16
-     - 0.620 % (limit 1.5 %)
-     - extracted buffer (trim, 20 samples a corner)
+     - 0.738 % (limit 1.5 %)
+     - trim, 20 samples a corner
    * - After the two-temperature trim
      - PTAT and gain codes from the 27 C and 110 C readings
-     - 0.193 % (own limit 0.5 %)
-     - extracted buffer (trim2, 20 samples a corner)
+     - 0.159 % (own limit 0.5 %)
+     - trim2, 20 samples a corner
 
 The one-temperature trim leaves each part's constant error and the
 curvature, which is why its worst case sits near the ends of the range. The
 two-temperature trim takes out the constant error with the gain code and
 leaves the curvature and half a step of each code (doc/img/trimmed_vref.png).
 
-The model predicts the trim yield of 1,000 parts a corner (``make
-trim-yield``, seed 2026, the model's spread at each corner, 2.7, 3.3 and
-3.6 V, -40 to 125 C). These are model figures:
+The model predicts the trim yield of 1,000 parts a corner (``python3 -m
+doric_ref.trim_yield`` on the model bench's fits at tt, ss_cold and ff_hot
+of the CI run named above, which is what ``make trim-yield`` runs; seed
+2026, the model's spread at each corner, 2.7, 3.3 and 3.6 V, -40 to
+125 C). These are model figures:
 
 .. list-table::
    :header-rows: 1
@@ -364,24 +388,120 @@ trim-yield``, seed 2026, the model's spread at each corner, 2.7, 3.3 and
      - Worst
    * - tt
      - 100.0 %
-     - 0.747 %
+     - 0.727 %
      - 100.0 %
-     - 0.133 %
+     - 0.134 %
    * - ss_cold
      - 100.0 %
-     - 0.737 %
+     - 0.888 %
      - 100.0 %
-     - 0.137 %
+     - 0.156 %
    * - ff_hot
      - 100.0 %
-     - 0.703 %
+     - 0.838 %
      - 100.0 %
-     - 0.142 %
+     - 0.144 %
 
-The transistor figures of the two-temperature trim run up to 0.19 %,
-against 0.14 % from the model. The samples that read lowest keep the
-largest residue, so part of their error lies outside the PTAT and constant
-shapes that both the procedure and the model's spread assume.
+The transistor figures of the two-temperature trim run up to 0.159 %,
+against 0.16 % from the model, whose spread holds only PTAT and constant
+errors. The three worst parts of the trim2 run read 1.1925, 1.1962 and
+1.2072 V at 27 C, against a median of 1.2020 V at tt.
+
+Power-down
+----------
+
+enable high runs the macro and enable low powers it down. With enable low,
+doric_startup holds the PMOS gate line vpg at vdd, so the core, the OTA,
+the buffer's bias and the ladders carry no current, and it pulls the core
+driver's gate vdrv to vss. It also disconnects the kick's pull-up and lifts
+the ready detector's hold node, so ready falls at once and the buffer holds
+vref at 0 V. Every wake-up starts from the power-up state. The kick starts
+the core, vref stays at 0 V until ready and then settles, whether enable was
+low for a long time or for a 1 us pulse.
+
+The figures come from the power_down bench of the CI run named above, at
+every corner, -40, 27 and 125 C and 2.7 and 3.6 V, with the core, the OTA
+and the buffer extracted. The bench powers the macro up with a 1 us ramp,
+pulls enable low through 1 kOhm with 5 ns edges at 100 us for 1 ms, and then
+gives a 1 us low pulse. Currents are read from the transient, as 2 us
+averages.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Worst
+     - Limit (own row)
+     - Where
+   * - Supply current, 20 us after enable falls on a running macro
+     - 67.4 nA
+     - at most 1 uA
+     - ff_hot, 125 C, 3.6 V
+   * - Supply current, end of a 1 ms low period
+     - 5.38 nA
+     - at most 1 uA
+     - ff_hot, 125 C, 3.6 V
+   * - vref with enable low
+     - 0.0045 mV
+     - at most 10 mV
+     - ss_cold, 125 C, 2.7 V
+   * - Wake-up to within 1 % of final, after 1 ms low
+     - 18.9 us
+     - at most 50 us
+     - ss_cold, -40 C, 3.6 V
+   * - Wake-up to within 1 % of final, after a 1 us low pulse
+     - 20.0 us
+     - at most 50 us
+     - ss_cold, -40 C, 3.6 V
+   * - Peak of vref during a wake-up, after either
+     - 1.2599 V
+     - at most 1.32 V
+     - ff_hot, 125 C, 2.7 V
+
+The current 20 us after enable falls is still the tail of the discharge of
+the core's nodes, and the current at the end of the low period is leakage.
+
+Integration
+-----------
+
+The macro is simulated in ngspice with the kit's models and
+``.options method=gear reltol=1e-4``, as in every bench of the project.
+A chip-level deck needs the following.
+
+- At 27 and 125 C, and at -40 C on supply ramps of 1 ms or slower, no
+  further option is needed. ``make ramp-100ms`` runs a 100 ms ramp to 3.3 V
+  at ss, -40 C with these options alone, and ready rises at 2.218 V (core,
+  OTA and buffer extracted; doc/notes.rst, Design sweeps).
+- At -40 C, a transient that starts the core from zero current (a supply
+  ramp faster than about 1 ms, or enable rising) needs ``gmin=1e-15
+  chgtol=1e-16 abstol=1e-13``. With the defaults, the 1 us ramp stopped with
+  a time step too small at 4 of 6 points at -40 C, and one wake-up in 12
+  (runs with the core and the OTA as schematics and the buffer extracted).
+  The three options only make the run more exact; chgtol is the one that
+  costs time, about ten times the run's length at -40 C.
+- DC temperature sweeps should run from 125 C down to -40 C. A sweep from
+  -40 C begins from scratch at its hardest point and has fallen back to a
+  transient operating point on some mismatch samples.
+- Where a plain operating point with enable high fails or lands with ready
+  low, seed ready high and the gate line vpg between its cold and hot
+  values: ``.nodeset v(X.xopen.ready)=VDD v(X.xopen.vpg)=VDD-1.1`` for an
+  instance X, with ``gmin=1e-15``. The project's loop decks run so at every
+  corner, -40 to 125 C and 2.7 to 3.6 V. Seeds of the whole cold state made
+  the operating point fail at 125 C, and ready alone failed at some points.
+- A deck with two macros spent about 95 s at -40 C in ngspice's direct
+  Newton iteration before gmin stepping found the point in 9 s. ``.options
+  noopiter`` skips that iteration; it gave the same point in the project's
+  buffer decks, but made the operating point fail in its supply rejection
+  and core loop decks, so try it deck by deck.
+- enable is a static CMOS input on the vdd rail, driven like the trim pins.
+  It can be low during power-up and may toggle at any time. The output is
+  valid within 20 us after enable rises (within 1 % of final at every
+  corner).
+
+The drawn blocks come with LEF views (build/layout/doric_buffer.lef,
+doric_core.lef and doric_ota.lef, written by Magic with their GDS by ``make
+layout``), which pass signoff's lef check. They are build products and are
+not kept in the repository.
 
 Noise
 -----
@@ -397,13 +517,14 @@ blocks' own .noise densities times their gains to vref.
 Area
 ----
 
-The drawn buffer covers 20582 um2 (doric_buffer.area_um2 of ``signoff run
-signoff/doric_buffer.toml``, about 152 x 135 um). The other blocks are not
-drawn. Their areas below are estimates, made by ``make area``: the sum of
-each cell's device footprints (MOS with contacted diffusion, rppd with its
-heads, cap_cmim with its margin, npn13G2 as the kit's reference cell of
-6.7 x 7.11 um), scaled by the ratio of the drawn buffer's area to its own
-device footprints (3.58), which covers wiring, guard rings and spacing.
+The buffer, the core and the OTA are drawn, and their areas are signoff's
+figures (CELL.area_um2 of ``signoff run`` on each block's configuration in
+the CI run named above). The other blocks are not drawn. Their areas are
+estimates, made by ``make area``: the sum of each cell's device footprints
+(MOS with contacted diffusion, rppd with its heads, cap_cmim with its
+margin, npn13G2 as the kit's reference cell of 6.7 x 7.11 um), scaled by the
+ratio of the drawn buffer's area to its own device footprints (3.58),
+which covers wiring, guard rings and spacing.
 
 .. list-table::
    :header-rows: 1
@@ -413,17 +534,17 @@ device footprints (3.58), which covers wiring, guard rings and spacing.
      - Area (um2)
      - Source
    * - doric_startup
-     - 1877
-     - 6727
+     - 2377
+     - 8518
      - estimate
    * - doric_core
-     - 5266
-     - 18869
-     - estimate
+     - 5320
+     - 17132
+     - drawn, signoff
    * - doric_ota
-     - 1425
-     - 5106
-     - estimate
+     - 1260
+     - 3979
+     - drawn, signoff
    * - doric_trim
      - 826
      - 2960
@@ -438,13 +559,14 @@ device footprints (3.58), which covers wiring, guard rings and spacing.
      - estimate
    * - Macro
      -
-     - about 97000
-     - drawn buffer plus estimates
+     - about 95700
+     - drawn blocks plus estimates, without the wiring between blocks
 
 doric_gain is the largest block. Its 60 segments are 12u/7.7u rppd because
 shorter segments left the macro's operating point singular in simulation,
 and its 4.7 pF string capacitor keeps the phase of the loop that the gain
-tree sits in.
+tree sits in. The core's 138.5 x 123.7 um hold a ring of 30 dummy npn13G2
+around its 40 units, and its 50u x 50u loop capacitor.
 
 Trim procedures
 ---------------
@@ -477,28 +599,39 @@ Curves
 .. image:: img/trimmed_vref.png
 
 Output error against temperature of the 20 mismatch samples at tt after each
-trim, at 3.3 V (trim and trim2 benches, extracted buffer).
+trim, at 3.3 V (trim and trim2 benches, extracted core, OTA and buffer).
 
 .. image:: img/psrr.png
 
 Supply rejection of vref and of the tap that feeds the buffer (psrr bench,
-tt, 27 C, 3.3 V, extracted buffer).
+tt, 27 C, 3.3 V, extracted core, OTA and buffer).
 
 .. image:: img/loop_gains.png
 
 Loop gains of the buffer in follower connection and as connected through
 doric_gain, and of the core's loop through the OTA (buffer_loop and core_loop
-benches, tt, 27 C, 3.3 V, extracted buffer).
+benches, tt, 27 C, 3.3 V, extracted core, OTA and buffer).
 
 .. image:: img/startup.png
 
 vref after supply ramps of 1 us and 1 ms from 0 V (startup_1us and
-startup_1ms benches, tt, 27 C, 3.6 V, extracted buffer). The output is held
-at 0 V until the start-up asserts ready.
+startup_1ms benches, tt, 27 C, 3.6 V, extracted core, OTA and buffer). The
+output is held at 0 V until the start-up asserts ready.
 
 .. image:: img/doric_buffer_layout.png
 
 The drawn buffer (layout/doric_buffer.tcl, Magic).
+
+.. image:: img/doric_core_layout.png
+
+The drawn core (layout/doric_core.tcl, Magic): the npn13G2 array in its ring
+of dummies, the interleaved rppd row of R1 and R2, the PMOS source and
+cascode rows, and CC.
+
+.. image:: img/doric_ota_layout.png
+
+The drawn OTA (layout/doric_ota.tcl, Magic): the common-centroid input pair
+in two rows with dummies at each end, the interleaved loads and the tail.
 
 The curves were drawn by ``python3 doc/img/plots.py
 build/signoff/doric_ref/spec`` from the run folders of the CI run named

@@ -6,10 +6,12 @@ circuit existed. Cases 7 to 11 come from the review of the first cut's CI run
 and of revision 2 of the plan, and cases 12 and 13 from our own second look at
 the plan and the specification. Case 14 comes from the same review's check of
 revision 2's gain trim. Cases 15 to 17 come from the review of revision 3
-(power-down, and the core and the OTA drawn). The table gives the failing case, how bad it
-was, what was changed, and the test or run that now shows it. Figures quoted
-here come from the runs named in the last column; "extracted" marks those
-taken with the drawn buffer, the rest are from the schematic.
+(power-down, and the core and the OTA drawn). The table gives the failing
+case, how bad it was, what was changed, and the test or run that now shows
+it. Figures quoted here come from the runs named in the last column;
+"extracted" marks those taken with the drawn buffer, the rest are from the
+schematic. The rows of cases 15 to 17 run with the core, the OTA and the
+buffer extracted, as every macro row now does.
 
 .. list-table::
    :header-rows: 1

@@ -387,6 +387,17 @@ Loop decks lost their operating point with the drawn blocks
    the Newton iteration; the start-up and power_down benches reach the
    same state from zero by transient.
 
+Power-down fault gave no value
+   In the CI run of 83cfe98 the fault vdrv_pulldown_wrong_polarity was not
+   counted as caught: with the core's driver held off, the power_down post
+   stopped at every point with "the reference has not started", which
+   signoff counts as an error of the row and not as a fail. A wake-up that
+   has not ended by the end of its window now reads as the window's length,
+   a lower bound, with a note; the windows are 100 and 99 us, and the post
+   stops as before if a window is shorter than 90 us, where a lower bound
+   could pass the 50 us limit. The CI runs since catch the fault with
+   wake_long at 100 us.
+
 Design sweeps
 -------------
 
@@ -587,6 +598,70 @@ stepping, and the transient operating point that replaced it ended with fb
 at gmin 1e-15, and their post script fails whenever the log shows a
 transient operating point. The second run above is with that fix.
 
+Third run, with the core, the OTA and the buffer drawn
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+``make crossings`` on eba541a with MNC resized and the power-down devices
+in, every macro bench simulating the extracted core, OTA and buffer (merged
+netlists), and power_down added to its benches (9 min 12 s on 8 cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and row
+     - Worst
+     - Where
+     - Result
+   * - dc, vref_untrimmed
+     - 1.2000 to 1.2131 V
+     - fast_wcs_hot
+     - met
+   * - ladder, trim_step and trim_span
+     - 0.1960 %, 5.924 %
+     - fast_hot_low, fast_wcs_cold
+     - met
+   * - gain_ladder, gain_step and gain_span
+     - 0.1036 %, 3.104 %
+     - fast_hot_low, slow_cold
+     - met after the fix below
+   * - core_loop, core_phase_margin
+     - 67.99 deg
+     - fast_hot_low
+     - met
+   * - follower, buffer_phase_margin
+     - 59.31 deg
+     - fast_hot_low
+     - met
+   * - psrr, psrr_100k
+     - 59.54 dB, 7 of 7
+     - fast_wcs_hot
+     - met
+   * - startup_1us, settling and peak
+     - 17.46 us, 1.2601 V
+     - fast_wcs_cold, fast_hot_low
+     - met
+   * - power_down, current 20 us after enable falls and after 1 ms
+     - 65.9 nA, 4.22 nA
+     - fast_wcs_hot
+     - met
+   * - power_down, wake-up after the 1 us pulse and its peak
+     - 20.66 us, 1.2599 V
+     - fast_wcs_cold, fast_hot_low
+     - met
+   * - headroom, saturation_margin
+     - 0.1234 V
+     - slow_cold
+     - met; slow_bcs_hot, where MNC kept 0.0071 V, now reads 0.2147 V
+
+The MNC miss of the runs above is gone, and its row has left
+signoff/pending. gain_ladder first gave no value at slow_bcs_cold and
+slow_bcs_hot (both at 27 C): one code's operating point fell back to the
+transient one, which its post script refuses. The deck now seeds vpg at vdd
+less 1.1 V beside ready, as the loop decks do; both corners then gave
+0.1036 % and 3.116 % with no transient operating point, and the seven-corner
+run above followed. The spec's three corners ran in the CI run named in
+the README.
+
 Schematics drawn by hand
 ------------------------
 
@@ -722,27 +797,29 @@ contact heads. With the core as a schematic and the buffer extracted:
 Sign-off
 ^^^^^^^^
 
-From ``signoff run signoff/doric_core.toml`` on the committed layout
-(SIGNOFF PASS):
+From ``signoff run signoff/doric_core.toml`` in the CI run named in the
+README (SIGNOFF PASS), which simulates the merged netlist of ``make
+merged``:
 
 ==================  ===================================================
 Check               Result
 ==================  ===================================================
 drc                 no violation in the kit's KLayout deck, LU.b included
-lvs                 match, 24 devices and 9 ports once parallel units
-                    and series segments are merged; 110 devices extracted
+lvs                 66 devices and 9 ports match; 110 devices extracted
 pex                 366.4 fF of wiring (doric_core.wiring_fF), 38.3 fF
                     of it on vpg against the 50 fF estimated before
 lef                 3 of 3 items
 area                17132 um2 (doric_core.area_um2), 138.5 x 123.7 um
-core_phase_margin   69.76 deg worst (ff_hot, 125 C, 2.7 V), 78.67 deg
+core_phase_margin   69.74 deg worst (ff_hot, 125 C, 2.7 V), 78.66 deg
                     greatest, extracted core
 ==================  ===================================================
 
 LVS drops the 30 dummy npn13G2 units, the four dummy PMOS and the two
 dummy rppd segments, whose terminals all sit on one supply, so none of them
-enters the schematic. The extracted netlist that the benches simulate keeps
-them: 70 npn13G2 against the schematic's 40.
+enters the schematic. Magic's extraction keeps them (70 npn13G2 against
+the schematic's 40), and ``make merged`` drops every shorted dummy and
+merges parallel fingers, so the netlist that every bench simulates holds the
+schematic's 40 npn13G2.
 
 Trim bench on the extracted core
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -771,6 +848,12 @@ the extracted one. untrimmed_sigma read 0.926 % and 1.152 %, against
 later device draws another value, and 20 samples leave about 16 % of
 uncertainty on a sigma, so these runs do not show that the drawn core
 spreads more.
+
+Those timings are of Magic's extraction as it stands. With the merged
+netlist, the CI run of 43e27fa gave the trim bench's 60 samples (20 at each
+corner, eight at a time on 8 cores) 1459 s in all, 24.3 s a sample, and the
+CI run of 955320d 2249 s of runs sharing eight cores twelve ways,
+about 1500 s of one core, 25 s a sample.
 
 Gain trim and the two-temperature procedure
 -------------------------------------------
@@ -1252,11 +1335,11 @@ schematic carries none. doc/img/doric_ota_layout.png shows the cell.
 Results
 ^^^^^^^
 
-From ``signoff run signoff/doric_ota.toml`` unless the table says otherwise.
-The merged netlist is the extraction with its parallel fingers merged (see
-Failures), given to a copy of the configuration in build/dev/ through
-signoff's ``extracted`` key or, for the macro, as the OTA's netlist in a
-copy of signoff/doric_ref.toml.
+From ``signoff run signoff/doric_ota.toml`` in the CI run named in the
+README unless the table says otherwise. That configuration simulates the
+merged netlist of ``make merged``: Magic's extraction with its parallel
+fingers merged and its shorted dummies dropped (see Failures). The first
+rows below were taken before that step was part of the flow.
 
 .. list-table::
    :header-rows: 1
@@ -1274,13 +1357,16 @@ copy of signoff/doric_ref.toml.
      - 257.8 fF in all. By net, each coupling counted on both of its nets:
        tail 128.1, d1 97.4, inn 82.7, inp 82.1, out 68.6, vss 48.7, vdd 4.1
        and vbp 3.9 fF.
-   * - ota_loop.pm_deg, extracted
+   * - ota_loop.pm_deg, Magic's extraction unmerged (development copy)
      - 67.3 to 75.8 degrees at the 15 points that converged, none at the
        other 12.
-   * - ota_loop.pm_deg, merged netlist
-     - 66.96 degrees worst, at ff_hot, 125 C, 2.7 V, and at most 75.79
-       degrees (SIGNOFF PASS of the copy). The schematic gives 69.05 and the
-       extracted layout 67.30 degrees at ff_hot, 27 C, 2.7 V.
+   * - ota_loop.pm_deg, merged netlist, before the loop decks' seeds
+     - 66.96 degrees worst, at ff_hot, 125 C, 2.7 V. The schematic gives
+       69.05 and the extracted layout 67.30 degrees at ff_hot, 27 C, 2.7 V.
+   * - ota_loop.pm_deg, merged netlist, as signed off
+     - 69.07 degrees worst, at ff_hot, 125 C, 2.7 V, and at most 78.03.
+       Between the two rows the start-up gained its power-down devices and
+       the deck its seeds (Failures, loop decks).
    * - Saturation margin of M1 and M2, merged netlist
      - 0.216 V least, at ff_hot, 125 C, 2.7 V (headroom bench at 2.7 V over
        -40, 27 and 125 C, and at 3.6 V at -40 and 27 C). The macro's least
@@ -1366,9 +1452,10 @@ extracted (``signoff sim signoff/doric_ref.toml power_down``):
      - ff_hot, 125 C, 2.7 V
 
 The current 20 us after enable falls is still the tail of the discharge of
-the core's nodes, and the current at the end is leakage. signoff gives the
-power_down_vref row no value, since it reads 0.0045 mV against 10 mV as a
-figure printed without its unit prefix. A development deck of the same
+the core's nodes, and the current at the end is leakage. signoff first
+failed the power_down_vref row, reading 0.0045 mV against 10 mV as a figure
+printed without its unit prefix; the bench now lists vref_off_mv under
+as_printed. A development deck of the same
 sequence on the schematic blocks, before the drawn core, gave at most
 54 nA, 8.2 nA, 2 uV, 19.3 us and 1.2506 V.
 
@@ -1424,3 +1511,120 @@ defaults, the 1 us ramp (startup_1us, extracted buffer) stopped 0.1 to
 which reaches the running state on a 1 ms ramp, 11 of 12 wake-ups at -40 C
 ran with the defaults and the wake-up after the 1 us pulse at ss_cold,
 2.7 V stopped 0.98 us after enable rose. chgtol 1e-16 alone cleared it.
+
+CI time
+-------
+
+The CI run of 83cfe98, the first with the core and the OTA drawn, took
+33 min 18 s on 8 cores, four of its runs failing their operating point
+(Failures, loop decks). With those mended (43e27fa), ``.ci/run`` on a clean
+clone passed in 31 min 50 s. Its run folders give the time of each run;
+the runs of doric_ref's spec summed to 11441 s of one core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Sum of run times
+     - Longest run
+   * - buffer_loop_gain
+     - 27
+     - 1728 s
+     - 288 s, ss_cold, -40 C, 2.7 V
+   * - trim2
+     - 60
+     - 1690 s
+     - 112 s
+   * - buffer_loop
+     - 27
+     - 1624 s
+     - 262 s, tt, -40 C, 3.3 V
+   * - trim
+     - 60
+     - 1459 s
+     - 136 s
+   * - power_down
+     - 18
+     - 1028 s
+     - 106 s, tt, -40 C, 3.6 V
+   * - psrr
+     - 27
+     - 842 s
+     - 143 s, tt, -40 C, 2.7 V
+   * - the other eleven
+     - 
+     - 3070 s
+     - 127 s, gain_ladder
+
+signoff ran the spec's runs eight at a time, so the stage took 1453 s. The
+faults stage took 296 s: signoff gave each of the three faults two
+workers, and vdrv_pulldown_wrong_polarity ran its 18 power_down runs in nine
+rounds. The three block configurations took 95 s one after another.
+
+At -40 C the two buffer decks spent about 95 s in ngspice's direct Newton
+iteration, with the rppd model's vmax warnings, before dynamic gmin stepping
+found the point in 9 s. Both decks now set ``noopiter``, which starts at the
+gmin stepping: buffer_loop's 27 runs took 75 s on 8 cores and
+buffer_loop_gain's 71 s, and every phase margin is within 0.0003 degrees of
+the run before. With that change alone (eba541a), ``.ci/run`` on a clean
+clone passed in 24 min 21 s: doric_ref's spec took 1061 s, its runs summing
+to 8396 s, and its faults stage 290 s, still held by the power_down fault.
+That run also tried the three block configurations at once; they took 92 s
+against 95 s one after another, since their spec runs fill the cores, so
+``make check`` runs them one after another again.
+
+signoff queues the runs in the order of the rows, and power_down's rows
+came last, so its 89 s runs at -40 C ended the spec stage with most cores
+idle. The own rows of signoff/doric_ref.toml now start with the power_down
+rows and the gain ladder's, whose runs take longest.
+
+The CI run of 2a42e1f, with that order, passed in 27 min 42 s. Its runs
+summed to 9496 s against 8396 s, the trim bench's alone to 1604 s against
+1283 s with no change to it, so the machine's own spread is about a tenth.
+The model bench's two corner runs, queued with their row near the end,
+ended its spec stage (1219 s), and its faults stage took 5 min again. In
+every CI run each fault ran two runs at a time on 8 workers, so the
+power_down fault's 18 transients took nine rounds after the other faults
+had ended. The model's corner row now leads the own rows, and ``make
+check`` gives signoff half as many workers again as cores (``-j 12`` on 8),
+which leaves four to each fault; each ngspice run keeps one thread.
+
+The CI run of 955320d, with both changes, passed in 25 min 49 s: its
+faults stage took 167 s, against 290 s, but its spec stage 1262 s. Its runs
+took half as long again each, as twelve shared eight cores, and their sum
+over 1.5 was about 9970 s, against 9496 s for 2a42e1f and 8396 s for
+eba541a, so the extra workers did not speed the spec stage up, and the
+machine ran slower than for eba541a. The aim of 25 minutes is met on this
+machine only when it runs at the speed of the eba541a run. What is left to take out is simulation:
+the trim benches (about a third of the spec's time), psrr's runs at
+-40 C, which spend about 100 s each in gmin stepping, and power_down's at
+-40 C.
+
+Tried and not kept:
+
+- noopiter on psrr: at ss_cold, -40 C, 2.7 V the operating point then failed
+  dynamic and true gmin stepping and source stepping. With gmin 1e-15 and
+  the loop decks' seeds as well it fell back to the transient operating
+  point and ran for over 10 minutes.
+- noopiter on the ladder decks: no faster (113 s at tt), since each code's
+  operating point is found by gmin stepping either way.
+- noopiter on the core loop decks: at tt, -40 C, 2.7 V the operating point
+  fell back to the transient one and failed.
+- KLU, ngspice's other sparse solver, on power_down: the run at tt, -40 C,
+  2.7 V took 35 s against 78 s with the same figures to 1.2 pA and 3 ns,
+  but the runs at ff_hot, 125 C took over six minutes against 25 s. KLU is
+  also recorded as breaking .noise (signoff notes on tool traps).
+- itl1=25 on psrr: its runs at -40 C were no faster, since their time is
+  spent in gmin stepping.
+- A largest time step of 5 us in place of 0.5 us on power_down: the 1 ms
+  low period took 578 points in place of 2343, but the run at tt, -40 C,
+  2.7 V was no faster, since its time goes into the start-up and the
+  wake-ups.
+- chgtol 1e-15 on power_down: 61 and 63 s against 74 and 73 s at tt and
+  ss_cold, -40 C, 2.7 V, while 3e-16 stopped the run at tt at its 41st
+  point, so the setting stays at 1e-16.
+
+power_down's runs at -40 C are slow because of chgtol 1e-16: 84 s at tt,
+2.7 V against 7 s without it, but without it the 1 us supply ramp stops at
+10 us with a time step too small in an npn13G2 of the core.

@@ -7,9 +7,9 @@ supply rejection at 100 kHz. A 5-bit PTAT trim set from one reading at 27 C
 and 3.3 V removes the PTAT-like part of the error, and a 5-bit gain trim set
 from a second reading at 110 C removes the constant part as well. The
 datasheet is doc/datasheet.rst. Every device is a kit device (sg13_hv MOS,
-npn13G2, rppd, cap_cmim). An enable pin powers the macro down to a few tens
-of nA. The bandgap core, its amplifier and the output buffer are drawn in
-Magic, and every figure of the macro is taken with their extracted
+npn13G2, rppd, cap_cmim). An enable pin powers the macro down: under 70 nA
+20 us after it falls and a few nA after 1 ms. The bandgap core, its
+amplifier and the output buffer are drawn in Magic, and every figure of the macro is taken with their extracted
 netlists; the start-up, the trim ladder and the gain network are schematics
 with estimated wire loads.
 
@@ -66,67 +66,90 @@ doric_ref of spice/doric_ref.spice, for a schematic of the die.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 0bf6cc6, 2026-12-25, with
-an empty HOME (21 min 8 s on 8 cores): `signoff run` on
-signoff/doric_buffer.toml and on signoff/doric_ref.toml over tt, ss_cold and
-ff_hot, -40/27/125 C and the supplies each row names, from their
-build/signoff/NAME/spec/table.md. The buffer row of doric_buffer.toml is
-from the extracted layout alone. The macro rows of doric_ref.toml simulate
-the extracted buffer with the other blocks as schematics (xschem netlists
-with estimated wire loads), which signoff prints as "on the schematic"; we
-mark them "extracted buffer". Both verdicts were SIGNOFF PASS. The
-datasheet, doc/datasheet.rst, gives the same figures with their typical
-values.
+Figures from `.ci/run` on a clean clone of commit 955320d, 2026-12-26, with
+an empty HOME (25 min 49 s on 8 cores): `signoff run` on
+signoff/doric_buffer.toml, signoff/doric_core.toml, signoff/doric_ota.toml and signoff/doric_ref.toml
+over tt, ss_cold and ff_hot, -40/27/125 C and the supplies each row names,
+from their build/signoff/NAME/spec/table.md. The block rows are from each
+block drawn and extracted, the other blocks as schematics. Every macro row
+of doric_ref.toml simulates the extracted core, OTA and buffer (the core and
+the OTA with parallel fingers merged and dummies dropped, `make merged`), with
+the start-up, the trim ladder and the gain network as schematics; signoff
+prints such rows as "on the schematic", and we mark them "extracted core,
+OTA and buffer". All four verdicts were SIGNOFF PASS. The datasheet,
+doc/datasheet.rst, gives the same figures with their typical values.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| vref_typical: output at mid codes, tt, 3.3 V, 27 C | 1.188 to 1.212 V | 1.2018 V | tt | met, extracted buffer |
-| vref_untrimmed: output at mid codes | 1.164 to 1.236 V | 1.2088 V (least 1.1949) | ss_cold, 125 C, 2.7 V | met, extracted buffer |
-| trim_step: largest step between adjacent PTAT codes | at most 0.2 % | 0.1956 % | ff_hot, 27 C, 3.3 V | met, extracted buffer |
-| trim_span: PTAT code 0 to code 31 | at least 5.4 % | 5.940 % | ss_cold, 27 C, 3.3 V | met, extracted buffer |
-| trimmed_error: error after the one-temperature trim, over supply and temperature | at most 1.5 % | 0.620 % | ss_cold, sample 5 of 20 | met, extracted buffer |
-| untrimmed_sigma (stretch) | at most 0.5 % | 0.837 % | ff_hot, 20 samples | missed, gates nothing |
-| psrr_100k: output PSRR at 100 kHz | at least 40 dB | 57.7 dB | ss_cold, 125 C, 2.7 V | met, extracted buffer |
-| psrr_3meg (stretch) | at least 25 dB | 10.0 dB | tt, 125 C, 2.7 V | missed, gates nothing |
-| buffer_phase_margin (doric_buffer.toml): buffer alone, follower | at least 50 deg | 59.3 deg | ff_hot, 125 C, 2.7 V | met, extracted |
-| buffer_phase_margin: follower, in the macro deck | at least 50 deg | 57.4 deg | ff_hot, 125 C, 2.7 V | met, extracted buffer |
-| buffer_phase_margin_macro: as connected, through doric_gain, gain code 16 | at least 50 deg | 61.9 deg | ff_hot, 125 C, 2.7 V | met, extracted buffer |
-| core_phase_margin: core loop through the OTA | at least 45 deg | 59.5 deg | ff_hot, 27 C, 2.7 V | met, extracted buffer |
-| settle_ramp_1us: within 1 % after VDD passes 2.7 V | at most 50 us | 17.8 us | ss_cold, -40 C, 3.6 V | met, extracted buffer |
-| settle_ramp_1ms | at most 50 us | 0 us (1) | every point | met, extracted buffer |
-| supply_current: load included | at most 200 uA | 158.0 uA | tt | met, extracted buffer |
-| output_noise: density at 10 kHz, .noise | at most 500 nV/rtHz | 293.9 nV/rtHz | tt | met, extracted buffer |
-| model_agreement: model against transistors after trim | at most 1 mV | 0.042 mV | tt | met, model and extracted buffer |
-| model_agreement_corners (own) | at most 1 mV | 0.042 mV | ff_hot | met, model and extracted buffer |
-| two_temperature_error (own): error after the two-temperature trim | at most 0.5 % | 0.193 % | tt, sample 1 of 20 | met, extracted buffer |
-| gain_step (own): largest step between adjacent gain codes | at most 0.15 % | 0.1036 % | ff_hot, 27 C, 3.3 V | met, extracted buffer |
-| gain_span (own): gain code 0 to code 31 | at least 3.0 % | 3.104 % | ss_cold, 27 C, 3.3 V | met, extracted buffer |
-| buffer_phase_margin_macro_gain0 and _gain31 (own) | at least 50 deg | 60.6 and 61.7 deg | ff_hot, 125 C, 2.7 V | met, extracted buffer |
-| started_ramp_1us, started_ramp_1ms (own): final output | 1.164 to 1.236 V | 1.2088 V (least 1.1949) | ss_cold, 125 C, 3.6 V | met, extracted buffer |
-| peak_ramp_1us (own): highest output from zero supply | at most 1.32 V | 1.255 V | ff_hot, 125 C, 2.7 V | met, extracted buffer |
-| peak_ramp_1ms (own) | at most 1.32 V | 1.260 V | ff_hot, 125 C, 3.6 V | met, extracted buffer |
-| saturation_margin (own): least vds less vdsat | at least 0.1 V | 0.107 V | ff_hot, 125 C, 2.7 V | met, extracted buffer |
-| load_regulation (own): 100 uA load step | at most 1 mV/mA | 0.43 mV/mA | ff_hot, -40 C, 3.6 V | met, extracted buffer |
-| load_step_dip (own): dip for 100 uA in 100 ns | at most 24 mV | 15.1 mV | ss_cold, 125 C, 2.7 V | met, extracted buffer |
+| buffer_phase_margin (doric_buffer.toml): buffer alone, follower | at least 50 deg | 59.3 deg | ff_hot, 125 C, 2.7 V | met, extracted buffer |
+| core_loop.pm_deg (doric_core.toml): core loop, core drawn | at least 45 deg | 69.7 deg | ff_hot, 125 C, 2.7 V | met, extracted core |
+| ota_loop.pm_deg (doric_ota.toml): core loop, OTA drawn | at least 45 deg | 69.1 deg | ff_hot, 125 C, 2.7 V | met, extracted OTA |
+| vref_typical: output at mid codes, tt, 3.3 V, 27 C | 1.188 to 1.212 V | 1.2056 V | tt | met, extracted core, OTA and buffer |
+| vref_untrimmed: output at mid codes | 1.164 to 1.236 V | 1.2131 V (least 1.2000) | ss_cold, 125 C, 3.3 V | met, extracted core, OTA and buffer |
+| trim_step: largest step between adjacent PTAT codes | at most 0.2 % | 0.1960 % | ff_hot, 27 C, 3.3 V | met, extracted core, OTA and buffer |
+| trim_span: PTAT code 0 to code 31 | at least 5.4 % | 5.924 % | ss_cold, 27 C, 3.3 V | met, extracted core, OTA and buffer |
+| trimmed_error: error after the one-temperature trim, over supply and temperature | at most 1.5 % | 0.738 % | ff_hot, sample 15 of 20 | met, extracted core, OTA and buffer |
+| untrimmed_sigma (stretch) | at most 0.5 % | 0.787 % | ff_hot, 20 samples | missed, gates nothing |
+| psrr_100k: output PSRR at 100 kHz | at least 40 dB | 59.2 dB | ss_cold, 125 C, 2.7 V | met, extracted core, OTA and buffer |
+| psrr_3meg (stretch) | at least 25 dB | 11.0 dB | ss_cold, 125 C, 2.7 V | missed, gates nothing |
+| buffer_phase_margin: follower, in the macro deck | at least 50 deg | 56.7 deg | ff_hot, 125 C, 2.7 V | met, extracted core, OTA and buffer |
+| buffer_phase_margin_macro: as connected, through doric_gain, gain code 16 | at least 50 deg | 61.5 deg | ff_hot, 125 C, 2.7 V | met, extracted core, OTA and buffer |
+| core_phase_margin: core loop through the OTA | at least 45 deg | 68.0 deg | ff_hot, 125 C, 2.7 V | met, extracted core, OTA and buffer |
+| settle_ramp_1us: within 1 % after VDD passes 2.7 V | at most 50 us | 17.1 us | ss_cold, -40 C, 3.6 V | met, extracted core, OTA and buffer |
+| settle_ramp_1ms | at most 50 us | 0 us (1) | every point | met, extracted core, OTA and buffer |
+| supply_current: load included | at most 200 uA | 157.9 uA | tt | met, extracted core, OTA and buffer |
+| output_noise: density at 10 kHz, .noise | at most 500 nV/rtHz | 323.1 nV/rtHz | tt | met, extracted core, OTA and buffer |
+| model_agreement: model against transistors after trim | at most 1 mV | 0.042 mV | tt | met, model and extracted core, OTA and buffer |
+| power_down_current_20us (own): supply current 20 us after enable falls | at most 1000 nA | 67.4 nA | ff_hot, 125 C, 3.6 V | met, extracted core, OTA and buffer |
+| power_down_current_long (own): at the end of a 1 ms low period | at most 1000 nA | 5.38 nA | ff_hot, 125 C, 3.6 V | met, extracted core, OTA and buffer |
+| power_down_vref (own): output with enable low | at most 10 mV | 0.0045 mV | ss_cold, 125 C, 2.7 V | met, extracted core, OTA and buffer |
+| wake_long (own): within 1 % after enable rises, after 1 ms low | at most 50 us | 18.9 us | ss_cold, -40 C, 3.6 V | met, extracted core, OTA and buffer |
+| wake_pulse (own): after a 1 us low pulse | at most 50 us | 20.0 us | ss_cold, -40 C, 3.6 V | met, extracted core, OTA and buffer |
+| wake_peak_long and wake_peak_pulse (own): output peak during a wake-up | at most 1.32 V | 1.2599 V | ff_hot, 125 C, 2.7 V | met, extracted core, OTA and buffer |
+| gain_step (own): largest step between adjacent gain codes | at most 0.15 % | 0.1036 % | ff_hot, 27 C, 3.3 V | met, extracted core, OTA and buffer |
+| gain_span (own): gain code 0 to code 31 | at least 3.0 % | 3.104 % | ss_cold, 27 C, 3.3 V | met, extracted core, OTA and buffer |
+| started_ramp_1us, started_ramp_1ms (own): final output | 1.164 to 1.236 V | 1.2131 V (least 1.2000) | ss_cold, 125 C, 2.7 V | met, extracted core, OTA and buffer |
+| peak_ramp_1us (own): highest output from zero supply | at most 1.32 V | 1.2601 V | ff_hot, 125 C, 2.7 V | met, extracted core, OTA and buffer |
+| peak_ramp_1ms (own) | at most 1.32 V | 1.2544 V | ff_hot, 125 C, 3.6 V | met, extracted core, OTA and buffer |
+| two_temperature_error (own): error after the two-temperature trim | at most 0.5 % | 0.159 % | ff_hot, sample 14 of 20 | met, extracted core, OTA and buffer |
+| buffer_phase_margin_macro_gain0 and _gain31 (own) | at least 50 deg | 60.1 and 61.3 deg | ff_hot, 125 C, 2.7 V | met, extracted core, OTA and buffer |
+| saturation_margin (own): least vds less vdsat | at least 0.1 V | 0.1234 V | ss_cold, -40 C, 2.7 V | met, extracted core, OTA and buffer |
+| model_agreement_corners (own) | at most 1 mV | 0.042 mV | ff_hot | met, model and extracted core, OTA and buffer |
+| load_regulation (own): 100 uA load step | at most 1 mV/mA | 0.43 mV/mA | ff_hot, -40 C, 3.6 V | met, extracted core, OTA and buffer |
+| load_step_dip (own): dip for 100 uA in 100 ns | at most 24 mV | 15.2 mV | ss_cold, 125 C, 2.7 V | met, extracted core, OTA and buffer |
+
 
 (1) On the 1 ms ramp the output is already inside its 1 % band when VDD
 passes 2.7 V, so the settling time is zero; the started_ramp rows check that
 this band is around a started reference and not a hung one.
 
-The drawn buffer passes DRC with no violation and LVS with 27 devices and 7
-ports matched. It covers 20582 um2 (doric_buffer.area_um2, about 152 x
-135 um), and its extracted wiring adds 1152 fF (doric_buffer.wiring_fF).
-The three planted faults were caught: the divider with six upper units fails
-vref_typical, the trim selector's last level with its gates swapped fails
-trim_step (it moves the model's PTAT trim table), and the Via4 left out of
-the capacitor's bottom plate fails LVS.
+Each drawn block passes DRC with no violation, LVS, extraction and the LEF
+check. signoff's figures:
+
+| Block | Area | LEF size | Extracted wiring | LVS |
+|---|---|---|---|---|
+| doric_buffer | 20582 um2 | 152.1 x 134.9 um, 7 pins | 1152 fF | 27 devices, 7 ports |
+| doric_core | 17132 um2 | 138.5 x 123.4 um, 9 pins | 366 fF, 38 fF of it on vpg | 66 devices, 9 ports |
+| doric_ota | 3979 um2 | 73.2 x 53.8 um, 6 pins | 258 fF | 5 devices, 6 ports |
+
+The areas are signoff's CELL.area_um2 and the wiring its CELL.wiring_fF.
+
+The planted faults were caught: in doric_ref.toml, the divider with six
+upper units fails vref_typical, the trim selector's last level with its
+gates swapped fails trim_step (it moves the model's PTAT trim table), and
+the vdrv pull-down gated by enable instead of its complement fails
+wake_long, since the core's driver is then held off while the macro should
+run; the Via4 left out of the buffer's capacitor bottom plate fails the
+buffer's LVS, and one Q1 unit wired to Q2's node fails the core's LVS.
 
 The rows marked own are the project's, in signoff/doric_ref.toml. The two
 stretch rows are printed by signoff and gate nothing; they stand in
-signoff/pending with their best figures after three recorded attempts each.
-The whole run took longer than the 15 minutes that the plan aimed at,
-because the trim and trim2 benches simulate 20 samples at each corner, each
-with temperature sweeps at three supplies.
+signoff/pending with their figures after three recorded attempts each.
+The run took 25 min 49 s, over the 25 minutes aimed at; the two runs
+before it, of nearly the same simulations on the same machine, took
+24 min 21 s and 27 min 42 s (doc/notes.rst, CI time). It is held by the trim benches, which simulate 20 samples at each
+corner with temperature sweeps at three supplies, and by the power-down
+transients at -40 C.
 
 ## Use
 
@@ -150,8 +173,8 @@ model, `make model-parameters` refreshes doric_ref/parameters/tt.json from
 the model bench at tt, `make plots` reruns the datasheet's benches at tt and
 redraws its plots in doc/img/ (`python3 doc/img/plots.py
 build/signoff/doric_ref/spec` draws them from a whole `signoff run`
-instead), `make layout-png` redraws the layout picture from the built GDS,
-and `make area` prints the drawn buffer's area from its signoff report
+instead), `make layout-png` redraws the layout pictures from the built GDS,
+and `make area` prints the drawn blocks' areas from their signoff reports
 beside the estimates of the other cells.
 
 The production trim reads vref at 3.3 V with both codes at 16. With one
