@@ -74,7 +74,7 @@ plots: netlist layout
 	$(PYTHON) doc/img/plots.py
 	$(MAKE) layout-png
 
-# The drawn buffer's area from the signoff report, the other cells estimated
+# The drawn blocks' areas from their signoff reports, the other cells estimated
 area: netlist
 	$(PYTHON) -m doric_ref.area $(CELLS)
 
@@ -87,11 +87,11 @@ typical: netlist layout
 # CHECK
 # Every step runs, so that a failed test still leaves the signoff verdict
 # and the pending list in the log.
-# signoff shares its workers evenly among the faults, and doric_ref's
-# power-down fault has 18 transients against the others' four runs, so it
-# held the faults stage with two workers while the other cores idled. With
-# half as many workers again as cores it gets four (doc/notes.rst, CI time);
-# ngspice still runs one thread a run.
+# In the CI runs on 8 workers each of doric_ref's three faults ran two runs
+# at a time, so the power-down fault's 18 transients held the faults stage
+# while the other faults' four runs had ended and cores idled. With half as
+# many workers again as cores it ran four at a time (doc/notes.rst, CI
+# time); ngspice still runs one thread a run.
 SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 
 check: netlist layout merged

@@ -173,8 +173,9 @@ def settle():
 
 # POWER-DOWN
 
-# A wake-up window at least this long (s), twice the specification's 50 us,
-# bounds a wake-up that has not ended by the window's end
+# A wake-up that has not ended by the end of its window took at least the
+# window, which bounds it against the specification's 50 us only where the
+# window is this long (s) or longer
 WAKE_BOUND_S = 90e-6
 
 
