@@ -107,7 +107,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Figures are from ``.ci/run`` on a clean clone of commit 955320d
+Figures are from ``.ci/run`` on a clean clone of commit 6cc62b7
 (2026-12-26), from the tables that ``signoff run`` wrote, over the corners tt
 (3.3 V, 27 C), ss_cold (ss MOS, wcs passives and npn13G2) and ff_hot (ff
 MOS, bcs passives and npn13G2), at -40, 27 and 125 C and the supplies that

@@ -1595,8 +1595,12 @@ faults stage took 167 s, against 290 s, but its spec stage 1262 s. Its runs
 took half as long again each, as twelve shared eight cores, and their sum
 over 1.5 was about 9970 s, against 9496 s for 2a42e1f and 8396 s for
 eba541a, so the extra workers did not speed the spec stage up, and the
-machine ran slower than for eba541a. The aim of 25 minutes is met on this
-machine only when it runs at the speed of the eba541a run. What is left to take out is simulation:
+machine ran slower than for eba541a. The CI run of 6cc62b7, which changed
+only comments, passed in 22 min 46 s with the same figures: spec stage
+1106 s, faults stage 164 s. So the aim of 25 minutes is met with the
+workers and the row order above when the machine runs at the speed of the
+eba541a run, and missed by under a minute when it runs as for 955320d.
+What is left to take out is simulation:
 the trim benches (about a third of the spec's time), psrr's runs at
 -40 C, which spend about 100 s each in gmin stepping, and power_down's at
 -40 C.

@@ -66,8 +66,9 @@ doric_ref of spice/doric_ref.spice, for a schematic of the die.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 955320d, 2026-12-26, with
-an empty HOME (25 min 49 s on 8 cores): `signoff run` on
+Figures from `.ci/run` on a clean clone of commit 6cc62b7, 2026-12-26, with
+an empty HOME (22 min 46 s on 8 cores; the run of 955320d, with the same
+benches and configurations, gave the same figures): `signoff run` on
 signoff/doric_buffer.toml, signoff/doric_core.toml, signoff/doric_ota.toml and signoff/doric_ref.toml
 over tt, ss_cold and ff_hot, -40/27/125 C and the supplies each row names,
 from their build/signoff/NAME/spec/table.md. The block rows are from each
@@ -145,9 +146,10 @@ buffer's LVS, and one Q1 unit wired to Q2's node fails the core's LVS.
 The rows marked own are the project's, in signoff/doric_ref.toml. The two
 stretch rows are printed by signoff and gate nothing; they stand in
 signoff/pending with their figures after three recorded attempts each.
-The run took 25 min 49 s, over the 25 minutes aimed at; the two runs
-before it, of nearly the same simulations on the same machine, took
-24 min 21 s and 27 min 42 s (doc/notes.rst, CI time). It is held by the trim benches, which simulate 20 samples at each
+The run took 22 min 46 s against the 25 minutes aimed at. Runs of nearly
+the same simulations on the same machine took from 22 min 46 s to
+27 min 42 s, since the machine's speed varies by about a tenth
+(doc/notes.rst, CI time). It is held by the trim benches, which simulate 20 samples at each
 corner with temperature sweeps at three supplies, and by the power-down
 transients at -40 C.
 
