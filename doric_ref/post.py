@@ -29,10 +29,21 @@ def columns_in_order(path, count):
     return values
 
 
+# LOGS
+
+def check_no_transient_op(path):
+    """A failed operating point that ngspice replaced by a transient one leaves the loops unsettled."""
+    if not path.is_file():
+        raise MeasureError(f"{path}: no simulation log")
+    if "Transient op started" in path.read_text():
+        raise MeasureError(f"{path}: an operating point fell back to a transient one, so its output is not the part's")
+
+
 # LOOP
 
 def loop(pairs):
     """pairs: NAME=PREFIX, reading PREFIX_v.txt and PREFIX_i.txt."""
+    check_no_transient_op(run_folder() / "run.log")
     for pair in pairs:
         name, _, prefix = pair.partition("=")
         if not name or not prefix:
@@ -117,14 +128,6 @@ def read_printed(path, code_name="code", output_name="vref_code"):
     return np.array(codes), np.array(outputs)
 
 
-def check_no_transient_op(path):
-    """A failed operating point that ngspice replaced by a transient one leaves the loops unsettled."""
-    if not path.is_file():
-        raise MeasureError(f"{path}: no simulation log")
-    if "Transient op started" in path.read_text():
-        raise MeasureError(f"{path}: an operating point fell back to a transient one, so its output is not the part's")
-
-
 def ladder(name="ladder", code_name="code", output_name="vref_code"):
     check_no_transient_op(run_folder() / "run.log")
     path = run_folder() / f"{name}.txt"
@@ -152,6 +155,11 @@ def untrimmed_window(path=LIMITS):
         raise MeasureError(f"{path}: no vref_untrimmed min and max ({error!r})") from None
 
 
+def overshoot_mv(peak_v, final_v):
+    """Peak above the final value in mV, zero for a waveform that never passes it."""
+    return max(0.0, peak_v - final_v) * 1e3
+
+
 def settle():
     """Settling after the supply crosses 2.7 V, against the final value, and the peak from zero supply on.
 
@@ -161,8 +169,10 @@ def settle():
     """
     time, output, start, ramp, vdd = columns_in_order(run_folder() / "settle.txt", 5)[:5]
     final_v = measure.final_value(time, output)
+    peak_v = measure.peak_value(time, output)
     figure("vref_final_v", final_v)
-    figure("vref_peak_v", measure.peak_value(time, output))
+    figure("vref_peak_v", peak_v)
+    figure("vref_overshoot_mv", overshoot_mv(peak_v, final_v))
     low_v, high_v = untrimmed_window()
     if not low_v <= final_v <= high_v:
         raise MeasureError(f"final vref {final_v:.4f} V lies outside {low_v} to {high_v} V: "
@@ -208,6 +218,7 @@ def power_down():
         final_v, peak_v, settle_s = measure.wake_figures(time, output, rise, stop)
         figure(f"{name}_final_v", final_v)
         figure(f"{name}_peak_v", peak_v)
+        figure(f"{name}_overshoot_mv", overshoot_mv(peak_v, final_v))
         if low_v <= final_v <= high_v:
             figure(f"{name}_us", settle_s * 1e6)
             continue

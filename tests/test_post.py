@@ -189,7 +189,29 @@ def test_settle_prints_the_higher_of_two_excursions(folder, capsys, first_v, sec
 def test_settle_peak_of_a_clean_start_is_its_final_value(folder, capsys):
     write_flat_settle_file(folder, 1.2)
     assert post.main(["settle"]) == 0
-    assert figures(capsys)["vref_peak_v"] == pytest.approx(1.2, abs=1e-9)
+    printed = figures(capsys)
+    assert printed["vref_peak_v"] == pytest.approx(1.2, abs=1e-9)
+    assert printed["vref_overshoot_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("first_mv, second_mv", [(15.0, 6.0), (6.0, 15.0)])
+def test_settle_overshoot_is_the_higher_peak_above_final_in_millivolts(folder, capsys, first_mv, second_mv):
+    time = np.linspace(0, 1.2e-3, 2401)
+    output = np.where(time < 20e-6, 0.0, 1.2)
+    output[(time > 25e-6) & (time < 26e-6)] = 1.2 + first_mv * 1e-3
+    output[(time > 40e-6) & (time < 41e-6)] = 1.2 + second_mv * 1e-3
+    write_settle_file(folder, output, time)
+    assert post.main(["settle"]) == 0
+    assert figures(capsys)["vref_overshoot_mv"] == pytest.approx(15.0, abs=1e-6)
+
+
+def test_settle_undershoot_is_no_overshoot(folder, capsys):
+    time = np.linspace(0, 1.2e-3, 2401)
+    output = np.where(time < 20e-6, 0.0, 1.2)
+    output[(time > 25e-6) & (time < 26e-6)] = 1.1
+    write_settle_file(folder, output, time)
+    assert post.main(["settle"]) == 0
+    assert figures(capsys)["vref_overshoot_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_untrimmed_window_is_the_specification_row():
@@ -254,6 +276,20 @@ def test_loop_with_a_bad_pair_fails(folder):
     assert post.main(["loop", "pm_deg"]) == 1
 
 
+def test_loop_after_a_transient_operating_point_fails(folder, capsys):
+    test_loop_files(folder, capsys)
+    with (folder / "run.log").open("a") as log:
+        log.write("Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n")
+    assert post.main(["loop", "pm_deg=core"]) == 1
+    assert "pm_deg" not in figures(capsys)
+
+
+def test_loop_without_its_log_fails(folder, capsys):
+    test_loop_files(folder, capsys)
+    (folder / "run.log").unlink()
+    assert post.main(["loop", "pm_deg=core"]) == 1
+
+
 # POWER-DOWN
 
 def write_power_down(folder, idd_low=20e-9, vref_low=0.0, wake_tau=4e-6, final=1.2,
@@ -287,6 +323,23 @@ def test_power_down_figures(folder, capsys):
     for name in ("wake_us", "wake_pulse_us"):
         assert printed[name] == pytest.approx(4 * math.log(100), rel=0.03)
     assert printed["wake_peak_v"] == pytest.approx(1.2, rel=1e-3)
+
+
+@pytest.mark.parametrize("long_mv, pulse_mv", [(14.0, 3.0), (3.0, 14.0)])
+def test_power_down_overshoot_of_each_wake_up(folder, capsys, long_mv, pulse_mv):
+    write_power_down(folder)
+    lines = (folder / "power_down.txt").read_text().splitlines()
+    for bump_mv, start in ((long_mv, 1.11e-3), (pulse_mv, 1.211e-3)):
+        for index in range(1, len(lines)):
+            words = lines[index].split()
+            if start < float(words[0]) < start + 1e-6:
+                words[1] = f"{1.2 + bump_mv * 1e-3:.9e}"
+                lines[index] = " ".join(words)
+    (folder / "power_down.txt").write_text("\n".join(lines) + "\n")
+    assert post.main(["power_down"]) == 0
+    printed = figures(capsys)
+    assert printed["wake_overshoot_mv"] == pytest.approx(long_mv, abs=1e-6)
+    assert printed["wake_pulse_overshoot_mv"] == pytest.approx(pulse_mv, abs=1e-6)
 
 
 def test_power_down_of_a_reference_that_never_wakes_gives_the_window_as_a_lower_bound(folder, capsys):

@@ -9,12 +9,13 @@ T {SELECTOR TREE} 300 -640 0 0 0.4 0.4 {}
 T {COMPLEMENTS} 1980 -640 0 0 0.4 0.4 {}
 T {WIRE LOADS} 1980 -120 0 0 0.4 0.4 {}
 T {Gain code c selects tap g[c]. g[0] is nearest out, so a higher code leaves less below fb and gives a higher vref.
-Code 16 leaves 4 units and 30 segments above fb and 32 units and 30 segments below, 38/33 as before.} -440 -600 0 0 0.2 0.2 {}
+Code 16 leaves 4 units and 25 segments above fb and 32 units and 32 segments below, a gain of 1.1462,
+which centres vref at 1.2000 V at tt, 27 C and 3.3 V (38/33 read 1.2056 V).} -440 -600 0 0 0.2 0.2 {}
 T {1u/20u, 5.2 kOhm: the divider unit, 4 of the 5 upper units} 40 -500 0 0 0.15 0.15 {}
-T {12u/7.7u, 173 Ohm, a unit / 30: with 16 segments of RF completes the fifth upper unit at code 16} 40 -390 0 0 0.15 0.15 {}
+T {12u/7.7u, 173 Ohm, a unit / 30: with 16 segments of RF, 5/6 of the fifth upper unit at code 16} 40 -390 0 0 0.15 0.15 {}
 T {12u/7.7u: 31 fine segments, 0.1 % of vref a step. Unit / segment moves 0.4 % over -40 to 125 C.
 At 4u/2.4u the short segments left the macro's operating point from scratch singular at ss_cold, -40 C} 40 -200 0 0 0.15 0.15 {}
-T {12u/7.7u: with 15 segments of RF completes the 33rd lower unit at code 16} 40 30 0 0 0.15 0.15 {}
+T {12u/7.7u: with 15 segments of RF, the 33rd lower unit and 2/30 more at code 16} 40 30 0 0 0.15 0.15 {}
 T {1u/20u: 32 lower units, 38 units in all, 6 uA from vref} 40 250 0 0 0.15 0.15 {}
 T {56u x 56u, 4.7 pF from out to g[16]: the tree's on half and the segments hang
 about 1 pF on the fine section at 23 kOhm, which alone lags fb by 7 degrees or more at 4.5 MHz (ff_hot).
@@ -67,15 +68,15 @@ C {ipin.sym} -440 520 0 0 {name=p9 lab=gain4}
 C {sg13g2_pr/rppd.sym} 0 -500 0 0 {name=RU[3:0] w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -530 0 1 {name=l1 sig_type=std_logic lab=out,u[2:0]}
 C {lab_pin.sym} 0 -470 0 1 {name=l2 sig_type=std_logic lab=u[2:0],ua}
-C {sg13g2_pr/rppd.sym} 0 -380 0 0 {name=RA[13:0] w=12u l=7.7u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -410 0 1 {name=l3 sig_type=std_logic lab=ua,a[12:0]}
-C {lab_pin.sym} 0 -350 0 1 {name=l4 sig_type=std_logic lab=a[12:0],g[0]}
+C {sg13g2_pr/rppd.sym} 0 -380 0 0 {name=RA[8:0] w=12u l=7.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -410 0 1 {name=l3 sig_type=std_logic lab=ua,a[7:0]}
+C {lab_pin.sym} 0 -350 0 1 {name=l4 sig_type=std_logic lab=a[7:0],g[0]}
 C {sg13g2_pr/rppd.sym} 0 -180 0 0 {name=RF[30:0] w=12u l=7.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -210 0 1 {name=l5 sig_type=std_logic lab=g[0:30]}
 C {lab_pin.sym} 0 -150 0 1 {name=l6 sig_type=std_logic lab=g[1:31]}
-C {sg13g2_pr/rppd.sym} 0 40 0 0 {name=RB[14:0] w=12u l=7.7u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 10 0 1 {name=l7 sig_type=std_logic lab=g[31],b[13:0]}
-C {lab_pin.sym} 0 70 0 1 {name=l8 sig_type=std_logic lab=b[13:0],lb}
+C {sg13g2_pr/rppd.sym} 0 40 0 0 {name=RB[16:0] w=12u l=7.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 10 0 1 {name=l7 sig_type=std_logic lab=g[31],b[15:0]}
+C {lab_pin.sym} 0 70 0 1 {name=l8 sig_type=std_logic lab=b[15:0],lb}
 C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=RL[31:0] w=1u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 230 0 1 {name=l9 sig_type=std_logic lab=lb,l[30:0]}
 C {lab_pin.sym} 0 290 0 1 {name=l10 sig_type=std_logic lab=l[30:0],vss}
