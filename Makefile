@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM   := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 TYPICAL  := --corner tt --at temp=27 --at vdd=3.3
 
-.PHONY: all netlist layout merged layout-png plots area typical check test signoff pending model-parameters trim-yield core-tempco npn-mismatch buffer-step buffer-hold psrr-quiet-gates spread-families crossings ramp-100ms sweeps clean
+.PHONY: all netlist layout merged layout-png plots area typical check test signoff pending model-parameters trim-yield model-spread core-tempco npn-mismatch buffer-step buffer-hold psrr-quiet-gates spread-families crossings ramp-100ms sweeps clean
 
 all: typical
 
@@ -61,7 +61,7 @@ layout-png: layout
 # DATASHEET
 # Fresh runs at tt for the datasheet's plots, then the plots themselves
 PLOT_AT := --at temp=27 --at vdd=3.3
-PLOT_RUNS := trim trim2 noise model
+PLOT_RUNS := trim noise model
 PLOT_RUNS_AT := psrr buffer_loop core_loop startup_1us startup_1ms
 
 plots: netlist layout
@@ -122,15 +122,30 @@ model-parameters: netlist layout
 # Trim yield of 1,000 parts a corner, drawn from the model's spread at that
 # corner, after the one- and the two-temperature trim (results in doc/notes.rst)
 MODEL_CORNERS := tt ss_cold ff_hot
+comma := ,
+empty :=
+space := $(empty) $(empty)
 
-trim-yield: netlist layout
+build/model/corners.txt: netlist layout merged
 	@mkdir -p build/model
-	@for corner in $(MODEL_CORNERS); do \
-	  signoff sim signoff/doric_ref.toml model --corner $$corner >build/model/$$corner.txt 2>&1 || { tail -5 build/model/$$corner.txt; exit 1; }; \
-	  grep -E '^model ' build/model/$$corner.txt; \
-	  cp $(MODEL_RUN)/$$corner/parameters.json build/model/$$corner.json; \
-	done
+	signoff sim signoff/doric_ref.toml model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j 3 >$@.log 2>&1 || { tail -5 $@.log; exit 1; }
+	@grep -E '^model ' $@.log
+	@for corner in $(MODEL_CORNERS); do cp $(MODEL_RUN)/$$corner/parameters.json build/model/$$corner.json || exit 1; done
+	@mv $@.log $@
+
+trim-yield: build/model/corners.txt
 	$(PYTHON) -m doric_ref.trim_yield $(MODEL_CORNERS:%=build/model/%.json)
+
+# The model's spread from 100 mismatch samples at typical, on seeds that CI
+# does not use, then the same yield with that spread at every corner
+SPREAD_RUN := build/signoff/model_spread.sim.model_spread/spec/model_spread
+
+model-spread: build/model/corners.txt
+	@mkdir -p build/model
+	signoff sim benches/model_spread.toml model_spread --corner tt -j 1 >build/model/spread.txt 2>&1 || { tail -5 build/model/spread.txt; exit 1; }
+	@grep -E '^(model_spread|row) ' build/model/spread.txt
+	cp $(SPREAD_RUN)/tt/parameters.json build/model/spread_tt.json
+	$(PYTHON) -m doric_ref.trim_yield --spread build/model/spread_tt.json $(MODEL_CORNERS:%=build/model/%.json)
 
 # DESIGN SWEEPS, outside CI, results in doc/notes.rst
 core-tempco: netlist

@@ -1,5 +1,6 @@
 """Block simulations that set the model's parameters, and the model against the trimmed macro."""
 
+import argparse
 import os
 import re
 import sys
@@ -344,7 +345,13 @@ def macro(title, control):
     return macro_deck(title, control, settings, supply="{vsupply}", code="{code}")
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m doric_ref.model_bench")
+    parser.add_argument("--samples", type=int, default=SAMPLES, help="mismatch samples for the spread")
+    parser.add_argument("--first-seed", type=int, default=FIRST_SEED, help="seed of the first mismatch sample")
+    arguments = parser.parse_args(argv)
+    if arguments.samples < 3 or arguments.first_seed < 1:
+        raise BenchError("the spread needs three samples or more, seeded from 1 up")
     started = time.process_time()
     folder = run_folder()
     bench = ModelBench(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
@@ -410,7 +417,8 @@ def main():
     header_text = Path(bench.header).read_text()
     tap_27 = float(np.interp(27, TEMPERATURES_C, core["tap"]))
     shapes, outputs = [], []
-    for seed in range(FIRST_SEED, FIRST_SEED + SAMPLES):
+    seeds = range(arguments.first_seed, arguments.first_seed + arguments.samples)
+    for seed in seeds:
         header = folder / f"header_seed_{seed}.sp"
         header.write_text(mismatch_header(header_text, seed))
         bench.run(f"mismatch_core_{seed}", mismatch_core_deck(bench, header), ("mismatch_core.txt",))
@@ -423,7 +431,8 @@ def main():
     buffer_gain_27 = float(np.interp(27, TEMPERATURES_C, buffer_gain))
 
     parameters = model.Parameters(
-        generator=f"signoff sim signoff/doric_ref.toml model --corner {corner}",
+        generator=f"python3 -m doric_ref.model_bench --samples {len(seeds)} --first-seed {seeds[0]} under "
+                  f"signoff sim --corner {corner}",
         corner=corner,
         temperature_c=tuple(TEMPERATURES_C),
         vbe3_v=tuple(core["vbe3"]),
@@ -466,6 +475,8 @@ def main():
     print(f"reading_v = {reading:.6f}")
     print(f"code = {result.code}")
     print(f"untrimmed_agree_mv = {untrimmed_mv:.4f}")
+    print(f"spread_samples = {len(seeds)}")
+    print(f"spread_first_seed = {seeds[0]}")
     print(f"model_sigma_pct = {model.sigma_pct(parameters):.4f}")
     print(f"model_vn_10k_nv = {float(model.noise_density(parameters, NOISE_AT_HZ)) * 1e9:.2f}")
     print(f"cpu_s = {time.process_time() - started + children_cpu_s():.1f}")

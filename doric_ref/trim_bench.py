@@ -1,6 +1,7 @@
-"""Production trim of one sample: read at mid code, trim, then sweep supply and temperature."""
+"""Production trim of one sample by both procedures: readings at mid codes, both trims, then the trimmed sweeps."""
 
 import sys
+import time
 
 import numpy as np
 
@@ -11,11 +12,23 @@ from doric_ref.ngspice import BenchError, macro_deck, run_folder, simulate
 
 TRIM_SUPPLY = 3.3
 TRIM_TEMPERATURE = 27
-SUPPLIES = (2.7, 3.3, 3.6)
+
+# The second reading's temperature. It sits 83 C from the first, so a reading
+# error reaches the ends of the range amplified at most 1.18 times, and a
+# handler a few degrees off still reads the part inside the range that the
+# model is fitted over.
+HOT_TEMPERATURE = 110
+
+# TRIMMED SWEEPS
 # Swept from hot to cold: each step then starts from a solution that is
 # already near, where a sweep from -40 C began from scratch at the cold end
-# and lost its operating point on some ss_cold samples.
-TEMPERATURES = (125, -40, -5)
+# and lost its operating point on some ss_cold samples. The sweep at the trim
+# supply is fine. Line regulation is about 0.04 mV/V, so the sweeps at the
+# ends of the supply range differ from it by tens of uV and are coarser.
+# Steps of 55 C took longer than steps of 5 C, because each point then
+# needed gmin stepping.
+SWEEPS = ((TRIM_SUPPLY, (125, -40, -5)), (2.7, (125, -40, -15)), (3.6, (125, -40, -15)))
+PROCEDURES = ("one", "two")
 
 # STARTING GUESSES
 # From scratch, the macro's operating point fails now and then with a time
@@ -61,7 +74,7 @@ alterparam gain = {gain}
 alterparam vsupply = {supply}
 reset
 dc temp {start} {stop} {step}
-wrdata sweep_{index}.txt v(vref)
+wrdata sweep_{procedure}_{index}.txt v(vref)
 """
 
 
@@ -81,33 +94,48 @@ def deck(title, supply, sweeps, temperature=TRIM_TEMPERATURE, seeds=""):
                       gain="{gain}")
 
 
-def sweeps(code, gain=trim.MID_CODE):
-    start, stop, step = TEMPERATURES
-    return "".join(SWEEP.format(code=code, gain=gain, supply=supply, start=start, stop=stop, step=step, index=index)
-                   for index, supply in enumerate(SUPPLIES))
+def sweeps(procedure, code, gain=trim.MID_CODE):
+    return "".join(SWEEP.format(code=code, gain=gain, supply=supply, start=start, stop=stop, step=step,
+                                procedure=procedure, index=index)
+                   for index, (supply, (start, stop, step)) in enumerate(SWEEPS))
 
 
-def worst_sweep_error_pct(folder):
-    """Largest error over the trimmed sweeps at every supply, in % of the target."""
-    start, stop, step = TEMPERATURES
-    worst = 0.0
-    for index, supply in enumerate(SUPPLIES):
-        columns = list(read_wrdata(folder / f"sweep_{index}.txt").values())
+def read_sweeps(folder, procedure):
+    """Temperature and output of each trimmed sweep of one procedure, by supply."""
+    found = {}
+    for index, (supply, (start, stop, step)) in enumerate(SWEEPS):
+        columns = list(read_wrdata(folder / f"sweep_{procedure}_{index}.txt").values())
+        if len(columns) < 2:
+            raise BenchError(f"sweep {procedure} at {supply} V has no output column")
         temperature, output = columns[0], columns[1]
         if temperature.size != int(round((stop - start) / step)) + 1:
-            raise BenchError(f"sweep at {supply} V has {temperature.size} points")
+            raise BenchError(f"sweep {procedure} at {supply} V has {temperature.size} points")
+        found[supply] = (temperature, output)
+    return found
+
+
+def worst_sweep_error_pct(folder, procedure):
+    """Largest error over the trimmed sweeps at every supply, in % of the target."""
+    worst = 0.0
+    for supply, (_, output) in read_sweeps(folder, procedure).items():
         error = np.abs(output - trim.TARGET_V) / trim.TARGET_V * 100
         worst = max(worst, float(np.max(error)))
-        print(f"sweep {supply} V: {np.min(output):.5f} to {np.max(output):.5f} V")
+        print(f"sweep {procedure} {supply} V: {np.min(output):.5f} to {np.max(output):.5f} V")
     return worst
 
 
-def tempco_and_line(folder):
-    """Box-method tempco at 3.3 V and line regulation from 2.7 to 3.6 V of the trimmed sweeps."""
-    sweeps = {supply: list(read_wrdata(folder / f"sweep_{index}.txt").values()) for index, supply in enumerate(SUPPLIES)}
-    temperature, output = sweeps[TRIM_SUPPLY][:2]
-    low, high = min(SUPPLIES), max(SUPPLIES)
-    line = line_regulation_mv_per_v(sweeps[low][1], sweeps[high][1], low, high)
+def tempco_and_line(folder, procedure):
+    """Box-method tempco at the trim supply and line regulation over the supply range.
+
+    The line regulation compares the sweeps at the ends of the supply range at
+    their common temperatures.
+    """
+    found = read_sweeps(folder, procedure)
+    temperature, output = found[TRIM_SUPPLY]
+    low, high = min(found), max(found)
+    if not np.array_equal(found[low][0], found[high][0]):
+        raise BenchError(f"sweeps {procedure} at {low} and {high} V cover different temperatures")
+    line = line_regulation_mv_per_v(found[low][1], found[high][1], low, high)
     return box_tempco_ppm(temperature, output), line
 
 
@@ -152,33 +180,58 @@ def simulate_seeded(folder, name, title, sweep_text="", temperature=TRIM_TEMPERA
 
 def main():
     folder = run_folder()
+    started = time.monotonic()
 
-    # TRIM READING
-    log = simulate_seeded(folder, "untrimmed", "reading at mid code")
-    reading_c = check_first_analysis_at(log, TRIM_TEMPERATURE, "untrimmed.log")
-    untrimmed = read_reading(folder)
-    result = trim.trim_code(untrimmed)
+    # READINGS AT MID CODES
+    log = simulate_seeded(folder, "reading_27", "reading at mid codes, 27 C")
+    reading_c = check_first_analysis_at(log, TRIM_TEMPERATURE, "reading_27.log")
+    reading_27 = read_reading(folder)
+    log = simulate_seeded(folder, "reading_hot", f"reading at mid codes, {HOT_TEMPERATURE} C",
+                          temperature=HOT_TEMPERATURE)
+    hot_c = check_first_analysis_at(log, HOT_TEMPERATURE, "reading_hot.log")
+    reading_hot = read_reading(folder)
 
-    # TRIMMED SWEEP
-    log = simulate_seeded(folder, "trimmed", f"code {result.code}", sweeps(result.code))
+    # BOTH TRIMS
+    one = trim.trim_code(reading_27)
+    two = trim.two_temperature_trim(reading_27, reading_hot, hot_c)
+    print(f"one temperature: code {one.code} ({one.code:05b})")
+    print(f"two temperatures: fitted PTAT error {two.ptat_error * 1e3:+.3f} mV, constant error "
+          f"{two.constant_error * 1e3:+.3f} mV; PTAT code {two.ptat_code}, gain code {two.gain_code}")
+
+    # TRIMMED SWEEPS
+    # Both procedures' codes in one deck, which reads the part at mid codes
+    # first, so that the same mismatch draw is checked once.
+    log = simulate_seeded(folder, "trimmed", f"codes {one.code}; {two.ptat_code} and {two.gain_code}",
+                          sweeps("one", one.code) + sweeps("two", two.ptat_code, two.gain_code))
     check_first_analysis_at(log, TRIM_TEMPERATURE, "trimmed.log")
-    check_same_part(folder, untrimmed)
-    worst = worst_sweep_error_pct(folder)
-    tempco_ppm, line_mv_per_v = tempco_and_line(folder)
+    check_same_part(folder, reading_27)
+    error_one = worst_sweep_error_pct(folder, "one")
+    error_two = worst_sweep_error_pct(folder, "two")
+    tempco_one, line_one = tempco_and_line(folder, "one")
+    tempco_two, _ = tempco_and_line(folder, "two")
 
     print(f"reading_temp_c = {reading_c:g}")
-    print(f"vref_untrimmed_v = {untrimmed:.6f}")
-    print(f"code = {result.code}")
-    print(f"clamped = {int(result.clamped)}")
-    print(f"error_pct = {worst:.4f}")
-    print(f"tempco_ppm = {tempco_ppm:.3f}")
-    print(f"line_mv_per_v = {line_mv_per_v:.4f}")
+    print(f"hot_temp_c = {hot_c:g}")
+    print(f"vref_untrimmed_v = {reading_27:.6f}")
+    print(f"reading_hot_v = {reading_hot:.6f}")
+    print(f"code = {one.code}")
+    print(f"clamped = {int(one.clamped)}")
+    print(f"error_pct = {error_one:.4f}")
+    print(f"tempco_ppm = {tempco_one:.3f}")
+    print(f"line_mv_per_v = {line_one:.4f}")
+    print(f"two_temperature_ptat_code = {two.ptat_code}")
+    print(f"two_temperature_gain_code = {two.gain_code}")
+    print(f"two_temperature_clamped = {int(two.clamped)}")
+    print(f"two_temperature_predicted_error_pct = {abs(two.error_pct):.4f}")
+    print(f"two_temperature_error_pct = {error_two:.4f}")
+    print(f"two_temperature_tempco_ppm = {tempco_two:.3f}")
+    print(f"run_s = {time.monotonic() - started:.1f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, MeasureError, trim.TrimInputError) as error:
+    except (BenchError, MeasureError, trim.TrimInputError, ImportError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

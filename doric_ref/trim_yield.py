@@ -1,6 +1,7 @@
 """Trim yield predicted by the model, for parts drawn from its spread at each corner."""
 
 import argparse
+import dataclasses
 import sys
 import time
 
@@ -11,11 +12,13 @@ from doric_ref import model, trim
 PARTS = 1000
 SEED = 2026
 SUPPLIES_V = (2.7, 3.3, 3.6)
-# The second trim temperature of the two-temperature procedure, as the trim2
+# The second trim temperature of the two-temperature procedure, as the trim
 # bench reads it
 HOT_TEMPERATURE_C = 110.0
 ONE_TEMPERATURE_WINDOW_PCT = 1.5
 TWO_TEMPERATURE_WINDOW_PCT = 0.5
+PERCENTILE = 99.9
+SPREAD_FIELDS = ("sigma_tap_ptat_v", "sigma_tap_constant_v", "tap_shape_correlation", "sigma_offset_v")
 
 
 def worst_error_pct(parameters, part, ptat_code, gain_code):
@@ -44,12 +47,25 @@ def two_temperatures(parameters, part, hot_c, shape):
 def corner_yield(parameters, parts, hot_c, shape):
     one = np.array([one_temperature(parameters, part) for part in parts])
     two = np.array([two_temperatures(parameters, part, hot_c, shape) for part in parts])
-    return {
-        "one_yield_pct": 100 * float(np.mean(one <= ONE_TEMPERATURE_WINDOW_PCT)),
-        "one_worst_pct": float(np.max(one)),
-        "two_yield_pct": 100 * float(np.mean(two <= TWO_TEMPERATURE_WINDOW_PCT)),
-        "two_worst_pct": float(np.max(two)),
-    }
+    figures = {"sigma_pct": model.sigma_pct(parameters)}
+    for name, errors, window in (("one", one, ONE_TEMPERATURE_WINDOW_PCT), ("two", two, TWO_TEMPERATURE_WINDOW_PCT)):
+        figures.update({f"{name}_{key}": value for key, value in error_summary(errors, window).items()})
+    return figures
+
+
+def error_summary(errors_pct, window_pct):
+    """Share of parts inside the window, the percentile and the worst of their errors, all in %."""
+    errors = np.asarray(errors_pct, dtype=float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise model.ModelError("no finite errors to summarise")
+    return {"yield_pct": 100 * float(np.mean(errors <= window_pct)),
+            "percentile_pct": float(np.percentile(errors, PERCENTILE)),
+            "worst_pct": float(np.max(errors))}
+
+
+def with_spread(parameters, spread):
+    """A corner's nominal tables with the spread of another parameter set."""
+    return dataclasses.replace(parameters, **{name: getattr(spread, name) for name in SPREAD_FIELDS})
 
 
 def main(argv=None):
@@ -63,14 +79,18 @@ def main(argv=None):
     parser.add_argument("--parts", type=int, default=PARTS)
     parser.add_argument("--seed", type=int, default=SEED)
     parser.add_argument("--hot-temp", type=float, default=HOT_TEMPERATURE_C, help="second trim temperature, C")
+    parser.add_argument("--spread", help="a parameter file whose spread replaces each corner's own")
     arguments = parser.parse_args(argv)
 
     try:
         shape = trim.typical_shape()
+        spread = model.load_parameters(arguments.spread) if arguments.spread else None
         rows = []
         for path in arguments.parameters:
             started = time.process_time()
             parameters = model.load_parameters(path)
+            if spread is not None:
+                parameters = with_spread(parameters, spread)
             parts = model.draw_parts(parameters, arguments.parts, arguments.seed)
             figures = corner_yield(parameters, parts, arguments.hot_temp, shape)
             rows.append((parameters.corner, figures, time.process_time() - started))
@@ -79,12 +99,18 @@ def main(argv=None):
         return 1
 
     print(f"{arguments.parts} parts a corner, seed {arguments.seed}, second trim temperature {arguments.hot_temp:g} C")
+    if spread is not None:
+        print(f"spread of every corner from {arguments.spread} ({spread.generator})")
     print()
-    print("| Corner | One temperature, within 1.5 % | Worst | Two temperatures, within 0.5 % | Worst |")
-    print("|---|---|---|---|---|")
+    print(f"| Corner | Untrimmed sigma | One temperature, within 1.5 % | {PERCENTILE:g}th percentile | Worst "
+          f"| Two temperatures, within 0.5 % | {PERCENTILE:g}th percentile | Worst |")
+    print("|---|---|---|---|---|---|---|---|")
     for corner, figures, _ in rows:
-        print(f"| {corner} | {figures['one_yield_pct']:.1f} % | {figures['one_worst_pct']:.3f} % "
-              f"| {figures['two_yield_pct']:.1f} % | {figures['two_worst_pct']:.3f} % |")
+        print(f"| {corner} | {figures['sigma_pct']:.3f} % "
+              f"| {figures['one_yield_pct']:.1f} % | {figures['one_percentile_pct']:.3f} % "
+              f"| {figures['one_worst_pct']:.3f} % "
+              f"| {figures['two_yield_pct']:.1f} % | {figures['two_percentile_pct']:.3f} % "
+              f"| {figures['two_worst_pct']:.3f} % |")
     print()
     print("cpu " + ", ".join(f"{corner} {seconds:.0f} s" for corner, _, seconds in rows))
     return 0

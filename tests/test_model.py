@@ -157,7 +157,7 @@ def test_extra_key(tmp_path):
 def test_typical_parameters_load():
     parameters = model.load_parameters(model.DEFAULT_PARAMETERS)
     assert parameters.corner == "tt"
-    assert "model --corner tt" in parameters.generator
+    assert "--corner tt" in parameters.generator
     assert 1.188 <= float(model.vref(parameters, 27)) <= 1.212
 
 

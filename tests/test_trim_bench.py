@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from doric_ref import trim_bench
@@ -42,12 +43,47 @@ def test_missing_or_garbled_outputs_fail(tmp_path):
         trim_bench.check_started(tmp_path)
 
 
+def write_procedure_sweeps(folder, procedure, offsets, slope=1e-6):
+    for index, (supply, (start, stop, step)) in enumerate(trim_bench.SWEEPS):
+        temperatures = np.arange(start, stop + step / 2, step)
+        rows = "\n".join(f" {t:.1f} {1.2 + slope * t + offsets[supply]:.9f}" for t in temperatures)
+        (folder / f"sweep_{procedure}_{index}.txt").write_text(f" temp-sweep v(vref)\n{rows}\n")
+
+
+def test_sweeps_are_fine_at_the_trim_supply_and_cover_both_ends_of_the_range():
+    supplies = [supply for supply, _ in trim_bench.SWEEPS]
+    assert sorted(supplies) == [2.7, 3.3, 3.6]
+    for supply, (start, stop, step) in trim_bench.SWEEPS:
+        temperatures = np.arange(start, stop + step / 2, step)
+        assert (temperatures[0], temperatures[-1]) == (125, -40)
+        assert len(temperatures) == (34 if supply == trim_bench.TRIM_SUPPLY else 12)
+
+
 def test_tempco_and_line_of_known_sweeps(tmp_path):
-    temperatures = [125 - 5 * index for index in range(34)]
-    for index, offset in enumerate((-0.9e-3, 0.0, 0.0)):
-        rows = "\n".join(f" {t:.1f} {1.2 + 1e-6 * t + offset:.9f}" for t in temperatures)
-        (tmp_path / f"sweep_{index}.txt").write_text(f" temp-sweep v(vref)\n{rows}\n")
-    tempco_ppm, line_mv_per_v = trim_bench.tempco_and_line(tmp_path)
+    write_procedure_sweeps(tmp_path, "one", {2.7: -0.9e-3, 3.3: 0.0, 3.6: 0.0})
+    tempco_ppm, line_mv_per_v = trim_bench.tempco_and_line(tmp_path, "one")
     # 165 uV over 165 C at 1.2 V, and 0.9 mV over 0.9 V of supply
     assert tempco_ppm == pytest.approx(1e-6 / 1.2 * 1e6, rel=1e-4)
     assert line_mv_per_v == pytest.approx(1.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("one_mv, two_mv", [(6.0, 1.2), (1.2, 6.0)])
+def test_each_procedure_reads_its_own_sweeps(tmp_path, capsys, one_mv, two_mv):
+    write_procedure_sweeps(tmp_path, "one", {2.7: one_mv * 1e-3, 3.3: 0.0, 3.6: 0.0}, slope=0.0)
+    write_procedure_sweeps(tmp_path, "two", {2.7: 0.0, 3.3: 0.0, 3.6: two_mv * 1e-3}, slope=0.0)
+    assert trim_bench.worst_sweep_error_pct(tmp_path, "one") == pytest.approx(one_mv / 1200 * 100, rel=1e-6)
+    assert trim_bench.worst_sweep_error_pct(tmp_path, "two") == pytest.approx(two_mv / 1200 * 100, rel=1e-6)
+
+
+def test_sweep_with_missing_points_fails(tmp_path):
+    write_procedure_sweeps(tmp_path, "one", {2.7: 0.0, 3.3: 0.0, 3.6: 0.0})
+    path = tmp_path / "sweep_one_1.txt"
+    path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
+    with pytest.raises(BenchError, match="points"):
+        trim_bench.worst_sweep_error_pct(tmp_path, "one")
+
+
+def test_missing_sweep_fails(tmp_path):
+    write_procedure_sweeps(tmp_path, "one", {2.7: 0.0, 3.3: 0.0, 3.6: 0.0})
+    with pytest.raises(MeasureError):
+        trim_bench.worst_sweep_error_pct(tmp_path, "two")

@@ -34,3 +34,35 @@ def test_part_offset_moves_the_worst():
     assert trim_yield.worst_error_pct(parameters, part, 0, 16) == pytest.approx(0.8, abs=1e-6)
     part = model.Part(offset_v=-0.002)
     assert trim_yield.worst_error_pct(parameters, part, 0, 16) == pytest.approx(1.2, abs=1e-6)
+
+
+def test_spread_of_another_set_replaces_only_the_spread():
+    hand = model.load_parameters(HAND)
+    spread = dataclasses.replace(hand, vbe3_v=tuple(v + 0.5 for v in hand.vbe3_v), sigma_tap_ptat_v=3e-3,
+                                 sigma_tap_constant_v=2e-3, tap_shape_correlation=-0.5, sigma_offset_v=1e-3)
+    merged = trim_yield.with_spread(hand, spread)
+    assert merged.vbe3_v == hand.vbe3_v
+    assert (merged.sigma_tap_ptat_v, merged.sigma_tap_constant_v) == (3e-3, 2e-3)
+    assert (merged.tap_shape_correlation, merged.sigma_offset_v) == (-0.5, 1e-3)
+
+
+@pytest.mark.parametrize("outlier_first", [True, False])
+def test_error_summary_of_a_known_set(outlier_first):
+    errors = [0.1] * 999 + [2.0]
+    if outlier_first:
+        errors.reverse()
+    summary = trim_yield.error_summary(errors, 1.5)
+    assert summary["yield_pct"] == pytest.approx(99.9, abs=1e-9)
+    assert summary["worst_pct"] == 2.0
+    # the 99.9th percentile of 1,000 values lies a thousandth of the way from the 999th to the 1,000th
+    assert summary["percentile_pct"] == pytest.approx(0.1 + 0.001 * 1.9, abs=1e-9)
+
+
+@pytest.mark.parametrize("errors", [[], [0.1, float("nan")]])
+def test_error_summary_of_no_or_garbled_errors_fails(errors):
+    with pytest.raises(model.ModelError):
+        trim_yield.error_summary(errors, 1.5)
+
+
+def test_missing_spread_file_fails(tmp_path, capsys):
+    assert trim_yield.main([str(HAND), "--parts", "2", "--spread", str(tmp_path / "missing.json")]) == 1

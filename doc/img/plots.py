@@ -77,9 +77,7 @@ def trimmed_sweeps(bench, sweep_file):
 
 
 def trimmed_plot():
-    panels = [("trim", "sweep_1.txt", "one temperature (27 C)")]
-    if bench_folder("trim2").is_dir():
-        panels.append(("trim2", "sweep_1.txt", "two temperatures"))
+    panels = [("trim", "sweep_one_0.txt", "one temperature (27 C)"), ("trim", "sweep_two_0.txt", "two temperatures")]
 
     figure, axes = plt.subplots(1, len(panels), figsize=(5 * len(panels), 3.6), sharey=True, squeeze=False)
     for axis, (bench, sweep_file, title) in zip(axes[0], panels):
