@@ -23,7 +23,7 @@ rload_alone vref_alone 0 40k
 .control
 set wr_singlescale
 set wr_vecnames
-ac dec 20 1k 100meg
+ac dec 20 10 100meg
 wrdata psrr.txt v(vref) v(vdd) v(xdut.xopen.tap) v(vref_alone)
 .endc
 .end

@@ -94,14 +94,26 @@ def trimmed_plot():
 # SUPPLY REJECTION
 
 def psrr_plot():
-    frequency, output, supply, tap, _ = columns(folder("psrr") / "psrr.txt", 5)
+    """vref's rejection at typical and at the condition where it is least at 100 kHz."""
+    runs = {}
+    for run in folders("psrr"):
+        path = run / "psrr.txt"
+        if path.is_file():
+            frequency, output, supply = columns(path, 3)
+            runs[run.name] = (frequency, output, supply, measure.rejection_db(frequency, output, supply, 1e5))
+    if TYPICAL not in runs:
+        raise SystemExit(f"no psrr run at {TYPICAL}")
+    worst = min(runs, key=lambda name: runs[name][3])
     figure, axis = plt.subplots(figsize=(5.5, 3.6))
-    for signal, label in ((output, "vref"), (tap, "tap (buffer input)")):
-        axis.semilogx(frequency, 20 * np.log10(np.abs(supply) / np.abs(signal)), label=label)
+    for name in dict.fromkeys((TYPICAL, worst)):
+        frequency, output, supply, _ = runs[name]
+        label = name.replace("_temp_", ", ").replace("_vdd_", " C, ").replace(".0 C", " C") + " V"
+        axis.semilogx(frequency, 20 * np.log10(np.abs(supply) / np.abs(output)), label=label)
     axis.axvline(1e5, color="grey", linestyle=":", linewidth=0.8)
+    axis.axvline(3e6, color="grey", linestyle=":", linewidth=0.8)
     axis.set_xlabel("Frequency (Hz)")
-    axis.set_ylabel("PSRR (dB)")
-    axis.set_title("Supply rejection, tt, 27 C, 3.3 V, extracted core, OTA and buffer", fontsize=9)
+    axis.set_ylabel("PSRR of vref (dB)")
+    axis.set_title("Supply rejection, extracted core, OTA and buffer", fontsize=9)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3, which="both")
     save(figure, "psrr.png")
