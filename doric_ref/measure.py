@@ -302,3 +302,55 @@ def check_first_analysis_at(log_text, temperature, name="run"):
     if abs(found[0] - temperature) > 0.01:
         raise MeasureError(f"{name}: the first analysis ran at {found[0]:g} C, not {temperature:g} C")
     return found[0]
+
+
+# SUPPLY THRESHOLDS
+
+def crossings_of_half_supply(time, supply, output):
+    """Times, supply levels and directions (+1 up, -1 down) where the output crosses half the supply."""
+    time = np.asarray(time, dtype=float)
+    supply = np.asarray(supply, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if not time.size == supply.size == output.size or time.size < 2:
+        raise MeasureError("crossings need matching time, supply and output")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time does not increase")
+    difference = output - 0.5 * supply
+    found = []
+    for index in np.nonzero(np.sign(difference[:-1]) * np.sign(difference[1:]) < 0)[0]:
+        share = difference[index] / (difference[index] - difference[index + 1])
+        found.append((time[index] + share * (time[index + 1] - time[index]),
+                      supply[index] + share * (supply[index + 1] - supply[index]),
+                      1 if difference[index + 1] > difference[index] else -1))
+    return found
+
+
+def supply_thresholds(time, supply, output, rise_start, top):
+    """Supply levels (V) at which the output rises on the way up and falls on the way down.
+
+    The supply rises from rise_start to top and falls after it. Exactly one
+    crossing each way is allowed, since a second one means the output chatters
+    and no threshold can be given.
+    """
+    found = [crossing for crossing in crossings_of_half_supply(time, supply, output) if crossing[0] >= rise_start]
+    rising = [level for when, level, direction in found if when <= top and direction > 0]
+    falling = [level for when, level, direction in found if when > top and direction < 0]
+    others = len(found) - len(rising) - len(falling)
+    if len(rising) != 1 or len(falling) != 1 or others:
+        raise MeasureError(f"{len(rising)} rising and {len(falling)} falling crossings, and {others} against "
+                           "the ramp: one each way expected")
+    return rising[0], falling[0]
+
+
+def largest_gap(time, upper, lower, start, stop):
+    """Largest upper - lower (V) from start to stop (s)."""
+    _, upper_inside = window(time, upper, start, stop)
+    _, lower_inside = window(time, lower, start, stop)
+    return float(np.max(upper_inside - lower_inside))
+
+
+def step_response(time, output, step, stop, band=0.01):
+    """Final value, least and highest value, and settling time (s) of the output after a step at step."""
+    points, inside = window(time, output, step, stop)
+    final = final_value(points, inside)
+    return final, float(np.min(inside)), float(np.max(inside)), settle_time(points, inside, step, band)

@@ -225,8 +225,81 @@ def gain_ladder():
     ladder("gain_ladder", "gain", "vref_gain")
 
 
+# RIDE-THROUGH AND READY THRESHOLD
+
+def ready_threshold():
+    columns = measure.read_wrdata(run_folder() / "threshold.txt")
+    time = next(iter(columns.values()))
+    supply, ready, rise_start, top = (measure.column(columns, name, "threshold.txt")
+                                      for name in ("v(vdd)", "v(xdut.xopen.ready)", "v(par_up)", "v(par_top)"))
+    rising_v, falling_v = measure.supply_thresholds(time, supply, ready, float(rise_start[0]), float(top[0]))
+    figure("ready_rise_v", rising_v)
+    figure("ready_fall_v", falling_v)
+    figure("hysteresis_mv", (rising_v - falling_v) * 1e3)
+
+
+# Supply steps are judged from this long before the first step (s)
+STEP_LEAD_S = 10e-6
+
+# Resistance from vdd to the enable pin in the bench fixture (Ohm)
+ENABLE_DRIVER_OHM = 1e3
+
+
+def supply_step():
+    """Ready and the output while the supply steps up and back down, and the enable pin's pull-down current."""
+    columns = measure.read_wrdata(run_folder() / "supply_step.txt")
+    time = next(iter(columns.values()))
+    names = ["v(vref)", "v(vdd)", "v(xdut.xopen.ready)", "v(enable)", "v(par_up)", "v(par_down)"]
+    output, supply, ready, enable, up, down = (measure.column(columns, name, "supply_step.txt") for name in names)
+    up, down = float(up[0]), float(down[0])
+    if not time[0] + STEP_LEAD_S < up < down < time[-1]:
+        raise MeasureError(f"supply steps out of order: up {up:g}, down {down:g} s")
+
+    low_v, high_v = untrimmed_window()
+    before_v = measure.window_mean(time, output, up - STEP_LEAD_S, up)
+    if not low_v <= before_v <= high_v:
+        raise MeasureError(f"vref {before_v:.4f} V before the first step lies outside {low_v} to {high_v} V: "
+                           "the macro is not running")
+
+    figure("ready_drop_v", measure.largest_gap(time, supply, ready, up - STEP_LEAD_S, time[-1]))
+    excursion_v = 0.0
+    lowest_v, highest_v = np.inf, -np.inf
+    for name, step, stop in (("up", up, down), ("down", down, time[-1])):
+        final_v, least_v, most_v, settle_s = measure.step_response(time, output, step, stop)
+        figure(f"recover_{name}_us", settle_s * 1e6)
+        excursion_v = max(excursion_v, final_v - least_v, most_v - final_v)
+        lowest_v, highest_v = min(lowest_v, least_v), max(highest_v, most_v)
+    figure("vref_min_v", lowest_v)
+    figure("vref_max_v", highest_v)
+    figure("excursion_mv", excursion_v * 1e3)
+
+    pulldown_a = measure.window_mean(time, (supply - enable) / ENABLE_DRIVER_OHM, down - STEP_LEAD_S, down)
+    figure("enable_pulldown_na", pulldown_a * 1e9)
+
+
+# Currents with enable open are averaged over the run's last stretch (s)
+OPEN_TAIL_S = 20e-6
+
+
+def enable_open():
+    """Supply current at the end and the highest output of two macros with enable open, one on each supply ramp."""
+    columns = measure.read_wrdata(run_folder() / "enable_open.txt")
+    time = next(iter(columns.values()))
+    for ramp in ("fast", "slow"):
+        output, idd, pin = (measure.column(columns, name, "enable_open.txt")
+                            for name in (f"v(vref_{ramp})", f"idd_{ramp}", f"v(open_{ramp})"))
+        figure(f"idd_{ramp}_na", measure.window_mean(time, idd, time[-1] - OPEN_TAIL_S, time[-1]) * 1e9)
+        figure(f"vref_{ramp}_mv", float(np.max(np.abs(output))) * 1e3)
+        figure(f"enable_{ramp}_mv", float(pin[-1]) * 1e3)
+
+
+def op_codes():
+    check_no_transient_op(run_folder() / "run.log")
+
+
 COMMANDS = {"loop": loop, "psrr": psrr, "noise": noise, "ladder": ladder, "gain_ladder": gain_ladder,
-            "settle": settle, "power_down": power_down}
+            "settle": settle, "power_down": power_down, "ready_threshold": ready_threshold,
+            "supply_step": supply_step, "enable_open": enable_open, "op_codes": op_codes}
 
 
 def main(argv=None):
