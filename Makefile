@@ -145,7 +145,7 @@ buffer-step: netlist
 
 # Each block's shortest bench at the crossings of the specification's ranges,
 # one bench at a time over every corner of benches/crossings.toml.
-CROSSING_BENCHES := dc ladder gain_ladder core_loop follower psrr startup_1us power_down headroom
+CROSSING_BENCHES := dc ladder gain_ladder core_loop follower psrr startup_1us power_down ready_threshold headroom
 
 crossings: netlist layout merged
 	@mkdir -p build/crossings; status=0; \
@@ -155,9 +155,14 @@ crossings: netlist layout merged
 	done; exit $$status
 
 # A 100 ms supply ramp at ss, -40 C and 3.3 V with ngspice's default
-# tolerances, as a chip-level deck would run the macro.
+# tolerances, as a chip-level deck would run the macro: the drawn blocks and
+# every block's schematic, each through 1 Ohm and with no supply resistance.
+# The same runs are rows of make check.
 ramp-100ms: netlist layout merged
-	signoff sim benches/integration.toml ramp_100ms --corner ss_cold_33
+	signoff sim signoff/integration.toml ramp_100ms --corner ss_cold_33
+	signoff sim signoff/integration.toml ramp_100ms_direct --corner ss_cold_33
+	signoff sim signoff/integration_schematic.toml ramp_100ms --corner ss_cold_33
+	signoff sim signoff/integration_schematic.toml ramp_100ms_direct --corner ss_cold_33
 
 buffer-hold: netlist
 	benches/run_deck.sh ss_cold benches/buffer_hold.sp
