@@ -37,7 +37,6 @@ EXEMPT = (
     ("xstartup", "vdrv", "enable_b", "*", "MDD empties the driver's gate in power-down, off while enabled"),
     ("xstartup", "kick", "enable_b", "*", "MUE passes the kick pull-up, in triode, and MKD holds kick low in power-down"),
     ("xstartup", "hs", "ready", "*", "MPS and MNS switch CS from hold to vss as ready rises"),
-    ("xstartup", "hx", "*", "*", "MSA switches the hysteresis sink MRH onto hold, in triode while ready"),
 )
 
 # n.xdut.xopen.xcore.xmpa.nsg13_hv_pmos d g s b model ...

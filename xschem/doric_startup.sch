@@ -10,7 +10,7 @@ T {SUPPLY DETECTOR} 1130 -620 0 0 0.4 0.4 {}
 T {HOLD AND READY} 2230 -620 0 0 0.4 0.4 {}
 T {In triode or off by design: MN2 (triode once the core runs), MK (off once the core runs), MRT and MRM (triode while ready),
 MH0 and MH1 (triode), MIP and MIN (switches), MEP and MEN (enable inverter), MUE (switch), MPG, MHE, MDD and MKD (off while enabled),
-MNS, MPS and MSA (switches on ready), MRH (triode while ready)} -1300 -700 0 0 0.2 0.2 {}
+MNS and MPS (switches on ready), MPD (triode while enable is low)} -1300 -700 0 0 0.2 0.2 {}
 T {W=0.5u L=4.8u:
 senses I0 / 16} 145 -420 0 0 0.2 0.2 {}
 T {W=1u L=10u: mirror
@@ -75,7 +75,7 @@ in tens of ns} -915 -20 0 0 0.2 0.2 {}
 T {W=0.5u L=1u: holds kick
 low, so MK stays off} -735 -20 0 0 0.2 0.2 {}
 T {ENABLE PULL-DOWN} -2000 -620 0 0 0.4 0.4 {}
-T {RIDE-THROUGH AND HYSTERESIS} 4300 -620 0 0 0.4 0.4 {}
+T {RIDE-THROUGH} 4300 -620 0 0 0.4 0.4 {}
 T {MB1 W=0.5u L=200u, MB2 W=0.5u L=50u:
 always-on bias, 0.1 to 0.3 uA} -2100 -560 0 0 0.2 0.2 {}
 T {W=0.5u L=200u: 37 to 50 nA
@@ -86,9 +86,6 @@ once ready, so that a 0.9 V step in
 T {MPS, MNS W=0.5u L=0.5u: CS shorted
 while ready is low, so that CH alone
 lifts hold on a fast ramp} 4640 -340 0 0 0.2 0.2 {}
-T {MSA W=0.5u L=0.5u, MRH W=0.5u L=50u:
-a tenth more sink on hold once
-ready, for hysteresis} 4860 -210 0 0 0.2 0.2 {}
 N 3130 -500 3150 -500 {lab=vdd}
 N -1400 -500 -1180 -500 {lab=vdd}
 N -1180 -500 -1170 -500 {lab=vdd}
@@ -163,11 +160,8 @@ N -1650 -50 -1650 160 {lab=vss}
 N 3150 -500 4620 -500 {lab=vdd}
 N 4100 160 4600 160 {lab=vss}
 N 4600 160 4620 160 {lab=vss}
-N 4620 160 4820 160 {lab=vss}
-N 4820 160 4840 160 {lab=vss}
 N 4300 -400 4400 -400 {lab=hold}
 N 4400 -400 4600 -400 {lab=hold}
-N 4600 -400 4820 -400 {lab=hold}
 N 4400 -400 4400 -330 {lab=hold}
 N 4400 -270 4400 -200 {lab=hs}
 N 4400 -200 4600 -200 {lab=hs}
@@ -179,13 +173,6 @@ N 4600 -200 4600 -150 {lab=hs}
 N 4600 -90 4600 160 {lab=vss}
 N 4600 -120 4620 -120 {lab=vss}
 N 4620 -120 4620 160 {lab=vss}
-N 4820 -400 4820 -280 {lab=hold}
-N 4820 -220 4820 -150 {lab=hx}
-N 4820 -90 4820 160 {lab=vss}
-N 4820 -250 4840 -250 {lab=vss}
-N 4840 -250 4840 -120 {lab=vss}
-N 4840 -120 4840 160 {lab=vss}
-N 4820 -120 4840 -120 {lab=vss}
 N 1480 -460 1830 -460 {lab=vpg}
 N 20 -500 20 -430 {lab=vdd}
 N 20 -400 30 -400 {lab=vdd}
@@ -401,11 +388,6 @@ C {lab_pin.sym} 4300 -400 0 0 {name=l35 sig_type=std_logic lab=hold}
 C {sg13g2_pr/cap_cmim.sym} 4400 -300 0 0 {name=CS model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4580 -300 0 0 {name=MPS l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4580 -120 0 0 {name=MNS l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4800 -250 0 0 {name=MSA l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4800 -120 0 0 {name=MRH l=50u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4560 -300 0 0 {name=l36 sig_type=std_logic lab=ready}
 C {lab_pin.sym} 4560 -120 0 0 {name=l37 sig_type=std_logic lab=ready}
-C {lab_pin.sym} 4780 -250 0 0 {name=l38 sig_type=std_logic lab=ready}
-C {lab_pin.sym} 4780 -120 0 0 {name=l39 sig_type=std_logic lab=rd}
 C {lab_wire.sym} 4500 -200 0 0 {name=l40 sig_type=std_logic lab=hs}
-C {lab_wire.sym} 4820 -185 0 1 {name=l41 sig_type=std_logic lab=hx}
