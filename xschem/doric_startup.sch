@@ -79,7 +79,11 @@ T {RIDE-THROUGH} 4300 -620 0 0 0.4 0.4 {}
 T {MB1 W=0.5u L=200u, MB2 W=0.5u L=50u:
 always-on bias, 0.1 to 0.3 uA} -2100 -560 0 0 0.2 0.2 {}
 T {W=0.5u L=200u: 37 to 50 nA
-from enable at 3.6 V, 125 C} -1640 -30 0 0 0.2 0.2 {}
+from enable at 3.6 V, 125 C} -1760 40 0 0 0.2 0.2 {}
+T {20u x 20u: 0.6 pF holds an open
+enable near vss on a fast ramp,
+against the PMOS gates and the
+channel charge of MPD} -1530 -30 0 0 0.2 0.2 {}
 T {40u x 40u: 2.4 pF from hold to vss
 once ready, so that a 0.9 V step in
 100 ns lifts hold by about 0.3 V} 4250 -250 0 1 0.2 0.2 {}
@@ -139,9 +143,13 @@ N -2000 -500 -1860 -500 {lab=vdd}
 N -1860 -500 -1400 -500 {lab=vdd}
 N -2000 160 -1660 160 {lab=vss}
 N -1660 160 -1650 160 {lab=vss}
-N -1650 160 -1400 160 {lab=vss}
+N -1650 160 -1560 160 {lab=vss}
+N -1560 160 -1400 160 {lab=vss}
 N -2000 -150 -1660 -150 {lab=enable}
-N -1660 -150 -1400 -150 {lab=enable}
+N -1660 -150 -1560 -150 {lab=enable}
+N -1560 -150 -1400 -150 {lab=enable}
+N -1560 -150 -1560 -80 {lab=enable}
+N -1560 -20 -1560 160 {lab=vss}
 N -1860 -500 -1860 -460 {lab=vdd}
 N -1860 -460 -1860 -410 {lab=vdd}
 N -1900 -380 -1900 -460 {lab=vdd}
@@ -378,6 +386,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} -960 -50 0 0 {name=MDD l=1u w=1u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_hv_nmos.sym} -780 -50 0 0 {name=MKD l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -1880 -380 0 0 {name=MB1 l=200u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -1880 -250 0 0 {name=MB2 l=50u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -1560 -50 0 0 {name=CE model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -1680 -50 0 0 {name=MPD l=200u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -1840 -380 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1840 -250 0 1 {name=l31 sig_type=std_logic lab=vss}
