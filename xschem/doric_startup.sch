@@ -77,7 +77,7 @@ low, so MK stays off} -735 -20 0 0 0.2 0.2 {}
 T {ENABLE PULL-DOWN} -2000 -620 0 0 0.4 0.4 {}
 T {RIDE-THROUGH} 4300 -620 0 0 0.4 0.4 {}
 T {MB1 W=0.5u L=200u, MB2 W=0.5u L=50u:
-always-on bias, 0.1 to 0.3 uA} -2100 -560 0 0 0.2 0.2 {}
+always-on bias, 0.05 to 0.27 uA} -2100 -560 0 0 0.2 0.2 {}
 T {W=0.5u L=200u: 37 to 50 nA
 from enable at 3.6 V, 125 C} -1760 40 0 0 0.2 0.2 {}
 T {20u x 20u: 0.6 pF holds an open
