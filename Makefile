@@ -87,12 +87,10 @@ typical: netlist layout
 # CHECK
 # Every step runs, so that a failed test still leaves the signoff verdict
 # and the pending list in the log.
-# In the CI runs on 8 workers each of doric_ref's three faults ran two runs
-# at a time, so the power-down fault's 18 transients held the faults stage
-# while the other faults' four runs had ended and cores idled. With half as
-# many workers again as cores it ran four at a time (doc/notes.rst, CI
-# time); ngspice still runs one thread a run.
-SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+# One worker a core, so that the sum of the run folders' times is the
+# simulation's CPU time (doc/notes.rst, CI time); ngspice runs one thread a
+# run.
+SIGNOFF_JOBS ?= $(shell nproc)
 
 check: netlist layout merged
 	@status=0; \
