@@ -127,7 +127,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1520 0 0 0 {name=MEE l=0.45u w=2u ng=1 m=1 model=
 C {lab_pin.sym} 1540 -30 0 1 {name=l46 sig_type=std_logic lab=n3[0]}
 C {lab_pin.sym} 1500 0 0 0 {name=l47 sig_type=std_logic lab=gain4_b}
 C {lab_pin.sym} 1540 0 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1580 -500 0 0 {name=CF model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1580 -500 0 0 {name=CF model=cap_cmim w=31.5u l=31.5u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 700 -500 0 0 {name=CS model=cap_cmim w=56u l=56u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -470 0 1 {name=l55 sig_type=std_logic lab=g[16]}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -640 0 0 {name=MPI[4:0] l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
