@@ -35,8 +35,8 @@ array set device {
     MH1 {p 8 0.5 1 stage1 enable vdd}
     MH2 {n 2 1 1 out hold vss}
     MSS {p 10 2 1 fold_inp ss tail}
-    MRS {p 1 1 1 soft_source hold vdd}
-    MRC {p 1 8 1 soft_source pbias ss}
+    MRC {p 1 8 1 soft_source pbias vdd}
+    MRS {p 1 1 1 soft_source hold ss}
     MRN {n 1 1 1 ss hold vss}
 }
 
@@ -54,7 +54,7 @@ set bands {
     {MS1 MS2 MS1 MS2 MS1}
     {MB4 MC1 MC2 MC2 MC1 MEN MH2 MRN}
     {MID MI1 MI2 MI2 MI1 MI1 MI2 MI2 MI1 MID MSS}
-    {ML1 ML2 ML2 ML1 MP1 MP2 MP2 MP1 MO MH1 MEP MT MB2 MB3 MB7 MB8 MRS MRC}
+    {ML1 ML2 ML2 ML1 MP1 MP2 MP2 MP1 MO MH1 MEP MT MB2 MB3 MB7 MB8 MRC MRS}
 }
 
 # Tie strips under each band (channel c lies below band c), type and net
