@@ -35,7 +35,7 @@ array set device {
     MH1 {p 8 0.5 1 stage1 enable vdd}
     MH2 {n 2 1 1 out hold vss}
     MSS {p 10 2 1 fold_inp ss tail}
-    MRC {p 1 8 1 soft_source pbias vdd}
+    MRC {p 1 2 1 soft_source pbias vdd}
     MRS {p 1 1 1 soft_source hold ss}
     MRN {n 1 1 1 ss hold vss}
 }
@@ -364,13 +364,12 @@ via 4 $trunk_x(out) [expr {$tab_y - 0.8}]
 lappend trunk_y(out) [expr {$tab_y - 0.8}]
 
 # SOFT-START CAPACITOR
-# Above CC, with its top edge on the top vdd tie. The bottom plate takes vdd
-# from a stack on that tie, the top plate goes to the ss trunk as CC's does.
-set soft_half 7.6
+# Above CC and reaching the top vdd tie. The bottom plate takes vdd from a
+# stack on that tie, the top plate goes to the ss trunk as CC's does.
+set soft_half 14.6
 set soft_x [expr {$trunk_x(ss) + 2.0 + $soft_half}]
-set soft_y [expr {$tie_y($band_count) + 1.0 - $soft_half}]
-if {$soft_y - $soft_half < $cap_y + $cap_half + 1.0} {error "CSS overlaps CC"}
-set capacitor [magic::gencell_makecell sg13g2::cap_cmim w 14 l 14 doports 0]
+set soft_y [expr {max($cap_y + $cap_half + 1.0 + $soft_half, $tie_y($band_count) + 1.0 - $soft_half)}]
+set capacitor [magic::gencell_makecell sg13g2::cap_cmim w 28 l 28 doports 0]
 load $top
 getcell $capacitor child 0 0 parent [snap $soft_x] [snap $soft_y]
 
@@ -379,7 +378,8 @@ set y $tie_y($band_count)
 stack $x $y 1 5
 rect m5 [expr {$x - 0.4}] [expr {$y - 0.5}] [expr {$soft_x - $soft_half + 0.5}] [expr {$y + 0.5}]
 
-set tab_y [expr {$soft_y - 3.0}]
+set tab_y [expr {$soft_y - $soft_half + 3.0}]
+if {$tie_y($band_count) - $tab_y < 3.0} {error "CSS tabs too close"}
 rect m6 [expr {$trunk_x(ss) - 1.0}] [expr {$tab_y - 1.0}] [expr {$soft_x - $soft_half + 2.0}] [expr {$tab_y + 1.0}]
 set x [snap $trunk_x(ss)]
 set y [snap $tab_y]
