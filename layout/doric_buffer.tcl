@@ -35,7 +35,7 @@ array set device {
     MH1 {p 8 0.5 1 stage1 enable vdd}
     MH2 {n 2 1 1 out hold vss}
     MSS {p 10 2 1 fold_inp ss tail}
-    MRC {p 1 2 1 soft_source pbias vdd}
+    MRC {p 1 8 1 soft_source pbias vdd}
     MRS {p 1 1 1 soft_source hold ss}
     MRN {n 1 1 1 ss hold vss}
 }
@@ -366,10 +366,10 @@ lappend trunk_y(out) [expr {$tab_y - 0.8}]
 # SOFT-START CAPACITOR
 # Above CC and reaching the top vdd tie. The bottom plate takes vdd from a
 # stack on that tie, the top plate goes to the ss trunk as CC's does.
-set soft_half 14.6
+set soft_half 7.6
 set soft_x [expr {$trunk_x(ss) + 2.0 + $soft_half}]
 set soft_y [expr {max($cap_y + $cap_half + 1.0 + $soft_half, $tie_y($band_count) + 1.0 - $soft_half)}]
-set capacitor [magic::gencell_makecell sg13g2::cap_cmim w 28 l 28 doports 0]
+set capacitor [magic::gencell_makecell sg13g2::cap_cmim w 14 l 14 doports 0]
 load $top
 getcell $capacitor child 0 0 parent [snap $soft_x] [snap $soft_y]
 

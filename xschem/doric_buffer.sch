@@ -12,14 +12,13 @@ T {SOFT START} 3050 -880 0 0 0.4 0.4 {}
 T {MSS: one pair unit. The lower of
 inp and ss leads the pair, so vref
 follows ss up after a release} -440 -160 0 0 0.2 0.2 {}
-T {about 0.5 uA from pbias. At 1u/8u the macro's
-operating point at tt, -40 C failed} 3200 -690 0 0 0.2 0.2 {}
+T {about 0.1 uA from pbias} 3200 -690 0 0 0.2 0.2 {}
 T {switch, off while held. Below MRC, so that
 soft_source never floats (the operating point
 failed with the switch on top)} 3200 -570 0 0 0.2 0.2 {}
 T {empties CSS while held,
 so every release starts at 0 V} 3200 -290 0 0 0.2 0.2 {}
-T {1.2 pF to vdd: ss rises at about
+T {0.3 pF to vdd: ss rises at about
 0.4 V/us after a release and
 then follows vdd steps} 3330 -630 0 0 0.2 0.2 {}
 T {ibias diode, 1 uA a 2u finger
@@ -356,12 +355,12 @@ N 3170 -300 3180 -300 {lab=vss}
 N 3180 -300 3180 -40 {lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} -480 -380 0 0 {name=MSS l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -500 -380 0 0 {name=l17 sig_type=std_logic lab=ss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3150 -660 0 0 {name=MRC l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3150 -660 0 0 {name=MRC l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3130 -660 0 0 {name=l18 sig_type=std_logic lab=pbias}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3150 -560 0 0 {name=MRS l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3130 -560 0 0 {name=l19 sig_type=std_logic lab=hold}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3150 -300 0 0 {name=MRN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3130 -300 0 0 {name=l20 sig_type=std_logic lab=hold}
-C {sg13g2_pr/cap_cmim.sym} 3300 -620 2 0 {name=CSS model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3300 -620 2 0 {name=CSS model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {lab_wire.sym} 3170 -480 0 1 {name=l21 sig_type=std_logic lab=ss}
 C {lab_wire.sym} 3170 -610 0 1 {name=l22 sig_type=std_logic lab=soft_source}
