@@ -17,10 +17,6 @@ doric-ref buffer loop gain, follower and macro connection
 .nodeset v(xfollower.ready)={vdd} v(xmacro.ready)={vdd}
 .nodeset v(xfollower.vpg)={vdd-1.1} v(xmacro.vpg)={vdd-1.1}
 
-* The buffer's soft-start node is seeded at vdd too, as in
-* benches/buffer_loop_gain.sp.
-.nodeset v(xfollower.xbuffer.ss)={vdd} v(xmacro.xbuffer.ss)={vdd}
-
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 

@@ -15,12 +15,6 @@ doric-ref buffer loop gain in the macro, end gain codes
 * alone is seeded (doc/notes.rst).
 .nodeset v(xmacro0.ready)={vdd} v(xmacro31.ready)={vdd}
 
-* The buffer's soft-start node is seeded at vdd as well. gmin stepping holds
-* it at 0 V, where its device takes the input pair, until ready rises late in
-* the stepping, and at ss_cold, -40 C, 2.7 V that step failed and left both
-* macros held.
-.nodeset v(xmacro0.xbuffer.ss)={vdd} v(xmacro31.xbuffer.ss)={vdd}
-
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 

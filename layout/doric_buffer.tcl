@@ -34,10 +34,6 @@ array set device {
     MEN {n 1 1 1 hold enable vss}
     MH1 {p 8 0.5 1 stage1 enable vdd}
     MH2 {n 2 1 1 out hold vss}
-    MSS {p 10 2 1 fold_inp ss tail}
-    MRC {p 1 8 1 soft_source pbias vdd}
-    MRS {p 1 1 1 soft_source hold ss}
-    MRN {n 1 1 1 ss hold vss}
 }
 
 # FLOORPLAN
@@ -52,9 +48,9 @@ set bands {
     {MS2 MS1 MS2 MS1 MS2}
     {MS2 MS1 MS2 MS1 MS2}
     {MS1 MS2 MS1 MS2 MS1}
-    {MB4 MC1 MC2 MC2 MC1 MEN MH2 MRN}
-    {MID MI1 MI2 MI2 MI1 MI1 MI2 MI2 MI1 MID MSS}
-    {ML1 ML2 ML2 ML1 MP1 MP2 MP2 MP1 MO MH1 MEP MT MB2 MB3 MB7 MB8 MRC MRS}
+    {MB4 MC1 MC2 MC2 MC1 MEN MH2}
+    {MID MI1 MI2 MI2 MI1 MI1 MI2 MI2 MI1 MID}
+    {ML1 ML2 ML2 ML1 MP1 MP2 MP2 MP1 MO MH1 MEP MT MB2 MB3 MB7 MB8}
 }
 
 # Tie strips under each band (channel c lies below band c), type and net
@@ -220,12 +216,11 @@ foreach net $trunks {
 set trunk_x(vdd) [expr {$left_x - $power_width / 2.0}]
 set trunk_x(vss) [expr {$trunk_x(vdd) - $power_width - 0.8}]
 
-# The caps' trunks run east of the bands above the sinks
+# The cap's trunks run east of the bands above the sinks
 set upper_east 0.0
 for {set b $cascode_band} {$b < $band_count} {incr b} {set upper_east [expr {max($upper_east, $band_right($b))}]}
 set trunk_x(out) [expr {$upper_east + 1.5}]
 set trunk_x(fold_inp) [expr {$trunk_x(out) + $trunk_pitch}]
-set trunk_x(ss) [expr {$trunk_x(fold_inp) + $trunk_pitch}]
 
 # DEVICE UNITS
 for {set b 0} {$b < $band_count} {incr b} {
@@ -342,7 +337,7 @@ rect nwell [expr {[lindex $tie_span($b) 0] - 0.8}] [expr {$tie_y($b) - 1.2}] \
 # Top plate to out on TopMetal1, bottom plate to fold_inp on Metal5, both
 # brought down outside the MIM to the trunks on its west side.
 set cap_half 23.1
-set cap_x [expr {$trunk_x(ss) + 2.0 + $cap_half}]
+set cap_x [expr {$trunk_x(fold_inp) + 2.0 + $cap_half}]
 set cap_y [expr {$band_y($cascode_band) - $band_half($cascode_band) + $cap_half}]
 set capacitor [magic::gencell_makecell sg13g2::cap_cmim w 45 l 45 doports 0]
 load $top
@@ -362,32 +357,6 @@ kit_via 5
 rect m5 [expr {$trunk_x(out) - 0.31}] [expr {$tab_y - 1.2}] [expr {$trunk_x(out) + 0.31}] [expr {$tab_y + 0.31}]
 via 4 $trunk_x(out) [expr {$tab_y - 0.8}]
 lappend trunk_y(out) [expr {$tab_y - 0.8}]
-
-# SOFT-START CAPACITOR
-# Above CC and reaching the top vdd tie. The bottom plate takes vdd from a
-# stack on that tie, the top plate goes to the ss trunk as CC's does.
-set soft_half 7.6
-set soft_x [expr {$trunk_x(ss) + 2.0 + $soft_half}]
-set soft_y [expr {max($cap_y + $cap_half + 1.0 + $soft_half, $tie_y($band_count) + 1.0 - $soft_half)}]
-set capacitor [magic::gencell_makecell sg13g2::cap_cmim w 14 l 14 doports 0]
-load $top
-getcell $capacitor child 0 0 parent [snap $soft_x] [snap $soft_y]
-
-set x [expr {$band_right($load_band) - 0.5}]
-set y $tie_y($band_count)
-stack $x $y 1 5
-rect m5 [expr {$x - 0.4}] [expr {$y - 0.5}] [expr {$soft_x - $soft_half + 0.5}] [expr {$y + 0.5}]
-
-set tab_y [expr {$soft_y - $soft_half + 3.0}]
-if {$tie_y($band_count) - $tab_y < 3.0} {error "CSS tabs too close"}
-rect m6 [expr {$trunk_x(ss) - 1.0}] [expr {$tab_y - 1.0}] [expr {$soft_x - $soft_half + 2.0}] [expr {$tab_y + 1.0}]
-set x [snap $trunk_x(ss)]
-set y [snap $tab_y]
-box values [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
-kit_via 5
-rect m5 [expr {$trunk_x(ss) - 0.31}] [expr {$tab_y - 1.2}] [expr {$trunk_x(ss) + 0.31}] [expr {$tab_y + 0.31}]
-via 4 $trunk_x(ss) [expr {$tab_y - 0.8}]
-lappend trunk_y(ss) [expr {$tab_y - 0.8}]
 
 # Trunks run between their lowest and highest landings
 foreach net [array names trunk_y] {

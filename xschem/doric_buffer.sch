@@ -8,19 +8,6 @@ T {BIAS} -2300 -880 0 0 0.4 0.4 {}
 T {FIRST STAGE} -650 -880 0 0 0.4 0.4 {}
 T {OUTPUT STAGE} 1100 -880 0 0 0.4 0.4 {}
 T {HOLD} 2050 -880 0 0 0.4 0.4 {}
-T {SOFT START} 3050 -880 0 0 0.4 0.4 {}
-T {MSS: one pair unit. The lower of
-inp and ss leads the pair, so vref
-follows ss up after a release} -440 -160 0 0 0.2 0.2 {}
-T {about 0.1 uA from pbias} 3200 -690 0 0 0.2 0.2 {}
-T {switch, off while held. Below MRC, so that
-soft_source never floats (the operating point
-failed with the switch on top)} 3200 -570 0 0 0.2 0.2 {}
-T {empties CSS while held,
-so every release starts at 0 V} 3200 -290 0 0 0.2 0.2 {}
-T {0.3 pF to vdd: ss rises at about
-0.4 V/us after a release and
-then follows vdd steps} 3330 -630 0 0 0.2 0.2 {}
 T {ibias diode, 1 uA a 2u finger
 as in every NMOS mirror, 12u long
 for flicker and offset in the sinks} -2175 -150 0 0 0.2 0.2 {}
@@ -73,12 +60,7 @@ off when released} 2680 -510 0 0 0.2 0.2 {}
 T {in triode at zero current
 when released} 2680 -310 0 0 0.2 0.2 {}
 N 2580 -760 2700 -760 {lab=vdd}
-N 2700 -760 3170 -760 {lab=vdd}
-N 3170 -760 3180 -760 {lab=vdd}
-N 3180 -760 3300 -760 {lab=vdd}
 N 2580 -40 2700 -40 {lab=vss}
-N 2700 -40 3170 -40 {lab=vss}
-N 3170 -40 3180 -40 {lab=vss}
 N -2360 -200 -2280 -200 {lab=ibias}
 N -2280 -200 -2280 -170 {lab=ibias}
 N -2360 -200 -2360 -80 {lab=ibias}
@@ -174,8 +156,7 @@ N -340 -380 -320 -380 {lab=inn}
 N -340 -380 -340 -300 {lab=inn}
 N -800 -300 -340 -300 {lab=inn}
 N -630 -350 -630 -190 {lab=fold_inp}
-N -630 -190 -460 -190 {lab=fold_inp}
-N -460 -190 620 -190 {lab=fold_inp}
+N -630 -190 620 -190 {lab=fold_inp}
 N -280 -350 -280 -220 {lab=fold_inn}
 N -280 -220 420 -220 {lab=fold_inn}
 N 420 -220 420 -170 {lab=fold_inn}
@@ -263,9 +244,7 @@ N 460 -300 520 -300 {lab=ncasc}
 N -1120 -465 -1080 -465 {lab=pcasc}
 N 460 -520 520 -520 {lab=pcasc}
 N -630 -630 -630 -430 {lab=tail}
-N -620 -430 -460 -430 {lab=tail}
-N -460 -430 -450 -430 {lab=tail}
-N -450 -430 -280 -430 {lab=tail}
+N -620 -430 -280 -430 {lab=tail}
 N -630 -430 -620 -430 {lab=tail}
 N -280 -430 -270 -430 {lab=tail}
 N 620 -200 620 -190 {lab=fold_inp}
@@ -335,32 +314,3 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -500 0 1 {name=MEP l=1u w=1u ng=1 m=1 model=
 C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -300 0 1 {name=MEN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -660 0 0 {name=MH1 l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2050 -140 0 0 {name=MH2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N -460 -430 -460 -410 {lab=tail}
-N -460 -380 -450 -380 {lab=tail}
-N -450 -430 -450 -380 {lab=tail}
-N -460 -350 -460 -190 {lab=fold_inp}
-N 3170 -760 3170 -690 {lab=vdd}
-N 3170 -660 3180 -660 {lab=vdd}
-N 3180 -760 3180 -660 {lab=vdd}
-N 3170 -630 3170 -590 {lab=soft_source}
-N 3170 -560 3180 -560 {lab=vdd}
-N 3180 -660 3180 -560 {lab=vdd}
-N 3170 -530 3170 -430 {lab=ss}
-N 3170 -430 3170 -330 {lab=ss}
-N 3170 -430 3300 -430 {lab=ss}
-N 3300 -590 3300 -430 {lab=ss}
-N 3300 -760 3300 -650 {lab=vdd}
-N 3170 -270 3170 -40 {lab=vss}
-N 3170 -300 3180 -300 {lab=vss}
-N 3180 -300 3180 -40 {lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} -480 -380 0 0 {name=MSS l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -500 -380 0 0 {name=l17 sig_type=std_logic lab=ss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3150 -660 0 0 {name=MRC l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3130 -660 0 0 {name=l18 sig_type=std_logic lab=pbias}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3150 -560 0 0 {name=MRS l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3130 -560 0 0 {name=l19 sig_type=std_logic lab=hold}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3150 -300 0 0 {name=MRN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3130 -300 0 0 {name=l20 sig_type=std_logic lab=hold}
-C {sg13g2_pr/cap_cmim.sym} 3300 -620 2 0 {name=CSS model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
-C {lab_wire.sym} 3170 -480 0 1 {name=l21 sig_type=std_logic lab=ss}
-C {lab_wire.sym} 3170 -610 0 1 {name=l22 sig_type=std_logic lab=soft_source}
