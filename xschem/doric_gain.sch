@@ -23,9 +23,9 @@ CS makes the string a compensated divider} 730 -530 0 0 0.15 0.15 {}
 T {Level k passes odd inputs on gaink and even inputs on gaink_b} 300 -600 0 0 0.2 0.2 {}
 T {2u/0.45u: no DC current. 2u keeps the five in series well under the divider's own 23 kOhm,
 and L=0.45u keeps the gate charge that rides VDD small} 300 160 0 0 0.15 0.15 {}
-T {26u x 26u, 1.0 pF from out to fb after the tree:
-the zero and pole it makes with inn's 0.22 pF stay within 6 %
-of each other whatever the tree and the tap leave in series} 1600 -500 0 0 0.15 0.15 {}
+T {31.5u x 31.5u, 1.49 pF from out to fb after the tree: with inn's 0.23 pF it puts
+the zero on the pole (26.0 kOhm above fb, 171.6 kOhm below), whatever the tree leaves in series,
+so fb follows vref at release} 1600 -500 0 0 0.15 0.15 {}
 T {L=0.45u: drives switch gates only, no load current} 2100 -420 0 0 0.15 0.15 {}
 T {Estimates until the cell is drawn} 1980 -90 0 0 0.2 0.2 {}
 N -440 -700 2120 -700 {lab=vdd}
