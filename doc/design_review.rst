@@ -231,3 +231,117 @@ One finding of that review was not confirmed. It reported a duplicated
 segment XRB[7] in doric_gain, but the netlist holds XRB[14] to XRB[0] once
 each (15 segments), so nothing was changed.
 
+
+Review of revision 3 as built and of revision 4
+-----------------------------------------------
+
+The rows below carry the case numbers of that review record (the design
+review's sections "Review of revision 3 as built" and "Review of revision
+4"), which differ from the numbering of the table above. Cases 21 (LEF
+views that an integrator cannot use) and 22 (precision currents across
+single cuts, no Kelvin sense) belong to the second step of revision 4, in
+which the remaining blocks are drawn, and stay open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 34 40
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14. A supply step inside the range blanks the output. VDD from 2.7
+       to 3.6 V in 100 ns lifted hold through CH from 0.13 to 0.96 V, ready
+       fell and vref dropped to 0.119 V.
+     - Major
+     - CS (2.4 pF) from hold to hs, tied to vss by MNS once ready is high
+       and shorted by MPS while it is low, so CH alone still holds ready
+       low on a fast power-up ramp.
+     - Own rows of the supply_step bench at every corner and -40/27/125 C:
+       ready at most 0.3 V under vdd, vref from 1.08 to 1.32 V, back
+       within 1 % in 20 us after each step; the largest excursion printed.
+   * - 15. Ready's threshold sat near the range with no hysteresis.
+     - Major
+     - The rising threshold is held by a row. A DC hysteresis was tried
+       four ways and withdrawn, because each made the plain operating
+       points fall back to a transient one. Not fixed, listed in
+       signoff/pending (ready_hysteresis).
+     - Own rows of the ready_threshold bench (up and down at 1 V/ms in one
+       run) at every corner and -40/27/125 C: rising threshold at most
+       2.6 V, difference 50 to 200 mV, and the same bench in ``make
+       crossings``.
+   * - 16. The release overshot by 5 %, 1.260 V at ff_hot, 125 C, 2.7 V.
+     - Major
+     - A soft release: ready rises through a weak MIP into 1.5 pF to vdd,
+       so the buffer's MH1 lets stage1 go over a few us. CF at 1.49 pF
+       puts the lead network's zero on its pole. Phase margins rerun at
+       every condition.
+     - Own rows overshoot_ramp_1us, overshoot_ramp_1ms,
+       overshoot_wake_long and overshoot_wake_pulse (at most 12 mV) at
+       every corner, -40/27/125 C, 2.7 and 3.6 V, beside the 1.32 V peak
+       rows; buffer_loop, buffer_loop_gain and the drawn buffer's follower
+       at 27 conditions.
+   * - 17. The enable input had no defined state.
+     - Major
+     - MPD, an always-on 0.5u/200u pull-down biased by MB1 and MB2, and CE
+       (0.6 pF) on enable. Its current through the driver is 37 to 66 nA
+       at 3.6 V. The datasheet gives the input levels against vdd.
+     - Own rows of the enable_open bench (enable left open on the 1 us and
+       the 1 ms supply ramp) at every corner: supply current at most 1 uA,
+       vref at most 10 mV; the pull-down current row of supply_step (at
+       most 100 nA).
+   * - 18. The output sat off centre in the trim span (1.2056 V at tt, mid
+       codes).
+     - Minor
+     - Five segments of doric_gain's divider moved from above fb to below
+       it and two more added below, for a gain of 1.1462 at code 16.
+     - vref_typical of the dc bench: 1.20001 V at tt, 27 C, 3.3 V. The trim
+       bench prints each sample's code and whether it was clamped.
+   * - 19. Figures that the benches accepted too easily: a core loop
+       margin read on a transient operating point, a power-down fault that
+       never let the macro start, and a model spread from 20 draws.
+     - Minor
+     - The loop post refuses a transient operating point. The power-down
+       fault is aimed at vref_typical, one operating point at tt. ``make
+       model-spread`` fits the model's spread from 100 samples on seeds
+       101 to 200, which CI does not use, and gives the 99.9th percentile
+       errors of 1,000 model parts a corner after each trim.
+     - tests/test_post.py (a loop log with the fallback fails). The fault
+       in the faults stage of the CI run named in the README. The results
+       of ``make model-spread`` in doc/notes.rst.
+   * - 20. CI would not finish on a smaller machine.
+     - Major
+     - trim and trim2 are one bench, which reads each sample at 27 and
+       110 C, applies both procedures and sweeps both trimmed parts in one
+       deck, at 2.7 and 3.6 V in 15 C steps. The power-down fault runs one
+       operating point. signoff runs one worker a core.
+     - CI's CPU time and the run time of every bench, printed by .ci/run
+       (``python3 -m doric_ref.run_times``, tests/test_run_times.py) and
+       recorded in doc/notes.rst with the estimate for 2 cores.
+   * - 23. A slow release blanks the output on a supply step.
+     - Major
+     - The slow edge is on ready's rise only, and ready's capacitance is
+       mostly to vdd, so it follows a step. The strong pull-down stays.
+     - supply_step's rows on the buffer's enable input (ready) and on
+       vref; startup_1us's peak rows.
+   * - 24. CI's budget left out revision 4's own additions.
+     - Major
+     - The additions are paid for by the savings of case 20.
+     - As case 20.
+   * - 25. Ride-through and hysteresis put ready back into hold's drive.
+     - Major
+     - The ride-through is switched by armed, a fast copy of ready, so its
+       switches never conduct together for long. Both thresholds come from
+       one deck at one rate. The 100 ms ramp at ss, -40 C with default
+       tolerances runs in CI, with the schematic and the drawn blocks,
+       with 1 Ohm and with no supply resistance.
+     - The rows of signoff/integration.toml and
+       signoff/integration_schematic.toml (started and peak of each ramp;
+       op_codes on 12 seeded samples).
+   * - 26. The area budgets were below the devices, and a keeper could not
+       define an open enable.
+     - Minor
+     - An always-on pull-down with CE in place of a keeper. The floorplan
+       belongs to the second step of revision 4 and is not drawn yet.
+     - The enable_open rows. The floorplan's area is open with cases 21
+       and 22.

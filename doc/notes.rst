@@ -398,6 +398,111 @@ Power-down fault gave no value
    could pass the 50 us limit. The CI runs since catch the fault with
    wake_long at 100 us.
 
+Hysteresis on hold stopped every operating point
+   A sink of a tenth of MRM's current (MRH, 0.5u/50u on rd), switched onto
+   hold by ready through MSA, gave 121 to 169 mV between the rising and the
+   falling threshold at 1 V/ms (tt, ss_cold and ff_hot at -40, 27 and
+   125 C). Every plain operating point of op_codes at 27 C then failed
+   gmin and source stepping and fell back to a transient one (12 of 12
+   seeds), and with a fortieth of the current as well (3 of 3). The same
+   happened with extra current into rd through a PMOS gated by hold and
+   with part of the pull-up switched out by ready. Steering MRH's current
+   to vdd while ready was low converged, but to a real solution with hold
+   at 0.89 V, ready at 1.71 V and vref at 0 V, since the two switches then
+   formed a path from vdd into hold. With MSA's gate tied to vdd (the same
+   devices with no loop) every operating point converged. A loop through
+   hold, a node of nA and GOhm, puts a fold on the path of every stepping
+   method, so the sink was removed and ready has no DC hysteresis. The
+   ready_hysteresis row reads hold's lag behind the 1 V/ms ramp and CS's
+   charge step, and signoff/pending says so.
+
+Threshold bench stopped at ss, -40 C
+   The first ready_threshold deck brought the supply to 1.8 V in 10 us and
+   stopped at 19.2 us (1.65 V) with a time step too small in an npn13G2 of
+   the core, with the ride-through devices in place and not without them.
+   A 100 us start stopped at 1.14 V. The deck now starts with the 1 us
+   ramp of startup_1us and its tolerances.
+
+Open enable pumped above the supply
+   With the pull-down alone, an open enable reached 5.2 V on the 1 us ramp
+   at ss_cold, 125 C (vdd 2.7 V). The channel of MPD (0.5u/200u, 100 um2)
+   forms as its bias comes up and takes its electrons from enable. On the
+   1 ms ramp enable floated to 0.6 V at 1 V of supply, before the bias was
+   up, and vref reached 9.95 mV. CE, 20u x 20u from enable to vss, holds
+   the pin near vss against that charge and the PMOS gates. The same runs
+   then read 4.6 mV on the 1 us ramp and 0.19 mV on the 1 ms ramp.
+
+Ready's rise stopped a 100 ms ramp at default tolerances
+   Before CE was added, the 100 ms ramp at ss_cold_33 with every block's
+   schematic and 1 Ohm stopped at 67.48 ms (2.226 V) with a time step too
+   small in Q1 of the core, as ready passed 0.6 V and MNS began to pull
+   CS's lower plate to vss. A longer MNS (0.5u/20u), CS switched to vdd
+   while ready is low, a weak sink on CS's lower plate in place of MPS,
+   and a Schmitt trigger in place of MIP and MIN all stopped within 0.2 ms
+   of the same instant. With CE all four ramps ran. The same stop came
+   back at 67.54 ms, on both schematic ramps, once ready rose slowly for
+   the soft release (below), because MPS and MNS, gated by ready, then
+   conducted together for microseconds and tied hold towards vss in a
+   loop. They are now gated by armed, a fast copy of ready from its own
+   inverter (MIA, MIB), and all four ramps run.
+
+Release overshoot of 5 %
+   At ff_hot, 125 C, 2.7 V the buffer slewed out of hold at about 5 V/us
+   and vref peaked at 1.260 V. The tap was kicked 85 mV up through the
+   input device as the tail swung, fb lagged vref by 1.5 % during the
+   slew, and the loop needed about 10 ns to leave slewing, which at 5 V/us
+   is about 50 mV. CF at 31.5u x 31.5u (1.49 pF) puts the lead network's
+   zero on its pole with inn's 0.23 pF (171.6 kOhm below fb, 26.0 kOhm
+   above) and took the peak to 1.2523 V. A 5.4 pF cap_cmim on the tap
+   (probe run) took it to 1.2382 V, so the slew was the larger part.
+
+Soft start through a third input device
+   A PMOS unit beside MI1 with its gate on a ramp node (ss) removed the
+   release overshoot at every corner (0.1 mV worst on both ramps and both
+   wake-ups) for about 3 us more settling. ss was held at 0 V by an NMOS
+   while the buffer was held and charged at release by about 0.1 uA from
+   pbias into 0.3 pF to vdd. It was withdrawn, because ss is driven only
+   by that current source, about 4 uS, and gmin stepping keeps it at 0 V
+   until ready rises late in the stepping, where the ramp device then
+   holds the input pair. core_loop at tt, -40 C, 3.3 V found no operating
+   point and psrr at ss_cold, -40 C, 2.7 V fell to a transient operating
+   point that did not end, even with ready and ss seeded. A source four
+   times as strong with four times the capacitor did not help: at ff_hot,
+   -40 C, 2.7 V the buffer_loop_gain operating point fell back to a
+   transient one that ended with ss at 0.49 V and vref at 0.71 V. With the
+   current source's switch on top of it, the node between them had no
+   defined current while the buffer was held, and the buffer_loop
+   operating point at ss_cold, 27 C, 2.7 V failed as well.
+
+Soft release lost to a lifted hold
+   The soft release that was kept lets ready rise slowly: MIP, the ready
+   inverter's PMOS, is a weak 0.5u/50u and CRV (32u x 32u, 1.5 pF) runs
+   from vdd to ready, so ready follows a supply step and its release lets
+   MH1 go over a few us. With MIP's gate on hold, the ready line fell
+   0.60 V below vdd on the 100 ns supply step at ss_cold, 125 C once MIP
+   was lengthened to 150u, because hold lifts by about 0.3 V on the step
+   and the strong MIN then outweighed the weak MIP. The inverter is now
+   driven by armed_b, a full-swing node (MIC, MID), and the step leaves
+   ready 0.15 V under vdd at worst of the points run. At 50u the overshoot
+   was still 17 mV at ff_hot, -40 C, 2.7 V, so MIP is 0.5u/100u.
+
+Core loop passed on a transient operating point
+   The loop post now refuses a run whose log shows a transient operating
+   point, as the ladder post does. The drawn core's deck at ff_hot, -40 C,
+   3.3 V then failed, as it had fallen back in every CI run before. A copy
+   of the deck converged with vpg seeded at vdd less 1.18 V or 1.0 V and
+   failed with 1.1 V. With the ride-through and the enable pull-down in
+   doric_startup the three core loop decks converge at all 27 points with
+   the seeds as they were, and buffer_loop and buffer_loop_gain at all 27
+   as well.
+
+Coarse trim sweeps were slower
+   The merged trim bench first swept 2.7 and 3.6 V in 55 C steps, four
+   points. Those sweeps took 8.7 and 10.8 s against 4.7 s for the 34-point
+   sweep at 3.3 V, since every point then needed gmin stepping. In 15 C
+   steps (12 points) a sample's trimmed deck took 31 s against 35 s for
+   34-point sweeps at every supply.
+
 Design sweeps
 -------------
 
@@ -450,8 +555,8 @@ included.
 Stretch rows
 ------------
 
-Each stretch row had three recorded attempts. Both stay missed and listed in
-signoff/pending; they gate nothing.
+psrr_3meg had six recorded attempts and untrimmed_sigma three. Both stay
+missed and listed in signoff/pending; they gate nothing.
 
 psrr_3meg (at least 25 dB at 3 MHz). The buffer alone, from a quiet input,
 gives -22.0 dB at 3 MHz (ss, 125 C, 2.7 V), because stage1 follows VDD only
@@ -467,6 +572,22 @@ the tail's at -37.3 dB.
    125 C, 2.7 V.
 #. The output sink at 30 uA with the capacitor at 42u x 42u: -22.6 dB and
    58.1 degrees, for 10 uA more supply current, under 1 dB of gain.
+
+Three more attempts aimed at making stage1 follow VDD, each in probe decks
+of the macro with the buffer extracted, read at ss_cold, 125 C, 2.7 V
+against 59.1, 23.9, 10.4 and 8.4 dB at 100 kHz, 1, 3 and 10 MHz before:
+
+4. A cap_cmim from stage1 to vdd: 0.1 pF gave 59.0, 23.8, 10.0 and 9.0 dB,
+   0.2 pF gave 59.0, 23.7, 9.5 and 10.3 dB and cost 9 degrees of follower
+   margin (50.55 degrees at ff_hot, 125 C, 2.7 V). Worse at 3 MHz.
+5. 0.2 pF from pbias and from pcasc to vdd, so that the tail and the
+   PMOS cascodes follow VDD: 59.1, 23.8, 10.7 and 9.4 dB, 59.75 degrees.
+   0.3 dB.
+6. The crossing raised, with the tail 1.6 times and the folding sinks
+   1.2 times larger (about 14 uA more): 60.2, 24.8, 10.4 and 7.8 dB, but
+   the follower margin fell to 48.2 degrees (crossing at 5.65 MHz).
+
+None was kept, so the drawn buffer is unchanged.
 
 A crossing well above 3 MHz would be needed, as in "A 22dB PSRR Enhancement
 in a Two-Stage CMOS Opamp Using Tail Compensation" (Section V, 10.3 MHz
@@ -1471,11 +1592,14 @@ Default tolerances
 ^^^^^^^^^^^^^^^^^^
 
 An integrator's deck runs the macro with ngspice's defaults. The
-configuration benches/integration.toml sets only ``method=gear
-reltol=1e-4`` and holds two decks: the 100 ms ramp of ``make ramp-100ms``
-and op_codes, a plain operating point at trim codes 4 and 28 at 27 C with
-a temperature sweep from -40 C up after each. ``signoff sim
-benches/integration.toml op_codes --corner tt --samples 12`` gave, over
+configurations signoff/integration.toml (the drawn blocks) and
+signoff/integration_schematic.toml (every block's schematic) set only
+``method=gear reltol=1e-4``. They run in CI and hold the 100 ms ramps of
+``make ramp-100ms``, with 1 Ohm of supply resistance and with none, and
+op_codes (drawn blocks only), a plain operating point at trim codes 4
+and 28 at 27 C with a temperature sweep from -40 C up after each. Before
+revision 4, ``signoff sim benches/integration.toml op_codes --corner tt
+--samples 12`` gave, over
 the 24 operating points and 24 sweeps of 12 mismatch samples:
 
 .. list-table::
@@ -1511,6 +1635,121 @@ defaults, the 1 us ramp (startup_1us, extracted buffer) stopped 0.1 to
 which reaches the running state on a 1 ms ramp, 11 of 12 wake-ups at -40 C
 ran with the defaults and the wake-up after the 1 us pulse at ss_cold,
 2.7 V stopped 0.98 us after enable rose. chgtol 1e-16 alone cleared it.
+
+Mode changes
+------------
+
+Ride-through
+^^^^^^^^^^^^
+
+A supply step must never release the buffer's hold on a running macro. CH
+(1.35 pF from vdd to hold) keeps ready low on a fast power-up ramp, and on a
+running macro it lifted hold by nearly the whole step. CS (40u x 40u,
+2.4 pF) now hangs from hold to hs. While ready is low, MPS shorts it, so CH
+alone lifts hold on a fast ramp. Once ready is high, MNS ties hs to vss and
+a 0.9 V step in 100 ns lifts hold by about 0.3 V, under MIB's threshold.
+MPS and MNS are driven by armed, a fast copy of ready from MIA and MIB
+(Failures, 100 ms ramp).
+
+Soft release
+^^^^^^^^^^^^
+
+ready rises through MIP (0.5u/100u) into CRV (32u x 32u, 1.5 pF to vdd) and
+CR (150 fF to vss), and falls through MIN (4u/0.5u). As ready rises, the
+buffer's MH1 lets stage1 go over a few us, so the output stage comes up
+under the loop's control and the output does not slew past its final value.
+Its capacitance to vdd makes ready follow a supply step, which an RC to
+vss would lag. MIP and MIN are driven from armed_b (MIC, MID), a full-swing
+node, because hold lifts on a supply step. The release costs settling: the
+1 us ramp at ss_cold, -40 C, 3.6 V settles in 26.1 us against 17.1 us
+before.
+
+Enable
+^^^^^^
+
+MPD (0.5u/200u NMOS) pulls enable to vss at all times, biased by MB1 and MB2
+(0.5u/200u and 0.5u/50u diodes in series from vdd) at 0.05 to 0.27 uA. The
+pull-down draws 37 to 66 nA from the pin's driver at 3.6 V (supply_step's
+enable_pulldown_na). CE (20u x 20u) holds an open pin near vss on both
+supply ramps. Enable's levels, from the enable_levels deck (enable ramped
+up and down over 1 ms each through 1 kOhm, before the soft release):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vdd
+     - Inverter switches
+     - Core released (rising)
+     - ready rises
+     - ready falls
+     - Core held (falling)
+   * - tt, 27 C
+     - 2.7 V
+     - 1.233 V
+     - 1.838 V
+     - 2.057 V
+     - 1.981 V
+     - 1.254 V
+   * - tt, 27 C
+     - 3.6 V
+     - 1.631 V
+     - 2.622 V
+     - 2.984 V
+     - 2.879 V
+     - 1.691 V
+   * - ss_cold, -40 C
+     - 2.7 V
+     - 1.216 V
+     - 1.708 V
+     - 1.956 V
+     - 1.866 V
+     - 1.231 V
+   * - ss_cold, -40 C
+     - 3.6 V
+     - 1.613 V
+     - 2.491 V
+     - 2.902 V
+     - 2.770 V
+     - 1.652 V
+   * - ff_hot, 125 C
+     - 2.7 V
+     - 1.258 V
+     - 2.021 V
+     - 2.234 V
+     - 2.165 V
+     - 1.293 V
+   * - ff_hot, 125 C
+     - 3.6 V
+     - 1.658 V
+     - 2.802 V
+     - 3.108 V
+     - 3.026 V
+     - 1.945 V
+
+A low level is at most 0.45 vdd and a high level at least vdd less 0.47 V.
+MPG and MHE are PMOS devices on vdd, so a high level from a lower rail
+does not wake the macro.
+
+Ready's threshold
+^^^^^^^^^^^^^^^^^
+
+The ready_threshold deck ramps the supply up and down at 1 V/ms in one run.
+ready rises at 2.10 to 2.43 V at the corners and at up to 2.562 V in the
+crossings (slow_bcs_hot), and the two thresholds read 77 to 113 mV apart.
+That difference is hold's lag behind the ramp and CS's charge step, not a
+hysteresis of the circuit (Failures, hysteresis on hold).
+
+Centring
+^^^^^^^^
+
+doric_gain's divider moved by five segments from above fb to below it and
+two more below (RA 9, RB 17 segments of 12u/7.7u), which sets the gain at
+gain code 16 to 1.1462 in place of 38/33. vref at tt, 27 C, 3.3 V and mid
+codes reads 1.20001 V (dc bench, extracted core, OTA and buffer) against
+1.2056 V before. The gain span at ss_cold, 27 C, 3.3 V reads 3.098 %
+against 3.104 % before.
+
 
 CI time
 -------
