@@ -22,12 +22,11 @@ HOT_TEMPERATURE = 110
 # TRIMMED SWEEPS
 # Swept from hot to cold: each step then starts from a solution that is
 # already near, where a sweep from -40 C began from scratch at the cold end
-# and lost its operating point on some ss_cold samples. The sweep at the trim
-# supply is fine. Line regulation is about 0.04 mV/V, so the sweeps at the
-# ends of the supply range differ from it by tens of uV and are coarser.
+# and lost its operating point on some ss_cold samples. The output's bow is
+# about 1.5 mV over the range, so 15 C steps miss its top by about 12 uV.
 # Steps of 55 C took longer than steps of 5 C, because each point then
 # needed gmin stepping.
-SWEEPS = ((TRIM_SUPPLY, (125, -40, -5)), (2.7, (125, -40, -15)), (3.6, (125, -40, -15)))
+SWEEPS = ((TRIM_SUPPLY, (125, -40, -15)), (2.7, (125, -40, -15)), (3.6, (125, -40, -15)))
 PROCEDURES = ("one", "two")
 
 # STARTING GUESSES

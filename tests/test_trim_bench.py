@@ -50,13 +50,13 @@ def write_procedure_sweeps(folder, procedure, offsets, slope=1e-6):
         (folder / f"sweep_{procedure}_{index}.txt").write_text(f" temp-sweep v(vref)\n{rows}\n")
 
 
-def test_sweeps_are_fine_at_the_trim_supply_and_cover_both_ends_of_the_range():
+def test_sweeps_cover_both_ends_of_the_range_at_every_supply():
     supplies = [supply for supply, _ in trim_bench.SWEEPS]
     assert sorted(supplies) == [2.7, 3.3, 3.6]
     for supply, (start, stop, step) in trim_bench.SWEEPS:
         temperatures = np.arange(start, stop + step / 2, step)
         assert (temperatures[0], temperatures[-1]) == (125, -40)
-        assert len(temperatures) == (34 if supply == trim_bench.TRIM_SUPPLY else 12)
+        assert len(temperatures) == 12
 
 
 def test_tempco_and_line_of_known_sweeps(tmp_path):
