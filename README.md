@@ -36,28 +36,34 @@ equal through an NMOS driver into the diode-connected PMOS master, so the
 branch current is VT ln 8 / R1. Branch C is set for equal tap voltage at -40
 and 125 C (1.0436 V at code 16; R2 built from six R1 segments in the drawn
 core gives 1.047 V), and the buffer amplifies the selected tap by
-38/33 to 1.200 V through the divider in doric_gain. Trim code 16 is mid-span
+1.1462 to 1.200 V through the divider in doric_gain. Trim code 16 is mid-span
 and a higher code gives a higher output, in steps of 2.33 mV. doric_gain's
 divider has a 32-tap fine section, selected by an NMOS tree on gain0 to
 gain4, which moves the gain in steps of about 0.1 % over 3.1 %. Gain code 16
-gives 38/33 and a higher code a higher output.
+gives 1.1462, which centres vref at 1.2000 V at tt, 27 C and 3.3 V, and a
+higher code gives a higher output.
 
 At power-up the buffer's output stage is held off, and vref held at 0 V,
 until doric_startup asserts ready: the core's current runs and VDD is above
-2.15 to 2.50 V, which leaves the buffer's input pair its headroom. The
-output therefore never follows VDD up during a slow ramp.
+2.03 to 2.56 V, which leaves the buffer's input pair its headroom. The
+output therefore never follows VDD up during a slow ramp. ready rises over a
+few microseconds, so the output stage is let go under the loop's control
+and vref settles without overshoot. Once ready is high, a capacitor switched
+onto the detector's node keeps it through supply steps inside the range
+(2.7 to 3.6 V in 100 ns). ready has no DC hysteresis (signoff/pending).
 
 With enable low, doric_startup holds vpg at vdd, so every current mirrored
 from it stops, pulls the core driver's gate vdrv to vss, disconnects the
 kick's pull-up and lifts hold, so that ready falls at once and vref is held
-at 0 V. When enable rises the core starts as it does at power-up.
+at 0 V. When enable rises the core starts as it does at power-up. An
+always-on pull-down of about 40 to 70 nA holds an open enable low.
 
 | Pin | Direction | Function |
 |---|---|---|
 | vdd | supply | 2.7 to 3.6 V |
 | vss | supply | ground |
 | vref | output | 1.200 V, for up to 20 pF in parallel with 40 kOhm |
-| enable | input | static CMOS on the vdd rail; high runs the macro, low powers it down |
+| enable | input | static CMOS on the vdd rail; high runs the macro, low powers it down; an open pin reads low |
 | trim0 to trim4 | input | static CMOS PTAT trim code, trim4 the MSB, on the vdd rail |
 | gain0 to gain4 | input | static CMOS gain trim code, gain4 the MSB, on the vdd rail |
 
@@ -167,11 +173,13 @@ needs and calls it. The design sweeps outside CI are `make core-tempco`,
 `make npn-mismatch`, `make buffer-step`, `make buffer-hold`,
 `make psrr-quiet-gates`, `make spread-families`, `make crossings` (each
 block's shortest bench at the crossings of the specification's ranges, from
-benches/crossings.toml) and `make ramp-100ms` (a 100 ms supply ramp at ss,
--40 C with ngspice's default tolerances, from benches/integration.toml),
-whose last results are in doc/notes.rst.
+benches/crossings.toml) and `make ramp-100ms` (the 100 ms supply ramps at
+ss, -40 C with ngspice's default tolerances, which CI runs as well, from
+signoff/integration.toml and signoff/integration_schematic.toml), whose
+last results are in doc/notes.rst.
 `make trim-yield` predicts the trim yield of 1,000 parts a corner from the
-model, `make model-parameters` refreshes doric_ref/parameters/tt.json from
+model, `make model-spread` does the same with the model's spread fitted
+from 100 mismatch samples at tt (seeds 101 to 200, which CI does not use), `make model-parameters` refreshes doric_ref/parameters/tt.json from
 the model bench at tt, `make plots` reruns the datasheet's benches at tt and
 redraws its plots in doc/img/ (`python3 doc/img/plots.py
 build/signoff/doric_ref/spec` draws them from a whole `signoff run`
@@ -208,6 +216,8 @@ pytest (and matplotlib for `make plots` alone), and `signoff`, the sign-off comm
 locked limits on the macro, and `signoff run` on signoff/doric_buffer.toml,
 signoff/doric_core.toml and signoff/doric_ota.toml runs DRC, LVS, extraction
 and the LEF check on each drawn block and judges its locked phase margin.
+signoff/integration.toml and signoff/integration_schematic.toml run the
+macro as a chip-level deck would, at ngspice's default tolerances.
 The last line of each is the verdict. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failure is listed in signoff/pending, which
 `make check` prints.
@@ -222,5 +232,5 @@ SIGNOFF OPEN means that every failure is listed in signoff/pending, which
 | layout/ | doric_buffer.tcl, doric_core.tcl and doric_ota.tcl, the Magic scripts of the drawn blocks (each writes its GDS and LEF into build/layout/), and extract.toml, which `make merged` hands to `signoff extract` |
 | doric_ref/ | trim.py (production trim), model.py (the model) with parameters/tt.json, the bench measurements, the command benches |
 | tests/ | pytest, with inputs written here in cases/ and the planted faults in faults/ |
-| signoff/ | doric_ref.toml, doric_buffer.toml, doric_core.toml, doric_ota.toml, the locked limits and the pending list |
+| signoff/ | doric_ref.toml, doric_buffer.toml, doric_core.toml, doric_ota.toml, integration.toml and integration_schematic.toml (with their shared integration_common.inc), the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, img/ with the datasheet's plots and their scripts |
