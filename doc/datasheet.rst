@@ -5,7 +5,7 @@ doric-ref is a trimmed 1.200 V bandgap reference macro for IHP SG13G2. It
 runs from one 2.7 to 3.6 V rail over -40 to 125 C and drives up to 20 pF in
 parallel with 40 kOhm. A current-mode npn13G2 core sets a tap voltage with
 zero slope near its middle, a 5-bit PTAT trim moves that slope, and an
-indirectly compensated buffer amplifies the tap by 38/33 through a divider
+indirectly compensated buffer amplifies the tap by 1.1462 through a divider
 with a 5-bit gain trim. The buffer's compensation capacitor runs from the
 output to the source of its NMOS folding cascode, not to the output stage's
 gate, so that gate stays free to follow VDD and the output keeps at least
@@ -53,7 +53,7 @@ Pins
    * - enable
      - input
      - static CMOS level on the vdd rail; high runs the macro, low powers
-       it down and holds vref at 0 V
+       it down and holds vref at 0 V; an open pin reads low
    * - trim0 to trim4
      - input
      - PTAT trim code, trim4 the MSB, static CMOS levels on the vdd rail;
@@ -61,11 +61,34 @@ Pins
    * - gain0 to gain4
      - input
      - gain trim code, gain4 the MSB, static CMOS levels on the vdd rail;
-       code 16 gives a gain of 38/33 and a higher code a higher output
+       code 16 gives a gain of 1.1462 and a higher code a higher output
 
-The enable, trim and gain pins have no pull resistors and must be driven. xschem
-symbol: xschem/doric_ref.sym, pinned as the subcircuit doric_ref in
+The trim and gain pins have no pull devices and must be driven. enable has
+an always-on pull-down, which draws 37 to 66 nA from its driver at 3.6 V
+and holds an open pin low on fast and slow supply ramps. xschem symbol:
+xschem/doric_ref.sym, pinned as the subcircuit doric_ref in
 spice/doric_ref.spice.
+
+enable's input levels, from the enable_levels deck (enable ramped through
+1 kOhm over 1 ms, tt, ss_cold and ff_hot at their own temperatures, 2.7
+and 3.6 V, schematic start-up before the soft release):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - At 2.7 V
+     - At 3.6 V
+   * - Low, the macro powers down
+     - at most 1.23 V
+     - at most 1.65 V
+   * - High, the macro runs
+     - at least 2.24 V
+     - at least 3.11 V
+
+A low level is at most 0.45 vdd and a high level at least vdd less 0.46 V.
+The power-down devices are PMOS on vdd, so a high level from a lower rail
+does not wake the macro.
 
 Operating conditions
 --------------------
@@ -469,9 +492,14 @@ The macro is simulated in ngspice with the kit's models and
 A chip-level deck needs the following.
 
 - At 27 and 125 C, and at -40 C on supply ramps of 1 ms or slower, no
-  further option is needed. ``make ramp-100ms`` runs a 100 ms ramp to 3.3 V
-  at ss, -40 C with these options alone, and ready rises at 2.218 V (core,
-  OTA and buffer extracted; doc/notes.rst, Design sweeps).
+  further option is needed. CI runs a 100 ms ramp to 3.3 V at ss, -40 C
+  with these options alone, with every block's schematic and with the
+  drawn blocks, each with 1 Ohm of supply resistance and with none
+  (signoff/integration.toml and signoff/integration_schematic.toml).
+- Plain operating points and DC temperature sweeps from -40 C up, at trim
+  codes 4 and 28, run with these options alone on 12 seeded mismatch
+  samples at tt, and none falls back to a transient operating point (the
+  op_codes rows of signoff/integration.toml).
 - At -40 C, a transient that starts the core from zero current (a supply
   ramp faster than about 1 ms, or enable rising) needs ``gmin=1e-15
   chgtol=1e-16 abstol=1e-13``. With the defaults, the 1 us ramp stopped with
@@ -479,9 +507,8 @@ A chip-level deck needs the following.
   (runs with the core and the OTA as schematics and the buffer extracted).
   The three options only make the run more exact; chgtol is the one that
   costs time, about ten times the run's length at -40 C.
-- DC temperature sweeps should run from 125 C down to -40 C. A sweep from
-  -40 C begins from scratch at its hardest point and has fallen back to a
-  transient operating point on some mismatch samples.
+- DC temperature sweeps from 125 C down to -40 C converge faster, since
+  a sweep from -40 C begins from scratch at its hardest point.
 - Where a plain operating point with enable high fails or lands with ready
   low, seed ready high and the gate line vpg between its cold and hot
   values: ``.nodeset v(X.xopen.ready)=VDD v(X.xopen.vpg)=VDD-1.1`` for an
@@ -494,9 +521,8 @@ A chip-level deck needs the following.
   buffer decks, but made the operating point fail in its supply rejection
   and core loop decks, so try it deck by deck.
 - enable is a static CMOS input on the vdd rail, driven like the trim pins.
-  It can be low during power-up and may toggle at any time. The output is
-  valid within 20 us after enable rises (within 1 % of final at every
-  corner).
+  It can be low during power-up and may toggle at any time. An open pin
+  reads low.
 
 The drawn blocks come with LEF views (build/layout/doric_buffer.lef,
 doric_core.lef and doric_ota.lef, written by Magic with their GDS by ``make

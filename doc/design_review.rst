@@ -272,10 +272,11 @@ which the remaining blocks are drawn, and stay open here.
        crossings``.
    * - 16. The release overshot by 5 %, 1.260 V at ff_hot, 125 C, 2.7 V.
      - Major
-     - A soft release: ready rises through a weak MIP into 1.5 pF to vdd,
-       so the buffer's MH1 lets stage1 go over a few us. CF at 1.49 pF
-       puts the lead network's zero on its pole. Phase margins rerun at
-       every condition.
+     - CF at 1.49 pF puts the lead network's zero on its pole, which takes
+       the peak from 1.260 to 1.252 V. Three soft releases removed the
+       overshoot in transient but broke the operating point at some corner
+       and were withdrawn. Not fixed, listed in signoff/pending. Phase
+       margins rerun at every condition with the new CF.
      - Own rows overshoot_ramp_1us, overshoot_ramp_1ms,
        overshoot_wake_long and overshoot_wake_pulse (at most 12 mV) at
        every corner, -40/27/125 C, 2.7 and 3.6 V, beside the 1.32 V peak
@@ -320,8 +321,9 @@ which the remaining blocks are drawn, and stay open here.
        recorded in doc/notes.rst with the estimate for 2 cores.
    * - 23. A slow release blanks the output on a supply step.
      - Major
-     - The slow edge is on ready's rise only, and ready's capacitance is
-       mostly to vdd, so it follows a step. The strong pull-down stays.
+     - No slow edge is kept (case 16). The one tried in doric_startup put
+       ready's capacitance to vdd, so ready followed a step within
+       0.15 V.
      - supply_step's rows on the buffer's enable input (ready) and on
        vref; startup_1us's peak rows.
    * - 24. CI's budget left out revision 4's own additions.
@@ -330,8 +332,8 @@ which the remaining blocks are drawn, and stay open here.
      - As case 20.
    * - 25. Ride-through and hysteresis put ready back into hold's drive.
      - Major
-     - The ride-through is switched by armed, a fast copy of ready, so its
-       switches never conduct together for long. Both thresholds come from
+     - The ride-through is switched by the fast ready, so its switches
+       never conduct together for long. Both thresholds come from
        one deck at one rate. The 100 ms ramp at ss, -40 C with default
        tolerances runs in CI, with the schematic and the drawn blocks,
        with 1 Ohm and with no supply resistance.

@@ -441,10 +441,10 @@ Ready's rise stopped a 100 ms ramp at default tolerances
    and a Schmitt trigger in place of MIP and MIN all stopped within 0.2 ms
    of the same instant. With CE all four ramps ran. The same stop came
    back at 67.54 ms, on both schematic ramps, once ready rose slowly for
-   the soft release (below), because MPS and MNS, gated by ready, then
+   a soft release (below), because MPS and MNS, gated by ready, then
    conducted together for microseconds and tied hold towards vss in a
-   loop. They are now gated by armed, a fast copy of ready from its own
-   inverter (MIA, MIB), and all four ramps run.
+   loop. Gated by a fast copy of ready, all four ramps ran; that soft
+   release was withdrawn, and ready is fast again.
 
 Release overshoot of 5 %
    At ff_hot, 125 C, 2.7 V the buffer slewed out of hold at about 5 V/us
@@ -474,17 +474,25 @@ Soft start through a third input device
    defined current while the buffer was held, and the buffer_loop
    operating point at ss_cold, 27 C, 2.7 V failed as well.
 
-Soft release lost to a lifted hold
-   The soft release that was kept lets ready rise slowly: MIP, the ready
-   inverter's PMOS, is a weak 0.5u/50u and CRV (32u x 32u, 1.5 pF) runs
-   from vdd to ready, so ready follows a supply step and its release lets
-   MH1 go over a few us. With MIP's gate on hold, the ready line fell
-   0.60 V below vdd on the 100 ns supply step at ss_cold, 125 C once MIP
-   was lengthened to 150u, because hold lifts by about 0.3 V on the step
-   and the strong MIN then outweighed the weak MIP. The inverter is now
-   driven by armed_b, a full-swing node (MIC, MID), and the step leaves
-   ready 0.15 V under vdd at worst of the points run. At 50u the overshoot
-   was still 17 mV at ff_hot, -40 C, 2.7 V, so MIP is 0.5u/100u.
+Slow ready broke the operating point
+   A soft release was tried in doric_startup with ready itself as the slow
+   node. MIP, the ready inverter's PMOS, was made weak and CRV (32u x 32u,
+   1.5 pF) ran from vdd to ready, so that ready followed a supply step and
+   its rise let the buffer's MH1 go over a few us. MPS and MNS moved to a
+   fast copy of ready (MIA, MIB) and the weak inverter to a full-swing
+   input (MIC, MID), since with MIP's gate on hold the ready line fell
+   0.60 V below vdd on the supply step at ss_cold, 125 C, where hold lifts
+   by about 0.3 V and the strong MIN outweighed the weak MIP. With MIP at
+   0.5u/100u the overshoot was 2.3 mV at worst of the points run (ff_hot,
+   -40 C, 2.7 V, against 17 mV at 0.5u/50u), ready stayed within 0.15 V of
+   vdd on the supply steps, and all four 100 ms ramps ran. The CI run of
+   c8446ee then failed at three points: the dc and headroom operating
+   points at ff_hot, -40 C, 2.7 V fell back to a transient one and landed
+   with vref at 0 V, since ready rises in microseconds and the fallback
+   ends sooner, and core_loop at tt, -40 C, 3.6 V found no operating point.
+   The same dc point with MIP at 1u/1u and no CRV read 1.1949 V. The slow
+   ready was withdrawn, so the release overshoot is unmet and listed in
+   signoff/pending.
 
 Core loop passed on a transient operating point
    The loop post now refuses a run whose log shows a transient operating
@@ -1395,6 +1403,63 @@ generated schematics, whose spread read 1.21 %, the same run gave 100.0,
 ss_cold misses being parts beyond the PTAT span) and 100.0 % at every corner
 after two (worst 0.279 %).
 
+Spread from 100 samples
+^^^^^^^^^^^^^^^^^^^^^^^
+
+A 20-sample sigma is uncertain by about 16 % (one sigma), and the order of
+the netlist alone has moved the CI figure by more than that, since it
+decides which device gets which draw. ``make model-spread`` fits the
+model's spread from 100 mismatch samples at tt, seeds 101 to 200, which no
+CI run uses (benches/model_spread.toml, ``python3 -m doric_ref.model_bench
+--samples 100 --first-seed 101``), and then runs the yield script with that
+spread on each corner's nominal tables from the model bench. The last run,
+on the final circuit of revision 4's first step (core, OTA and buffer
+extracted), took 362 s of CPU for the fit and about 450 s for the yield:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Untrimmed sigma
+     - One temperature, within 1.5 %
+     - 99.9th percentile
+     - Worst of 1,000
+     - Two temperatures, within 0.5 %
+     - 99.9th percentile
+     - Worst of 1,000
+   * - tt
+     - 1.228 %
+     - 100.0 %
+     - 1.063 %
+     - 1.253 %
+     - 100.0 %
+     - 0.200 %
+     - 0.226 %
+   * - ss_cold
+     - 1.221 %
+     - 99.8 %
+     - 1.529 %
+     - 1.814 %
+     - 100.0 %
+     - 0.242 %
+     - 0.283 %
+   * - ff_hot
+     - 1.231 %
+     - 100.0 %
+     - 1.201 %
+     - 1.450 %
+     - 100.0 %
+     - 0.177 %
+     - 0.236 %
+
+These are model figures. The spread from 100 samples (1.23 %) is about
+half as large again as the 20-sample figure of the CI run, as the earlier
+100 held-out seeds (1.09 %) had shown. The budget of a 1.2 % 99.9th
+percentile after the one-temperature trim is missed at ss_cold (1.53 %)
+and just met at ff_hot (1.20 %), because the parts beyond the PTAT span
+keep their error. The two-temperature trim keeps its 0.3 % budget at every
+corner.
+
 Limits of the model
 ^^^^^^^^^^^^^^^^^^^
 
@@ -1648,21 +1713,20 @@ running macro it lifted hold by nearly the whole step. CS (40u x 40u,
 2.4 pF) now hangs from hold to hs. While ready is low, MPS shorts it, so CH
 alone lifts hold on a fast ramp. Once ready is high, MNS ties hs to vss and
 a 0.9 V step in 100 ns lifts hold by about 0.3 V, under MIB's threshold.
-MPS and MNS are driven by armed, a fast copy of ready from MIA and MIB
-(Failures, 100 ms ramp).
+MPS and MNS are driven by ready.
 
-Soft release
-^^^^^^^^^^^^
+Release
+^^^^^^^
 
-ready rises through MIP (0.5u/100u) into CRV (32u x 32u, 1.5 pF to vdd) and
-CR (150 fF to vss), and falls through MIN (4u/0.5u). As ready rises, the
-buffer's MH1 lets stage1 go over a few us, so the output stage comes up
-under the loop's control and the output does not slew past its final value.
-Its capacitance to vdd makes ready follow a supply step, which an RC to
-vss would lag. MIP and MIN are driven from armed_b (MIC, MID), a full-swing
-node, because hold lifts on a supply step. The release costs settling: the
-1 us ramp at ss_cold, -40 C, 3.6 V settles in 26.1 us against 17.1 us
-before.
+The release still overshoots. At ff_hot, 125 C, 2.7 V the buffer slews out
+of hold at about 5 V/us and vref peaks about 52 mV above its final value
+(CF alone took it from 60 mV). Three soft releases were tried and
+withdrawn, each because it broke the macro's operating point at some
+corner (Failures): a third input device on a ramp node inside the buffer,
+ready rising through a weak pull-up with its gate on hold, and the same
+with its gate on a full-swing copy of ready. The overshoot rows stay in
+signoff/pending with their figures. The peak stays under the 1.32 V row at
+every point.
 
 Enable
 ^^^^^^
@@ -1672,7 +1736,7 @@ MPD (0.5u/200u NMOS) pulls enable to vss at all times, biased by MB1 and MB2
 pull-down draws 37 to 66 nA from the pin's driver at 3.6 V (supply_step's
 enable_pulldown_na). CE (20u x 20u) holds an open pin near vss on both
 supply ramps. Enable's levels, from the enable_levels deck (enable ramped
-up and down over 1 ms each through 1 kOhm, before the soft release):
+up and down over 1 ms each through 1 kOhm):
 
 .. list-table::
    :header-rows: 1
@@ -1727,7 +1791,7 @@ up and down over 1 ms each through 1 kOhm, before the soft release):
      - 3.026 V
      - 1.945 V
 
-A low level is at most 0.45 vdd and a high level at least vdd less 0.47 V.
+A low level is at most 0.45 vdd and a high level at least vdd less 0.46 V.
 MPG and MHE are PMOS devices on vdd, so a high level from a lower rail
 does not wake the macro.
 

@@ -30,15 +30,13 @@ EXEMPT = (
     ("xstartup", "rs", "*", "*", "MRT feeds the ready replica, in triode while ready"),
     ("xstartup", "hold", "rd", "*", "MRM pulls hold low, in triode while ready"),
     ("xstartup", "hh*", "*", "*", "MH0 and MH1 are the core-free pull-up of hold, in triode while ready"),
-    ("xstartup", "ready", "armed_b", "*", "MIP and MIN form the slow ready inverter, logic"),
-    ("xstartup", "armed_b", "armed", "*", "MIC and MID invert armed for the ready inverter, logic"),
+    ("xstartup", "ready", "hold", "*", "MIP and MIN form the ready inverter, logic"),
     ("xstartup", "enable_b", "enable", "*", "MEP and MEN form the enable inverter, logic"),
     ("xstartup", "vpg", "enable", "*", "MPG holds vpg at vdd in power-down, off while enabled"),
     ("xstartup", "hold", "enable", "*", "MHE lifts hold in power-down, off while enabled"),
     ("xstartup", "vdrv", "enable_b", "*", "MDD empties the driver's gate in power-down, off while enabled"),
     ("xstartup", "kick", "enable_b", "*", "MUE passes the kick pull-up, in triode, and MKD holds kick low in power-down"),
-    ("xstartup", "armed", "hold", "*", "MIA and MIB form the fast copy of ready, logic"),
-    ("xstartup", "hs", "armed", "*", "MPS and MNS switch CS from hold to vss as ready rises"),
+    ("xstartup", "hs", "ready", "*", "MPS and MNS switch CS from hold to vss as ready rises"),
 )
 
 # n.xdut.xopen.xcore.xmpa.nsg13_hv_pmos d g s b model ...

@@ -10,7 +10,7 @@ T {SUPPLY DETECTOR} 1130 -620 0 0 0.4 0.4 {}
 T {HOLD AND READY} 2230 -620 0 0 0.4 0.4 {}
 T {In triode or off by design: MN2 (triode once the core runs), MK (off once the core runs), MRT and MRM (triode while ready),
 MH0 and MH1 (triode), MIP and MIN (switches), MEP and MEN (enable inverter), MUE (switch), MPG, MHE, MDD and MKD (off while enabled),
-MNS and MPS (switches on armed), MIA, MIB, MIC and MID (logic), MPD (triode while enable is low)} -1300 -700 0 0 0.2 0.2 {}
+MNS and MPS (switches on ready), MPD (triode while enable is low)} -1300 -700 0 0 0.2 0.2 {}
 T {W=0.5u L=4.8u:
 senses I0 / 16} 145 -420 0 0 0.2 0.2 {}
 T {W=1u L=10u: mirror
@@ -55,17 +55,11 @@ T {30u x 30u: 1.35 pF, so that a
 fast ramp lifts hold with vdd
 against the channel charge
 of MH0 and MH1} 2770 -320 0 0 0.2 0.2 {}
-T {W=0.5u L=100u: a fraction of a uA into CRV,
-so ready rises over a few us and the buffer's
-output stage is let go gradually. Its gate is
-armed_b, a full-swing node, since hold lifts
-on a supply step and MIN would then win} 3245 -265 0 0 0.2 0.2 {}
+T {W=1u L=1u: weak, so that
+the inverter switches low} 3245 -265 0 0 0.2 0.2 {}
 T {W=4u L=0.5u} 3245 -60 0 0 0.2 0.2 {}
 T {10u x 10u: keeps ready low on
 a fast ramp against the drain of MIP} 3570 -20 0 0 0.2 0.2 {}
-T {32u x 32u, 1.5 pF: ready follows a vdd step
-with CR's 150 fF and the buffer's enable gates
-as the rest of its capacitance, while MIP is weak} 3640 -440 0 0 0.2 0.2 {}
 T {Estimated wire loads until the cell is drawn} 3900 -20 0 0 0.2 0.2 {}
 T {MEP W=1u, MEN W=0.5u, L=0.5u:
 plain CMOS on vdd, drives
@@ -82,12 +76,6 @@ T {W=0.5u L=1u: holds kick
 low, so MK stays off} -735 -20 0 0 0.2 0.2 {}
 T {ENABLE PULL-DOWN} -2000 -620 0 0 0.4 0.4 {}
 T {RIDE-THROUGH} 4300 -620 0 0 0.4 0.4 {}
-T {MIA W=1u L=1u, MIB W=4u L=0.5u, CA 10u x 10u:
-a fast copy of ready for MPS and MNS, which must
-never conduct together for long. Driven from the
-slow ready they did, and the 100 ms ramp at ss,
--40 C stopped as ready rose. MIC and MID
-(1u and 0.5u, L=0.5u) give armed_b for MIP and MIN} 4700 -560 0 0 0.2 0.2 {}
 T {MB1 W=0.5u L=200u, MB2 W=0.5u L=50u:
 always-on bias, 0.05 to 0.27 uA} -2100 -560 0 0 0.2 0.2 {}
 T {W=0.5u L=200u: 37 to 50 nA
@@ -177,9 +165,7 @@ N -1660 -80 -1660 -150 {lab=enable}
 N -1660 -20 -1660 160 {lab=vss}
 N -1660 -50 -1650 -50 {lab=vss}
 N -1650 -50 -1650 160 {lab=vss}
-N 3150 -500 3600 -500 {lab=vdd}
-N 3600 -500 4620 -500 {lab=vdd}
-N 3600 -500 3600 -430 {lab=vdd}
+N 3150 -500 4620 -500 {lab=vdd}
 N 4100 160 4600 160 {lab=vss}
 N 4600 160 4620 160 {lab=vss}
 N 4300 -400 4400 -400 {lab=hold}
@@ -260,6 +246,7 @@ N 1870 -400 1880 -400 {lab=vdd}
 N 1880 -500 1880 -400 {lab=vdd}
 N 1830 -460 1830 -400 {lab=vpg}
 N 1870 -150 1870 -30 {lab=hold}
+N 2650 -150 3060 -150 {lab=hold}
 N 2270 -500 2270 -450 {lab=vdd}
 N 2270 -420 2280 -420 {lab=vdd}
 N 2280 -500 2280 -420 {lab=vdd}
@@ -272,13 +259,11 @@ N 2650 -270 2650 -150 {lab=hold}
 N 3120 -500 3120 -280 {lab=vdd}
 N 3120 -250 3130 -250 {lab=vdd}
 N 3130 -500 3130 -250 {lab=vdd}
-N 3060 -250 3080 -250 {lab=armed_b}
-N 3060 -150 3060 -50 {lab=armed_b}
-N 3060 -50 3080 -50 {lab=armed_b}
+N 3060 -250 3080 -250 {lab=hold}
+N 3060 -150 3060 -50 {lab=hold}
+N 3060 -50 3080 -50 {lab=hold}
 N 3120 -150 3120 -80 {lab=ready}
-N 3450 -150 3600 -150 {lab=ready}
-N 3600 -150 3700 -150 {lab=ready}
-N 3600 -370 3600 -150 {lab=ready}
+N 3450 -150 3700 -150 {lab=ready}
 N 3120 -20 3120 160 {lab=vss}
 N 3120 -50 3130 -50 {lab=vss}
 N 3130 -50 3130 160 {lab=vss}
@@ -325,8 +310,7 @@ N 1520 160 1870 160 {lab=vss}
 N 1530 -500 1870 -500 {lab=vdd}
 N 1870 -500 1880 -500 {lab=vdd}
 N 1870 -370 1870 -150 {lab=hold}
-N 3060 -250 3060 -150 {lab=armed_b}
-N 3000 -150 3060 -150 {lab=armed_b}
+N 3060 -250 3060 -150 {lab=hold}
 N 1880 -500 2270 -500 {lab=vdd}
 N 2270 -500 2280 -500 {lab=vdd}
 N 1870 -150 2270 -150 {lab=hold}
@@ -343,28 +327,6 @@ N 3120 -150 3450 -150 {lab=ready}
 N 3130 160 3450 160 {lab=vss}
 N 3450 160 3950 160 {lab=vss}
 N 3950 160 4050 160 {lab=vss}
-N 4740 -300 4780 -300 {lab=hold}
-N 4740 -300 4740 -120 {lab=hold}
-N 4740 -120 4780 -120 {lab=hold}
-N 4820 -330 4820 -380 {lab=vdd}
-N 4820 -300 4850 -300 {lab=vdd}
-N 4820 -270 4820 -210 {lab=armed}
-N 4820 -210 4820 -150 {lab=armed}
-N 4820 -210 4950 -210 {lab=armed}
-N 4950 -210 4950 -180 {lab=armed}
-N 4950 -120 4950 -60 {lab=vss}
-N 4820 -90 4820 -40 {lab=vss}
-N 4820 -120 4850 -120 {lab=vss}
-N 5040 -300 5080 -300 {lab=armed}
-N 5040 -300 5040 -120 {lab=armed}
-N 5040 -120 5080 -120 {lab=armed}
-N 5120 -330 5120 -380 {lab=vdd}
-N 5120 -300 5150 -300 {lab=vdd}
-N 5120 -270 5120 -210 {lab=armed_b}
-N 5120 -210 5120 -150 {lab=armed_b}
-N 5120 -210 5200 -210 {lab=armed_b}
-N 5120 -90 5120 -40 {lab=vss}
-N 5120 -120 5150 -120 {lab=vss}
 C {iopin.sym} -300 -500 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -300 160 0 1 {name=p2 lab=vss}
 C {iopin.sym} -300 -460 0 1 {name=p3 lab=vpg}
@@ -404,10 +366,9 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1850 -400 0 0 {name=MRP l=4.8u w=0.5u ng=1 m=1 mo
 C {sg13g2_pr/sg13_hv_pmos.sym} 2250 -420 0 0 {name=MH0 l=200u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2250 -320 0 0 {name=MH1 l=200u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2650 -300 0 0 {name=CH model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -250 0 0 {name=MIP l=100u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -250 0 0 {name=MIP l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3100 -50 0 0 {name=MIN l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 3450 0 0 0 {name=CR model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3600 -400 0 0 {name=CRV model=cap_cmim w=32u l=32u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 3950 90 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 4050 90 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
 C {lab_wire.sym} -1100 -150 0 0 {name=l15 sig_type=std_logic lab=enable_b}
@@ -436,25 +397,6 @@ C {lab_pin.sym} 4300 -400 0 0 {name=l35 sig_type=std_logic lab=hold}
 C {sg13g2_pr/cap_cmim.sym} 4400 -300 0 0 {name=CS model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4580 -300 0 0 {name=MPS l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4580 -120 0 0 {name=MNS l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4560 -300 0 0 {name=l36 sig_type=std_logic lab=armed}
-C {lab_pin.sym} 4560 -120 0 0 {name=l37 sig_type=std_logic lab=armed}
+C {lab_pin.sym} 4560 -300 0 0 {name=l36 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 4560 -120 0 0 {name=l37 sig_type=std_logic lab=ready}
 C {lab_wire.sym} 4500 -200 0 0 {name=l40 sig_type=std_logic lab=hs}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4800 -300 0 0 {name=MIA l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4800 -120 0 0 {name=MIB l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 4950 -150 0 0 {name=CA model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {lab_pin.sym} 4740 -300 0 0 {name=l41 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 4820 -380 0 0 {name=l42 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4850 -300 0 1 {name=l43 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4950 -210 0 1 {name=l44 sig_type=std_logic lab=armed}
-C {lab_pin.sym} 4950 -60 0 0 {name=l45 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4820 -40 0 0 {name=l46 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4850 -120 0 1 {name=l47 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3000 -150 0 0 {name=l48 sig_type=std_logic lab=armed_b}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5100 -300 0 0 {name=MIC l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5100 -120 0 0 {name=MID l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5040 -300 0 0 {name=l49 sig_type=std_logic lab=armed}
-C {lab_pin.sym} 5120 -380 0 0 {name=l50 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 5150 -300 0 1 {name=l51 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 5200 -210 0 1 {name=l52 sig_type=std_logic lab=armed_b}
-C {lab_pin.sym} 5120 -40 0 0 {name=l53 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 5150 -120 0 1 {name=l54 sig_type=std_logic lab=vss}

@@ -46,11 +46,11 @@ higher code gives a higher output.
 At power-up the buffer's output stage is held off, and vref held at 0 V,
 until doric_startup asserts ready: the core's current runs and VDD is above
 2.03 to 2.56 V, which leaves the buffer's input pair its headroom. The
-output therefore never follows VDD up during a slow ramp. ready rises over a
-few microseconds, so the output stage is let go under the loop's control
-and vref settles without overshoot. Once ready is high, a capacitor switched
-onto the detector's node keeps it through supply steps inside the range
-(2.7 to 3.6 V in 100 ns). ready has no DC hysteresis (signoff/pending).
+output therefore never follows VDD up during a slow ramp. Once ready is
+high, a capacitor switched onto the detector's node keeps it through supply
+steps inside the range (2.7 to 3.6 V in 100 ns). ready has no DC
+hysteresis, and the release of the hold still overshoots by up to about
+80 mV, under the 1.32 V peak row (signoff/pending).
 
 With enable low, doric_startup holds vpg at vdd, so every current mirrored
 from it stops, pulls the core driver's gate vdrv to vss, disconnects the
