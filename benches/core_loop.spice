@@ -4,14 +4,13 @@
 .include benches/fixture.spice
 .options method=gear reltol=1e-4 gmin=1e-15
 
-* gmin below its 1e-12 default, ready seeded high and the gate line vpg at
-* a mid value between its cold and hot states: with the OTA drawn and the
-* default gmin, the operating point at tt, -40 C, 2.7 V failed through gmin
-* and source stepping and the transient fallback, and with the core drawn it
-* still failed at ss_cold, -40 C, 2.7 V with ready alone seeded
+* gmin below its 1e-12 default and the whole running state seeded: with
+* ready and vpg alone seeded, the drawn core's deck at ff_hot, -40 C, 3.3 V
+* fell back to a transient operating point, which the loop post refuses
 * (doc/notes.rst). A nodeset only seeds the Newton iteration; the start-up
 * benches show that the macro reaches this state by itself.
-.nodeset v(xdut.ready)={vdd} v(xdut.vpg)={vdd-1.1}
+.nodeset v(xdut.ready)={vdd} v(xdut.vpg)={vdd-1.18} v(vdrv)=0.84 v(xdut.ibias)=0.94
+.nodeset v(xdut.tap)=1.042 v(vref)=1.200 v(fb)=1.042 v(xdut.ina)=0.77 v(xdut.inb)=0.77
 
 
 vsupply supply 0 {vdd}

@@ -36,7 +36,6 @@ EXEMPT = (
     ("xstartup", "hold", "enable", "*", "MHE lifts hold in power-down, off while enabled"),
     ("xstartup", "vdrv", "enable_b", "*", "MDD empties the driver's gate in power-down, off while enabled"),
     ("xstartup", "kick", "enable_b", "*", "MUE passes the kick pull-up, in triode, and MKD holds kick low in power-down"),
-    ("xstartup", "hs", "ready", "*", "MPS and MNS switch CS from hold to vss as ready rises"),
 )
 
 # n.xdut.xopen.xcore.xmpa.nsg13_hv_pmos d g s b model ...

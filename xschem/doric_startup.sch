@@ -9,8 +9,7 @@ T {KICK} -20 -620 0 0 0.4 0.4 {}
 T {SUPPLY DETECTOR} 1130 -620 0 0 0.4 0.4 {}
 T {HOLD AND READY} 2230 -620 0 0 0.4 0.4 {}
 T {In triode or off by design: MN2 (triode once the core runs), MK (off once the core runs), MRT and MRM (triode while ready),
-MH0 and MH1 (triode), MIP and MIN (switches), MEP and MEN (enable inverter), MUE (switch), MPG, MHE, MDD and MKD (off while enabled),
-MNS and MPS (switches on ready), MPD (triode while enable is low)} -1300 -700 0 0 0.2 0.2 {}
+MH0 and MH1 (triode), MIP and MIN (switches), MEP and MEN (enable inverter), MUE (switch), MPG, MHE, MDD and MKD (off while enabled)} -1300 -700 0 0 0.2 0.2 {}
 T {W=0.5u L=4.8u:
 senses I0 / 16} 145 -420 0 0 0.2 0.2 {}
 T {W=1u L=10u: mirror
@@ -74,22 +73,6 @@ and the driver's gate
 in tens of ns} -915 -20 0 0 0.2 0.2 {}
 T {W=0.5u L=1u: holds kick
 low, so MK stays off} -735 -20 0 0 0.2 0.2 {}
-T {ENABLE PULL-DOWN} -2000 -620 0 0 0.4 0.4 {}
-T {RIDE-THROUGH} 4300 -620 0 0 0.4 0.4 {}
-T {MB1 W=0.5u L=200u, MB2 W=0.5u L=50u:
-always-on bias, 0.05 to 0.27 uA} -2100 -560 0 0 0.2 0.2 {}
-T {W=0.5u L=200u: 37 to 50 nA
-from enable at 3.6 V, 125 C} -1760 40 0 0 0.2 0.2 {}
-T {20u x 20u: 0.6 pF holds an open
-enable near vss on a fast ramp,
-against the PMOS gates and the
-channel charge of MPD} -1530 -30 0 0 0.2 0.2 {}
-T {40u x 40u: 2.4 pF from hold to vss
-once ready, so that a 0.9 V step in
-100 ns lifts hold by about 0.3 V} 4250 -250 0 1 0.2 0.2 {}
-T {MPS, MNS W=0.5u L=0.5u: CS shorted
-while ready is low, so that CH alone
-lifts hold on a fast ramp} 4640 -340 0 0 0.2 0.2 {}
 N 3130 -500 3150 -500 {lab=vdd}
 N -1400 -500 -1180 -500 {lab=vdd}
 N -1180 -500 -1170 -500 {lab=vdd}
@@ -139,48 +122,6 @@ N -760 -20 -760 160 {lab=vss}
 N -760 -50 -750 -50 {lab=vss}
 N -750 -50 -750 160 {lab=vss}
 N 4050 160 4100 160 {lab=vss}
-N -2000 -500 -1860 -500 {lab=vdd}
-N -1860 -500 -1400 -500 {lab=vdd}
-N -2000 160 -1660 160 {lab=vss}
-N -1660 160 -1650 160 {lab=vss}
-N -1650 160 -1560 160 {lab=vss}
-N -1560 160 -1400 160 {lab=vss}
-N -2000 -150 -1660 -150 {lab=enable}
-N -1660 -150 -1560 -150 {lab=enable}
-N -1560 -150 -1400 -150 {lab=enable}
-N -1560 -150 -1560 -80 {lab=enable}
-N -1560 -20 -1560 160 {lab=vss}
-N -1860 -500 -1860 -460 {lab=vdd}
-N -1860 -460 -1860 -410 {lab=vdd}
-N -1900 -380 -1900 -460 {lab=vdd}
-N -1900 -460 -1860 -460 {lab=vdd}
-N -1860 -380 -1840 -380 {lab=vss}
-N -1860 -350 -1860 -300 {lab=pb}
-N -1860 -300 -1860 -280 {lab=pb}
-N -1900 -250 -1900 -300 {lab=pb}
-N -1900 -300 -1860 -300 {lab=pb}
-N -1860 -250 -1840 -250 {lab=vss}
-N -1860 -220 -1860 -200 {lab=vss}
-N -1660 -80 -1660 -150 {lab=enable}
-N -1660 -20 -1660 160 {lab=vss}
-N -1660 -50 -1650 -50 {lab=vss}
-N -1650 -50 -1650 160 {lab=vss}
-N 3150 -500 4620 -500 {lab=vdd}
-N 4100 160 4600 160 {lab=vss}
-N 4600 160 4620 160 {lab=vss}
-N 4300 -400 4400 -400 {lab=hold}
-N 4400 -400 4600 -400 {lab=hold}
-N 4400 -400 4400 -330 {lab=hold}
-N 4400 -270 4400 -200 {lab=hs}
-N 4400 -200 4600 -200 {lab=hs}
-N 4600 -400 4600 -330 {lab=hold}
-N 4600 -270 4600 -200 {lab=hs}
-N 4600 -300 4620 -300 {lab=vdd}
-N 4620 -300 4620 -500 {lab=vdd}
-N 4600 -200 4600 -150 {lab=hs}
-N 4600 -90 4600 160 {lab=vss}
-N 4600 -120 4620 -120 {lab=vss}
-N 4620 -120 4620 160 {lab=vss}
 N 1480 -460 1830 -460 {lab=vpg}
 N 20 -500 20 -430 {lab=vdd}
 N 20 -400 30 -400 {lab=vdd}
@@ -331,7 +272,7 @@ C {iopin.sym} -300 -500 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -300 160 0 1 {name=p2 lab=vss}
 C {iopin.sym} -300 -460 0 1 {name=p3 lab=vpg}
 C {opin.sym} 3700 -150 0 0 {name=p4 lab=ready}
-C {ipin.sym} -2000 -150 0 0 {name=p5 lab=enable}
+C {ipin.sym} -1400 -150 0 0 {name=p5 lab=enable}
 C {iopin.sym} -300 -380 0 1 {name=p6 lab=vdrv}
 C {lab_wire.sym} 20 -200 0 1 {name=l1 sig_type=std_logic lab=sense}
 C {lab_wire.sym} 520 -150 0 0 {name=l2 sig_type=std_logic lab=kick}
@@ -384,19 +325,3 @@ C {sg13g2_pr/sg13_hv_pmos.sym} -960 -400 0 0 {name=MPG l=0.5u w=0.5u ng=1 m=1 mo
 C {sg13g2_pr/sg13_hv_pmos.sym} -780 -400 0 0 {name=MHE l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -960 -50 0 0 {name=MDD l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -780 -50 0 0 {name=MKD l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} -1880 -380 0 0 {name=MB1 l=200u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} -1880 -250 0 0 {name=MB2 l=50u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -1560 -50 0 0 {name=CE model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} -1680 -50 0 0 {name=MPD l=200u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -1840 -380 0 1 {name=l30 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -1840 -250 0 1 {name=l31 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -1860 -200 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -1700 -50 0 0 {name=l33 sig_type=std_logic lab=pb}
-C {lab_wire.sym} -1860 -320 0 1 {name=l34 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 4300 -400 0 0 {name=l35 sig_type=std_logic lab=hold}
-C {sg13g2_pr/cap_cmim.sym} 4400 -300 0 0 {name=CS model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4580 -300 0 0 {name=MPS l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4580 -120 0 0 {name=MNS l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4560 -300 0 0 {name=l36 sig_type=std_logic lab=ready}
-C {lab_pin.sym} 4560 -120 0 0 {name=l37 sig_type=std_logic lab=ready}
-C {lab_wire.sym} 4500 -200 0 0 {name=l40 sig_type=std_logic lab=hs}
