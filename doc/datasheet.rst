@@ -53,7 +53,7 @@ Pins
    * - enable
      - input
      - static CMOS level on the vdd rail; high runs the macro, low powers
-       it down and holds vref at 0 V; an open pin reads low
+       it down and holds vref at 0 V
    * - trim0 to trim4
      - input
      - PTAT trim code, trim4 the MSB, static CMOS levels on the vdd rail;
@@ -63,15 +63,16 @@ Pins
      - gain trim code, gain4 the MSB, static CMOS levels on the vdd rail;
        code 16 gives a gain of 1.1462 and a higher code a higher output
 
-The trim and gain pins have no pull devices and must be driven. enable has
-an always-on pull-down, which draws 37 to 66 nA from its driver at 3.6 V
-and holds an open pin low on fast and slow supply ramps. xschem symbol:
+The enable, trim and gain pins have no pull devices and must be driven. An
+open enable leaves the macro undefined (signoff/pending). xschem symbol:
 xschem/doric_ref.sym, pinned as the subcircuit doric_ref in
 spice/doric_ref.spice.
 
 enable's input levels, from the enable_levels deck (enable ramped through
 1 kOhm over 1 ms, tt, ss_cold and ff_hot at their own temperatures, 2.7
-and 3.6 V, schematic start-up before the soft release):
+and 3.6 V, schematic start-up; the run had a weak pull-down on the pin,
+since withdrawn, and the inverter and PMOS switches that set the levels
+are unchanged):
 
 .. list-table::
    :header-rows: 1
@@ -130,8 +131,12 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Figures are from ``.ci/run`` on a clean clone of commit 6cc62b7
-(2026-12-26), from the tables that ``signoff run`` wrote, over the corners tt
+Figures are from ``.ci/run`` on a clean clone of commit 1720ac2
+(2026-12-26), from the tables that ``signoff run`` wrote, except the trim
+step and span, the buffer's phase margins in the macro and the supply
+current, which gave no value at one condition there (signoff/pending) and
+are from the run of 452618d, whose blocks differ only in the start-up,
+ over the corners tt
 (3.3 V, 27 C), ss_cold (ss MOS, wcs passives and npn13G2) and ff_hot (ff
 MOS, bcs passives and npn13G2), at -40, 27 and 125 C and the supplies that
 each row names, with 20 pF in parallel with 40 kOhm on vref. The core, the
@@ -155,15 +160,15 @@ from the Python model, fitted by the model bench at the same corner.
    * - Output voltage, untrimmed, mid codes
      - tt, 27 C, 3.3 V
      -
-     - 1.2056
+     - 1.2000
      -
      - V
      - dc
    * - Output voltage, untrimmed, mid codes
      - every corner, -40 to 125 C, 2.7 to 3.6 V
-     - 1.2000
+     - 1.1944
      -
-     - 1.2131
+     - 1.2076
      - V
      - dc
    * - Output sigma over mean, untrimmed
@@ -184,16 +189,16 @@ from the Python model, fitted by the model bench at the same corner.
      - 20 samples a corner, -40 to 125 C, 2.7 to 3.6 V
      -
      -
-     - 0.738
+     - 0.577
      - %
      - trim
    * - Error after the two-temperature trim
      - 20 samples a corner, -40 to 125 C, 2.7 to 3.6 V
      -
      -
-     - 0.159
+     - 0.171
      - %
-     - trim2
+     - trim
    * - Temperature coefficient, box method, one-temperature trim
      - 20 samples a corner, 3.3 V
      -
@@ -207,7 +212,7 @@ from the Python model, fitted by the model bench at the same corner.
      - 9.7
      - 11.9
      - ppm/C
-     - trim2
+     - trim
    * - Line regulation
      - 2.7 to 3.6 V, worst temperature, trimmed
      -
@@ -259,14 +264,14 @@ from the Python model, fitted by the model bench at the same corner.
      - gain_ladder
    * - PSRR at 100 kHz
      - every corner and condition
-     - 59.2
+     - 58.7
      - 61.8
      -
      - dB
      - psrr
    * - PSRR at 3 MHz
      - every corner and condition
-     - 11.0
+     - 11.1
      - 12.5
      -
      - dB
@@ -274,7 +279,7 @@ from the Python model, fitted by the model bench at the same corner.
    * - Output noise density at 10 kHz
      - tt, 27 C, 3.3 V
      -
-     - 323.1
+     - 321.6
      -
      - nV/rtHz
      - .noise estimate (noise)
@@ -317,7 +322,7 @@ from the Python model, fitted by the model bench at the same corner.
      - -40 to 125 C, 2.7 and 3.6 V
      -
      -
-     - 1.260
+     - 1.247
      - V
      - startup_1us, startup_1ms
    * - Wake-up to 1 % after enable rises
@@ -359,6 +364,12 @@ from the Python model, fitted by the model bench at the same corner.
 Typ is tt at 27 C and 3.3 V, or the median of the 20 samples at tt for the
 trimmed figures; Min and Max are over every corner and condition that the
 row names. The supply current and the noise are specified at tt alone.
+
+The untrimmed sigma and the errors after trim in this table come from 20
+mismatch samples a corner. A sigma from 20 samples is uncertain by about
+16 % (one sigma), and the worst of 20 parts is no percentile. The model's
+figures for 1,000 parts a corner, with its spread fitted from 100 samples,
+follow under Output error before and after trim.
 
 Output error before and after trim
 ----------------------------------
@@ -424,6 +435,42 @@ of the CI run named above, which is what ``make trim-yield`` runs; seed
      - 0.838 %
      - 100.0 %
      - 0.144 %
+
+With the model's spread fitted from 100 mismatch samples at tt (seeds 101
+to 200, which no CI run uses; ``make model-spread``) in place of each
+corner's 20-sample spread, the same 1,000 model parts a corner give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Untrimmed sigma
+     - One temperature, 99.9th percentile
+     - Worst
+     - Two temperatures, 99.9th percentile
+     - Worst
+   * - tt
+     - 1.23 %
+     - 1.06 %
+     - 1.25 %
+     - 0.20 %
+     - 0.23 %
+   * - ss_cold
+     - 1.22 %
+     - 1.53 %
+     - 1.81 %
+     - 0.24 %
+     - 0.28 %
+   * - ff_hot
+     - 1.23 %
+     - 1.20 %
+     - 1.45 %
+     - 0.18 %
+     - 0.24 %
+
+These are model figures. After the one-temperature trim 0.2 % of the
+ss_cold parts exceed 1.5 %, because their untrimmed error lies beyond the
+PTAT span; the two-temperature trim holds every part within 0.3 %.
 
 The transistor figures of the two-temperature trim run up to 0.159 %,
 against 0.16 % from the model, whose spread holds only PTAT and constant
@@ -521,8 +568,8 @@ A chip-level deck needs the following.
   buffer decks, but made the operating point fail in its supply rejection
   and core loop decks, so try it deck by deck.
 - enable is a static CMOS input on the vdd rail, driven like the trim pins.
-  It can be low during power-up and may toggle at any time. An open pin
-  reads low.
+  It can be low during power-up and may toggle at any time, and it must
+  never be left open.
 
 The drawn blocks come with LEF views (build/layout/doric_buffer.lef,
 doric_core.lef and doric_ota.lef, written by Magic with their GDS by ``make

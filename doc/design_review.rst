@@ -254,18 +254,19 @@ which the remaining blocks are drawn, and stay open here.
        to 3.6 V in 100 ns lifted hold through CH from 0.13 to 0.96 V, ready
        fell and vref dropped to 0.119 V.
      - Major
-     - CS (2.4 pF) from hold to hs, tied to vss by MNS once ready is high
-       and shorted by MPS while it is low, so CH alone still holds ready
-       low on a fast power-up ramp.
+     - Not fixed. CS (2.4 pF) from hold to hs, tied to vss by MNS once
+       ready was high and shorted by MPS while it was low, kept ready
+       within 77 mV of vdd, but with it the 1 ms ramps at -40 C and two
+       operating points failed in CI, so it was withdrawn. Listed in
+       signoff/pending.
      - Own rows of the supply_step bench at every corner and -40/27/125 C:
        ready at most 0.3 V under vdd, vref from 1.08 to 1.32 V, back
        within 1 % in 20 us after each step; the largest excursion printed.
    * - 15. Ready's threshold sat near the range with no hysteresis.
      - Major
-     - The rising threshold is held by a row. A DC hysteresis was tried
-       four ways and withdrawn, because each made the plain operating
-       points fall back to a transient one. Not fixed, listed in
-       signoff/pending (ready_hysteresis).
+     - Not fixed. A DC hysteresis was tried four ways and withdrawn,
+       because each made the plain operating points fall back to a
+       transient one. Listed in signoff/pending.
      - Own rows of the ready_threshold bench (up and down at 1 V/ms in one
        run) at every corner and -40/27/125 C: rising threshold at most
        2.6 V, difference 50 to 200 mV, and the same bench in ``make
@@ -284,9 +285,11 @@ which the remaining blocks are drawn, and stay open here.
        at 27 conditions.
    * - 17. The enable input had no defined state.
      - Major
-     - MPD, an always-on 0.5u/200u pull-down biased by MB1 and MB2, and CE
-       (0.6 pF) on enable. Its current through the driver is 37 to 66 nA
-       at 3.6 V. The datasheet gives the input levels against vdd.
+     - Not fixed. MPD, an always-on 0.5u/200u pull-down biased by MB1 and
+       MB2, with CE (0.6 pF) on enable, met the open-enable rows (37 to
+       66 nA through the driver at 3.6 V) and was withdrawn with the
+       ride-through. Listed in signoff/pending. The datasheet gives the
+       input levels against vdd.
      - Own rows of the enable_open bench (enable left open on the 1 us and
        the 1 ms supply ramp) at every corner: supply current at most 1 uA,
        vref at most 10 mV; the pull-down current row of supply_step (at
@@ -322,8 +325,8 @@ which the remaining blocks are drawn, and stay open here.
    * - 23. A slow release blanks the output on a supply step.
      - Major
      - No slow edge is kept (case 16). The one tried in doric_startup put
-       ready's capacitance to vdd, so ready followed a step within
-       0.15 V.
+       ready's capacitance to vdd, so ready followed a step within 0.15 V
+       (ss_cold, 125 C and ff_hot, -40 C).
      - supply_step's rows on the buffer's enable input (ready) and on
        vref; startup_1us's peak rows.
    * - 24. CI's budget left out revision 4's own additions.
@@ -332,18 +335,19 @@ which the remaining blocks are drawn, and stay open here.
      - As case 20.
    * - 25. Ride-through and hysteresis put ready back into hold's drive.
      - Major
-     - The ride-through is switched by the fast ready, so its switches
-       never conduct together for long. Both thresholds come from
-       one deck at one rate. The 100 ms ramp at ss, -40 C with default
-       tolerances runs in CI, with the schematic and the drawn blocks,
-       with 1 Ohm and with no supply resistance.
+     - Both thresholds come from one deck at one rate. The 100 ms ramp at
+       ss, -40 C with default tolerances runs in CI, with the schematic
+       and the drawn blocks, with 1 Ohm and with no supply resistance,
+       and so does op_codes. The ride-through and the hysteresis were
+       withdrawn (cases 14 and 15).
      - The rows of signoff/integration.toml and
        signoff/integration_schematic.toml (started and peak of each ramp;
        op_codes on 12 seeded samples).
    * - 26. The area budgets were below the devices, and a keeper could not
        define an open enable.
      - Minor
-     - An always-on pull-down with CE in place of a keeper. The floorplan
-       belongs to the second step of revision 4 and is not drawn yet.
+     - Not fixed: the pull-down with CE in place of a keeper was withdrawn
+       (case 17). The floorplan belongs to the second step of revision 4
+       and is not drawn yet.
      - The enable_open rows. The floorplan's area is open with cases 21
        and 22.

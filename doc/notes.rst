@@ -499,10 +499,11 @@ Core loop passed on a transient operating point
    point, as the ladder post does. The drawn core's deck at ff_hot, -40 C,
    3.3 V then failed, as it had fallen back in every CI run before. A copy
    of the deck converged with vpg seeded at vdd less 1.18 V or 1.0 V and
-   failed with 1.1 V. With the ride-through and the enable pull-down in
-   doric_startup the three core loop decks converge at all 27 points with
-   the seeds as they were, and buffer_loop and buffer_loop_gain at all 27
-   as well.
+   failed with 1.1 V. The core loop decks now seed the whole running state
+   (vpg at vdd less 1.18 V, vdrv, ibias, tap, vref, fb, ina and inb), as
+   the trim bench's second guess does, and the three decks converge at all
+   27 points with no fallback (signoff sim on each, before the CI run named
+   in the README).
 
 Coarse trim sweeps were slower
    The merged trim bench first swept 2.7 and 3.6 V in 55 C steps, four
@@ -1704,39 +1705,51 @@ ran with the defaults and the wake-up after the 1 us pulse at ss_cold,
 Mode changes
 ------------
 
-Ride-through
-^^^^^^^^^^^^
+doric_startup is as in revision 3. The ride-through, the enable pull-down
+and the hysteresis below were built and run, and withdrawn; their rows stay
+in signoff/pending with the reason.
+
+Ride-through (withdrawn)
+^^^^^^^^^^^^^^^^^^^^^^^^
 
 A supply step must never release the buffer's hold on a running macro. CH
 (1.35 pF from vdd to hold) keeps ready low on a fast power-up ramp, and on a
-running macro it lifted hold by nearly the whole step. CS (40u x 40u,
-2.4 pF) now hangs from hold to hs. While ready is low, MPS shorts it, so CH
-alone lifts hold on a fast ramp. Once ready is high, MNS ties hs to vss and
-a 0.9 V step in 100 ns lifts hold by about 0.3 V, under MIB's threshold.
-MPS and MNS are driven by ready.
+running macro it lifts hold by nearly the whole step. CS (40u x 40u,
+2.4 pF) was hung from hold to hs. While ready was low, MPS shorted it, so
+CH alone lifted hold on a fast ramp. Once ready was high, MNS tied hs to
+vss and a 0.9 V step in 100 ns lifted hold by about 0.3 V. supply_step
+then read ready at most 77 mV under vdd and vref from 1.1055 to 1.3078 V,
+back within 1 % in under 0.4 us, at every corner and -40/27/125 C (before
+CE was added). With CS, MPS, MNS, the enable pull-down and CE, the CI run of
+452618d lost three 1 ms supply ramps at -40 C (time step too small in the
+core at 0.83 ms, as ready rose), and the core loop at ff_hot, -40 C, 2.7 V
+and the gain ladder at ss_cold, 27 C, 3.3 V to transient operating points.
+Those rows had been met with the start-up of revision 3, so the start-up
+went back to it.
 
 Release
 ^^^^^^^
 
 The release still overshoots. At ff_hot, 125 C, 2.7 V the buffer slews out
-of hold at about 5 V/us and vref peaks about 52 mV above its final value
-(CF alone took it from 60 mV). Three soft releases were tried and
-withdrawn, each because it broke the macro's operating point at some
-corner (Failures): a third input device on a ramp node inside the buffer,
-ready rising through a weak pull-up with its gate on hold, and the same
-with its gate on a full-swing copy of ready. The overshoot rows stay in
-signoff/pending with their figures. The peak stays under the 1.32 V row at
-every point.
+of hold at about 5 V/us and vref peaks about 52 mV above its final value.
+Three soft releases were tried and withdrawn, each because it broke the
+macro's operating point at some corner (Failures): a third input device on
+a ramp node inside the buffer, ready rising through a weak pull-up with its
+gate on hold, and the same with its gate on a full-swing copy of ready. The
+overshoot rows stay in signoff/pending with their figures. The peak stays
+under the 1.32 V row at every point.
 
-Enable
-^^^^^^
+Enable (withdrawn)
+^^^^^^^^^^^^^^^^^^
 
-MPD (0.5u/200u NMOS) pulls enable to vss at all times, biased by MB1 and MB2
-(0.5u/200u and 0.5u/50u diodes in series from vdd) at 0.05 to 0.27 uA. The
-pull-down draws 37 to 66 nA from the pin's driver at 3.6 V (supply_step's
-enable_pulldown_na). CE (20u x 20u) holds an open pin near vss on both
-supply ramps. Enable's levels, from the enable_levels deck (enable ramped
-up and down over 1 ms each through 1 kOhm):
+MPD (0.5u/200u NMOS) pulled enable to vss at all times, biased by MB1 and
+MB2 (0.5u/200u and 0.5u/50u diodes in series from vdd) at 0.05 to 0.27 uA.
+It drew 37 to 66 nA from the pin's driver at 3.6 V, and with CE (20u x 20u)
+held an open pin low on both supply ramps (enable_open: at most 205 nA and
+6.0 mV). It was withdrawn with the ride-through. Enable's levels, from the
+enable_levels deck (enable ramped up and down over 1 ms each through
+1 kOhm, with the pull-down in place; the inverter MEP, MEN and the PMOS
+devices MPG and MHE that set them are those of revision 3):
 
 .. list-table::
    :header-rows: 1
@@ -1801,8 +1814,9 @@ Ready's threshold
 The ready_threshold deck ramps the supply up and down at 1 V/ms in one run.
 ready rises at 2.10 to 2.43 V at the corners and at up to 2.562 V in the
 crossings (slow_bcs_hot), and the two thresholds read 77 to 113 mV apart.
-That difference is hold's lag behind the ramp and CS's charge step, not a
-hysteresis of the circuit (Failures, hysteresis on hold).
+Those figures are of the withdrawn start-up with CS. The difference is
+hold's lag behind the ramp and CS's charge step, not a hysteresis of the
+circuit (Failures, hysteresis on hold).
 
 Centring
 ^^^^^^^^

@@ -46,24 +46,23 @@ higher code gives a higher output.
 At power-up the buffer's output stage is held off, and vref held at 0 V,
 until doric_startup asserts ready: the core's current runs and VDD is above
 2.03 to 2.56 V, which leaves the buffer's input pair its headroom. The
-output therefore never follows VDD up during a slow ramp. Once ready is
-high, a capacitor switched onto the detector's node keeps it through supply
-steps inside the range (2.7 to 3.6 V in 100 ns). ready has no DC
-hysteresis, and the release of the hold still overshoots by up to about
-80 mV, under the 1.32 V peak row (signoff/pending).
+output therefore never follows VDD up during a slow ramp. Open items of
+this start-up are listed in signoff/pending: ready has no hysteresis, a
+fast supply step inside the range (2.7 to 3.6 V in 100 ns) can still
+release the hold for about a microsecond, the release overshoots by up to
+about 80 mV (under the 1.32 V peak row), and enable has no pull-down.
 
 With enable low, doric_startup holds vpg at vdd, so every current mirrored
 from it stops, pulls the core driver's gate vdrv to vss, disconnects the
 kick's pull-up and lifts hold, so that ready falls at once and vref is held
-at 0 V. When enable rises the core starts as it does at power-up. An
-always-on pull-down of about 40 to 70 nA holds an open enable low.
+at 0 V. When enable rises the core starts as it does at power-up.
 
 | Pin | Direction | Function |
 |---|---|---|
 | vdd | supply | 2.7 to 3.6 V |
 | vss | supply | ground |
 | vref | output | 1.200 V, for up to 20 pF in parallel with 40 kOhm |
-| enable | input | static CMOS on the vdd rail; high runs the macro, low powers it down; an open pin reads low |
+| enable | input | static CMOS on the vdd rail; high runs the macro, low powers it down; must be driven |
 | trim0 to trim4 | input | static CMOS PTAT trim code, trim4 the MSB, on the vdd rail |
 | gain0 to gain4 | input | static CMOS gain trim code, gain4 the MSB, on the vdd rail |
 
@@ -72,63 +71,90 @@ doric_ref of spice/doric_ref.spice, for a schematic of the die.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 6cc62b7, 2026-12-26, with
-an empty HOME (22 min 46 s on 8 cores; the run of 955320d, with the same
-benches and configurations, gave the same figures): `signoff run` on
-signoff/doric_buffer.toml, signoff/doric_core.toml, signoff/doric_ota.toml and signoff/doric_ref.toml
+Figures from `.ci/run` on a clean clone of commit 1720ac2, 2026-12-26, with
+an empty HOME: `signoff run` on signoff/doric_buffer.toml,
+signoff/doric_core.toml, signoff/doric_ota.toml and signoff/doric_ref.toml
 over tt, ss_cold and ff_hot, -40/27/125 C and the supplies each row names,
 from their build/signoff/NAME/spec/table.md. The block rows are from each
 block drawn and extracted, the other blocks as schematics. Every macro row
 of doric_ref.toml simulates the extracted core, OTA and buffer (the core and
-the OTA with parallel fingers merged and dummies dropped, `make merged`), with
-the start-up, the trim ladder and the gain network as schematics; signoff
-prints such rows as "on the schematic", and we mark them "extracted core,
-OTA and buffer". All four verdicts were SIGNOFF PASS. The datasheet,
-doc/datasheet.rst, gives the same figures with their typical values.
+the OTA with parallel fingers merged and dummies dropped, `make merged`),
+with the start-up, the trim ladder and the gain network as schematics;
+signoff prints such rows as "on the schematic", and we mark them "extracted
+core, OTA and buffer". doric_buffer, doric_core and doric_ota gave SIGNOFF
+PASS. doric_ref did not pass: in that run five rows gave no value at one
+condition each, because an operating point fell back to a transient one or
+a transient stopped, and the start-up rows of revision 4 and the release
+overshoot are missed. Each of these stands in signoff/pending with its
+reason, and the list was completed after the run from its report.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| buffer_phase_margin (doric_buffer.toml): buffer alone, follower | at least 50 deg | 59.3 deg | ff_hot, 125 C, 2.7 V | met, extracted buffer |
-| core_loop.pm_deg (doric_core.toml): core loop, core drawn | at least 45 deg | 69.7 deg | ff_hot, 125 C, 2.7 V | met, extracted core |
-| ota_loop.pm_deg (doric_ota.toml): core loop, OTA drawn | at least 45 deg | 69.1 deg | ff_hot, 125 C, 2.7 V | met, extracted OTA |
-| vref_typical: output at mid codes, tt, 3.3 V, 27 C | 1.188 to 1.212 V | 1.2056 V | tt | met, extracted core, OTA and buffer |
-| vref_untrimmed: output at mid codes | 1.164 to 1.236 V | 1.2131 V (least 1.2000) | ss_cold, 125 C, 3.3 V | met, extracted core, OTA and buffer |
-| trim_step: largest step between adjacent PTAT codes | at most 0.2 % | 0.1960 % | ff_hot, 27 C, 3.3 V | met, extracted core, OTA and buffer |
-| trim_span: PTAT code 0 to code 31 | at least 5.4 % | 5.924 % | ss_cold, 27 C, 3.3 V | met, extracted core, OTA and buffer |
-| trimmed_error: error after the one-temperature trim, over supply and temperature | at most 1.5 % | 0.738 % | ff_hot, sample 15 of 20 | met, extracted core, OTA and buffer |
-| untrimmed_sigma (stretch) | at most 0.5 % | 0.787 % | ff_hot, 20 samples | missed, gates nothing |
-| psrr_100k: output PSRR at 100 kHz | at least 40 dB | 59.2 dB | ss_cold, 125 C, 2.7 V | met, extracted core, OTA and buffer |
-| psrr_3meg (stretch) | at least 25 dB | 11.0 dB | ss_cold, 125 C, 2.7 V | missed, gates nothing |
-| buffer_phase_margin: follower, in the macro deck | at least 50 deg | 56.7 deg | ff_hot, 125 C, 2.7 V | met, extracted core, OTA and buffer |
-| buffer_phase_margin_macro: as connected, through doric_gain, gain code 16 | at least 50 deg | 61.5 deg | ff_hot, 125 C, 2.7 V | met, extracted core, OTA and buffer |
-| core_phase_margin: core loop through the OTA | at least 45 deg | 68.0 deg | ff_hot, 125 C, 2.7 V | met, extracted core, OTA and buffer |
-| settle_ramp_1us: within 1 % after VDD passes 2.7 V | at most 50 us | 17.1 us | ss_cold, -40 C, 3.6 V | met, extracted core, OTA and buffer |
-| settle_ramp_1ms | at most 50 us | 0 us (1) | every point | met, extracted core, OTA and buffer |
-| supply_current: load included | at most 200 uA | 157.9 uA | tt | met, extracted core, OTA and buffer |
-| output_noise: density at 10 kHz, .noise | at most 500 nV/rtHz | 323.1 nV/rtHz | tt | met, extracted core, OTA and buffer |
-| model_agreement: model against transistors after trim | at most 1 mV | 0.042 mV | tt | met, model and extracted core, OTA and buffer |
-| power_down_current_20us (own): supply current 20 us after enable falls | at most 1000 nA | 67.4 nA | ff_hot, 125 C, 3.6 V | met, extracted core, OTA and buffer |
-| power_down_current_long (own): at the end of a 1 ms low period | at most 1000 nA | 5.38 nA | ff_hot, 125 C, 3.6 V | met, extracted core, OTA and buffer |
-| power_down_vref (own): output with enable low | at most 10 mV | 0.0045 mV | ss_cold, 125 C, 2.7 V | met, extracted core, OTA and buffer |
-| wake_long (own): within 1 % after enable rises, after 1 ms low | at most 50 us | 18.9 us | ss_cold, -40 C, 3.6 V | met, extracted core, OTA and buffer |
-| wake_pulse (own): after a 1 us low pulse | at most 50 us | 20.0 us | ss_cold, -40 C, 3.6 V | met, extracted core, OTA and buffer |
-| wake_peak_long and wake_peak_pulse (own): output peak during a wake-up | at most 1.32 V | 1.2599 V | ff_hot, 125 C, 2.7 V | met, extracted core, OTA and buffer |
-| gain_step (own): largest step between adjacent gain codes | at most 0.15 % | 0.1036 % | ff_hot, 27 C, 3.3 V | met, extracted core, OTA and buffer |
-| gain_span (own): gain code 0 to code 31 | at least 3.0 % | 3.104 % | ss_cold, 27 C, 3.3 V | met, extracted core, OTA and buffer |
-| started_ramp_1us, started_ramp_1ms (own): final output | 1.164 to 1.236 V | 1.2131 V (least 1.2000) | ss_cold, 125 C, 2.7 V | met, extracted core, OTA and buffer |
-| peak_ramp_1us (own): highest output from zero supply | at most 1.32 V | 1.2601 V | ff_hot, 125 C, 2.7 V | met, extracted core, OTA and buffer |
-| peak_ramp_1ms (own) | at most 1.32 V | 1.2544 V | ff_hot, 125 C, 3.6 V | met, extracted core, OTA and buffer |
-| two_temperature_error (own): error after the two-temperature trim | at most 0.5 % | 0.159 % | ff_hot, sample 14 of 20 | met, extracted core, OTA and buffer |
-| buffer_phase_margin_macro_gain0 and _gain31 (own) | at least 50 deg | 60.1 and 61.3 deg | ff_hot, 125 C, 2.7 V | met, extracted core, OTA and buffer |
-| saturation_margin (own): least vds less vdsat | at least 0.1 V | 0.1234 V | ss_cold, -40 C, 2.7 V | met, extracted core, OTA and buffer |
-| model_agreement_corners (own) | at most 1 mV | 0.042 mV | ff_hot | met, model and extracted core, OTA and buffer |
-| load_regulation (own): 100 uA load step | at most 1 mV/mA | 0.43 mV/mA | ff_hot, -40 C, 3.6 V | met, extracted core, OTA and buffer |
-| load_step_dip (own): dip for 100 uA in 100 ns | at most 24 mV | 15.2 mV | ss_cold, 125 C, 2.7 V | met, extracted core, OTA and buffer |
+| buffer_phase_margin (doric_buffer.toml): buffer alone, follower | at least 50 deg | 59.33 deg | ff_hot, 125 C, 2.7 V | met, extracted buffer |
+| core_loop.pm_deg (doric_core.toml): core loop, core drawn | at least 45 deg | 69.74 deg | ff_hot, 125 C, 2.7 V | met, extracted core |
+| ota_loop.pm_deg (doric_ota.toml): core loop, OTA drawn | at least 45 deg | 69.07 deg | ff_hot, 125 C, 2.7 V | met, extracted OTA |
+| vref_typical | at least 1.188, at most 1.212 V | 1.2 V | tt | met, extracted core, OTA and buffer |
+| vref_untrimmed | at least 1.164, at most 1.236 V | 1.2076 V | ss_cold temp=125 vdd=3.3 | met, extracted core, OTA and buffer |
+| trim_step | at most 0.2 % |  % |  | not measured at one condition, in signoff/pending |
+| trim_span | at least 5.4 % |  % |  | not measured at one condition, in signoff/pending |
+| trimmed_error | at most 1.5 % | 0.5769 % | ss_cold sample 15 | met, extracted core, OTA and buffer |
+| untrimmed_sigma | at most 0.005  | 0.0078769  | ff_hot, sigma/mean of 20 samples | missed (stretch), gates nothing |
+| psrr_100k | at least 40 dB | 58.698 dB | ss_cold temp=125 vdd=2.7 | met, extracted core, OTA and buffer |
+| psrr_3meg | at least 25 dB | 11.145 dB | ss_cold temp=125 vdd=2.7 | missed (stretch), gates nothing |
+| buffer_phase_margin | at least 50 deg |  deg |  | not measured at one condition, in signoff/pending |
+| buffer_phase_margin_macro | at least 50 deg |  deg |  | not measured at one condition, in signoff/pending |
+| core_phase_margin | at least 45 deg | 67.987 deg | ff_hot temp=125 vdd=2.7 | met, extracted core, OTA and buffer |
+| settle_ramp_1us | at most 50 us | 17.094 us | ss_cold temp=-40 vdd=3.6 | met, extracted core, OTA and buffer |
+| settle_ramp_1ms | at most 50 us | 0 us | tt temp=-40 vdd=2.7 | met, extracted core, OTA and buffer |
+| supply_current | at most 200 uA |  uA |  | not measured at one condition, in signoff/pending |
+| output_noise | at most 500 nV/rtHz | 321.59 nV/rtHz | tt | met, extracted core, OTA and buffer |
+| model_agreement | at most 1 mV | 0.0425 mV | tt | met, extracted core, OTA and buffer |
+| model_agreement_corners | at most 1 mV | 0.0426 mV | ff_hot | met, extracted core, OTA and buffer |
+| power_down_current_20us | at most 1000 nA | 67.384 nA | ff_hot temp=125 vdd=3.6 | met, extracted core, OTA and buffer |
+| power_down_current_long | at most 1000 nA | 5.3756 nA | ff_hot temp=125 vdd=3.6 | met, extracted core, OTA and buffer |
+| power_down_vref | at most 10 mV | 0.0044784 mV | ss_cold temp=125 vdd=2.7 | met, extracted core, OTA and buffer |
+| wake_long | at most 50 us | 18.882 us | ss_cold temp=-40 vdd=3.6 | met, extracted core, OTA and buffer |
+| wake_pulse | at most 50 us | 19.968 us | ss_cold temp=-40 vdd=3.6 | met, extracted core, OTA and buffer |
+| wake_peak_long | at most 1.32 V | 1.247 V | ff_hot temp=125 vdd=2.7 | met, extracted core, OTA and buffer |
+| wake_peak_pulse | at most 1.32 V | 1.2471 V | ff_hot temp=125 vdd=2.7 | met, extracted core, OTA and buffer |
+| overshoot_ramp_1us | at most 12 mV | 52.634 mV | ff_hot temp=125 vdd=2.7 | missed, in signoff/pending |
+| overshoot_ramp_1ms | at most 12 mV | 46.813 mV | ff_hot temp=125 vdd=3.6 | missed, in signoff/pending |
+| overshoot_wake_long | at most 12 mV | 52.536 mV | ff_hot temp=125 vdd=2.7 | missed, in signoff/pending |
+| overshoot_wake_pulse | at most 12 mV | 52.644 mV | ff_hot temp=125 vdd=2.7 | missed, in signoff/pending |
+| gain_step | at most 0.15 % | 0.10339 % | ff_hot temp=27 vdd=3.3 | met, extracted core, OTA and buffer |
+| gain_span | at least 3 % | 3.0977 % | ss_cold temp=27 vdd=3.3 | met, extracted core, OTA and buffer |
+| started_ramp_1us | at least 1.164, at most 1.236 V | 1.2076 V | ss_cold temp=125 vdd=3.6 | met, extracted core, OTA and buffer |
+| started_ramp_1ms | at least 1.164, at most 1.236 V | 1.2076 V | ss_cold temp=125 vdd=3.6 | met, extracted core, OTA and buffer |
+| peak_ramp_1us | at most 1.32 V | 1.2471 V | ff_hot temp=125 vdd=2.7 | met, extracted core, OTA and buffer |
+| peak_ramp_1ms | at most 1.32 V | 1.2413 V | ff_hot temp=125 vdd=3.6 | met, extracted core, OTA and buffer |
+| two_temperature_error | at most 0.5 % | 0.1713 % | ff_hot sample 17 | met, extracted core, OTA and buffer |
+| buffer_phase_margin_macro_gain0 | at least 50 deg | 60.898 deg | ff_hot temp=125 vdd=2.7 | met, extracted core, OTA and buffer |
+| buffer_phase_margin_macro_gain31 | at least 50 deg | 61.977 deg | ff_hot temp=125 vdd=2.7 | met, extracted core, OTA and buffer |
+| saturation_margin | at least 0.1 V | 0.1234 V | ss_cold temp=-40 vdd=2.7 | met, extracted core, OTA and buffer |
+| load_regulation | at most 1 mV/mA | 0.43 mV/mA | ff_hot temp=-40 vdd=3.6 | met, extracted core, OTA and buffer |
+| load_step_dip | at most 24 mV | 15.06 mV | ss_cold temp=125 vdd=2.7 | met, extracted core, OTA and buffer |
+| supply_step_ready | at most 0.3 V | 3.4658 V | ff_hot temp=125 | missed, in signoff/pending |
+| supply_step_vref_min | at least 1.08 V | 0.00068961 V | ff_hot temp=-40 | missed, in signoff/pending |
+| supply_step_vref_max | at most 1.32 V | 1.302 V | ss_cold temp=125 | met, extracted core, OTA and buffer |
+| supply_step_recovery_up | at most 20 us | 0.96647 us | tt temp=125 | met, extracted core, OTA and buffer |
+| supply_step_recovery_down | at most 20 us | 0.35652 us | ss_cold temp=125 | met, extracted core, OTA and buffer |
+| enable_pulldown_current | at most 100 nA | 0 nA | tt temp=-40 | met, extracted core, OTA and buffer |
+| ready_rising_threshold | at most 2.6 V | 2.4308 V | ss_cold temp=125 | met, extracted core, OTA and buffer |
+| ready_hysteresis | at least 50, at most 200 mV | 61.614 mV | ff_hot temp=125 | met, extracted core, OTA and buffer |
+| enable_open_current_1us | at most 1000 nA | 73292 nA | ss_cold | missed, in signoff/pending |
+| enable_open_current_1ms | at most 1000 nA | 1.6251e+05 nA | ff_hot | missed, in signoff/pending |
+| enable_open_vref_1us | at most 10 mV | 5.9835 mV | ff_hot | met, extracted core, OTA and buffer |
+| enable_open_vref_1ms | at most 10 mV | 10.264 mV | ff_hot | missed, in signoff/pending |
 
-
-(1) On the 1 ms ramp the output is already inside its 1 % band when VDD
-passes 2.7 V, so the settling time is zero; the started_ramp rows check that
-this band is around a started reference and not a hung one.
+The rows from overshoot_ramp_1us on, saturation_margin and the gain and
+trim rows beside the locked ones are the project's own, in
+signoff/doric_ref.toml. The stretch rows are printed by signoff and gate
+nothing. The supply_step, enable_open and overshoot rows are missed because
+the start-up's revision-4 circuit was withdrawn (doc/notes.rst, Mode
+changes); ready_rising_threshold and ready_hysteresis are met as figures,
+but the latter is hold's lag behind the ramp and not a hysteresis
+(signoff/pending), and enable_pulldown_current reads 0 nA because there is
+no pull-down.
 
 Each drawn block passes DRC with no violation, LVS, extraction and the LEF
 check. signoff's figures:
@@ -141,23 +167,14 @@ check. signoff's figures:
 
 The areas are signoff's CELL.area_um2 and the wiring its CELL.wiring_fF.
 
-The planted faults were caught: in doric_ref.toml, the divider with six
-upper units fails vref_typical, the trim selector's last level with its
-gates swapped fails trim_step (it moves the model's PTAT trim table), and
-the vdrv pull-down gated by enable instead of its complement fails
-wake_long, since the core's driver is then held off while the macro should
-run; the Via4 left out of the buffer's capacitor bottom plate fails the
-buffer's LVS, and one Q1 unit wired to Q2's node fails the core's LVS.
-
-The rows marked own are the project's, in signoff/doric_ref.toml. The two
-stretch rows are printed by signoff and gate nothing; they stand in
-signoff/pending with their figures after three recorded attempts each.
-The run took 22 min 46 s against the 25 minutes aimed at. Runs of nearly
-the same simulations on the same machine took from 22 min 46 s to
-27 min 42 s, since the machine's speed varies by about a tenth
-(doc/notes.rst, CI time). It is held by the trim benches, which simulate 20 samples at each
-corner with temperature sweeps at three supplies, and by the power-down
-transients at -40 C.
+The planted faults are [[fault]] entries: in doric_ref.toml, the divider
+with six upper units fails vref_typical, the trim selector's last level with
+its gates swapped fails trim_step (it moves the model's PTAT trim table),
+and the vdrv pull-down gated by enable instead of its complement fails
+vref_typical, since the core's driver is then held off; the Via4 left out
+of the buffer's capacitor bottom plate fails the buffer's LVS, and one Q1
+unit wired to Q2's node fails the core's LVS. doc/notes.rst (CI time) gives
+the run's CPU time by bench.
 
 ## Use
 
