@@ -1949,3 +1949,32 @@ Tried and not kept:
 power_down's runs at -40 C are slow because of chgtol 1e-16: 84 s at tt,
 2.7 V against 7 s without it, but without it the 1 us supply ramp stops at
 10 us with a time step too small in an npn13G2 of the core.
+
+The CI run of 1720ac2 (revision 4's first step, with the start-up of
+revision 3) ran signoff with one worker a core, so the run folders' times
+are the simulation's CPU time. ``python3 -m doric_ref.run_times
+build/signoff``, which .ci/run prints, gave by configuration and stage:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration, stage
+     - Sum of run times
+   * - doric_ref, spec
+     - 8470 s (trim 2167 s, power_down 928 s, psrr 731 s, buffer_loop 499 s)
+   * - doric_ref, faults
+     - 662 s (trim_msb_gates_swapped's ladder runs 291 s)
+   * - doric_buffer, doric_core, doric_ota
+     - 653 s
+   * - integration and integration_schematic
+     - see below
+
+Against the run before revision 4 (about 9,500, 1,300 and 1,000 s), the
+merged trim bench took 2167 s against about 3,150 s for trim and trim2,
+and the power-down fault 2 s against 644 s. The new benches took
+supply_step 242 s, ready_threshold 223 s and enable_open 278 s. The two
+integration configurations, new in CI, hold op_codes (12 samples, 819 s in
+a run on its own) and the four 100 ms ramps (about 100 to 240 s each).
+Without the integration configurations the run comes to about 9,800 s;
+with them, about 11,400 to 11,700 s, which on 2 cores is about 95 to
+100 minutes of simulation.
