@@ -544,9 +544,10 @@ A chip-level deck needs the following.
   drawn blocks, each with 1 Ohm of supply resistance and with none
   (signoff/integration.toml and signoff/integration_schematic.toml).
 - Plain operating points and DC temperature sweeps from -40 C up, at trim
-  codes 4 and 28, run with these options alone on 12 seeded mismatch
-  samples at tt, and none falls back to a transient operating point (the
-  op_codes rows of signoff/integration.toml).
+  codes 4 and 28, on 12 seeded mismatch samples at tt: with these options
+  alone some of them fall back to a transient operating point (the
+  op_codes rows of signoff/integration.toml, listed in signoff/pending).
+  Seed the running state as below.
 - At -40 C, a transient that starts the core from zero current (a supply
   ramp faster than about 1 ms, or enable rising) needs ``gmin=1e-15
   chgtol=1e-16 abstol=1e-13``. With the defaults, the 1 us ramp stopped with
