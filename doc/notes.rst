@@ -1967,14 +1967,16 @@ build/signoff``, which .ci/run prints, gave by configuration and stage:
    * - doric_buffer, doric_core, doric_ota
      - 653 s
    * - integration and integration_schematic
-     - see below
+     - 2016 s (op_codes 1652 s, the four 100 ms ramps 364 s)
 
 Against the run before revision 4 (about 9,500, 1,300 and 1,000 s), the
 merged trim bench took 2167 s against about 3,150 s for trim and trim2,
 and the power-down fault 2 s against 644 s. The new benches took
 supply_step 242 s, ready_threshold 223 s and enable_open 278 s. The two
-integration configurations, new in CI, hold op_codes (12 samples, 819 s in
-a run on its own) and the four 100 ms ramps (about 100 to 240 s each).
-Without the integration configurations the run comes to about 9,800 s;
-with them, about 11,400 to 11,700 s, which on 2 cores is about 95 to
-100 minutes of simulation.
+integration configurations, new in CI, hold op_codes (12 samples, 1652 s
+here, where three samples fell back to transient operating points that
+took up to 547 s) and the four 100 ms ramps (45 to 147 s each). The run
+folders sum to 11,801 s. ``make check`` took 2222 s of wall time on
+8 cores and 11,480 s of user and 105 s of system CPU in all, layout,
+DRC, LVS and extraction included, so CI's CPU time is about 11,585 s. On
+2 cores that is about 97 minutes, against CI's limit of 120.

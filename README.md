@@ -167,11 +167,21 @@ check. signoff's figures:
 
 The areas are signoff's CELL.area_um2 and the wiring its CELL.wiring_fF.
 
+In the same run signoff/integration_schematic.toml gave SIGNOFF PASS (the
+100 ms ramps at ss, -40 C with default tolerances, every block's
+schematic, with 1 Ohm and with no supply resistance, 1.2023 V final), and
+signoff/integration.toml met its two drawn-block ramps (peak 1.2089 V)
+and missed op_codes, where 3 of 12 seeded samples fell back to transient
+operating points (signoff/pending). make check took 2222 s on 8 cores and
+about 11,585 s of CPU (doc/notes.rst, CI time).
+
 The planted faults are [[fault]] entries: in doric_ref.toml, the divider
 with six upper units fails vref_typical, the trim selector's last level with
 its gates swapped fails trim_step (it moves the model's PTAT trim table),
 and the vdrv pull-down gated by enable instead of its complement fails
-vref_typical, since the core's driver is then held off; the Via4 left out
+vref_typical, since the core's driver is then held off (the trim fault
+could not be counted in that run, since trim_step gave no value at one
+condition without it); the Via4 left out
 of the buffer's capacitor bottom plate fails the buffer's LVS, and one Q1
 unit wired to Q2's node fails the core's LVS. doc/notes.rst (CI time) gives
 the run's CPU time by bench.
