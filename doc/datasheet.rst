@@ -677,8 +677,10 @@ trim, at 3.3 V (trim and trim2 benches, extracted core, OTA and buffer).
 
 .. image:: img/psrr.png
 
-Supply rejection of vref and of the tap that feeds the buffer (psrr bench,
-tt, 27 C, 3.3 V, extracted core, OTA and buffer).
+Supply rejection of vref from 10 Hz to 100 MHz at tt, 27 C, 3.3 V and at
+the condition with the least rejection at 100 kHz, ss_cold, 125 C, 2.7 V
+(psrr bench, extracted core, OTA and buffer). The dotted lines mark 100 kHz
+and 3 MHz.
 
 .. image:: img/loop_gains.png
 
@@ -708,6 +710,6 @@ The drawn OTA (layout/doric_ota.tcl, Magic): the common-centroid input pair
 in two rows with dummies at each end, the interleaved loads and the tail.
 
 The curves were drawn by ``python3 doc/img/plots.py
-build/signoff/doric_ref/spec`` from the run folders of the CI run named
-above. ``make plots`` draws the same curves from fresh runs at tt alone
+build/signoff/doric_ref/spec`` from the run folders of the CI run of
+1720ac2. ``make plots`` draws the same curves from fresh runs at tt alone
 (the start-up then at 3.3 V).

@@ -101,11 +101,12 @@ def psrr_plot():
         if path.is_file():
             frequency, output, supply = columns(path, 3)
             runs[run.name] = (frequency, output, supply, measure.rejection_db(frequency, output, supply, 1e5))
-    if TYPICAL not in runs:
+    typical = next((name for name in (TYPICAL, TYPICAL.replace(".0_", "_")) if name in runs), None)
+    if typical is None:
         raise SystemExit(f"no psrr run at {TYPICAL}")
     worst = min(runs, key=lambda name: runs[name][3])
     figure, axis = plt.subplots(figsize=(5.5, 3.6))
-    for name in dict.fromkeys((TYPICAL, worst)):
+    for name in dict.fromkeys((typical, worst)):
         frequency, output, supply, _ = runs[name]
         label = name.replace("_temp_", ", ").replace("_vdd_", " C, ").replace(".0 C", " C") + " V"
         axis.semilogx(frequency, 20 * np.log10(np.abs(supply) / np.abs(output)), label=label)
