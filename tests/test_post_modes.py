@@ -5,6 +5,7 @@ import pytest
 
 from doric_ref import measure, post
 from doric_ref.measure import MeasureError
+from test_post import figures
 
 CASES = Path(__file__).parent / "cases"
 
@@ -13,15 +14,6 @@ CASES = Path(__file__).parent / "cases"
 def folder(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     return tmp_path
-
-
-def figures(capsys):
-    printed = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, sign, value = line.partition(" = ")
-        if sign:
-            printed[name] = float(value)
-    return printed
 
 
 def write_columns(path, columns):
