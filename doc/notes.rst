@@ -512,6 +512,17 @@ Coarse trim sweeps were slower
    steps (12 points) a sample's trimmed deck took 31 s against 35 s for
    34-point sweeps at every supply.
 
+Operating points lost after the centring
+   In the CI run of 1720ac2 (start-up of revision 3, gain divider centred,
+   CF at 1.49 pF) four operating points that converged in the last landing
+   fell back to transient ones or stopped: the ladder deck at ss_cold,
+   27 C, 3.3 V, buffer_loop at ss_cold, -40 C, 2.7 V, the supply bench's
+   10 us ramp at tt (a time step too small in an npn13G2 of the extracted
+   core at 5.3 us), and 3 of 12 op_codes samples. The posts refuse a
+   transient operating point, so the rows give no value there. The same
+   netlist minus the centring was not run, so which change moved them is
+   not known. No fix yet; the rows stand in signoff/pending.
+
 Design sweeps
 -------------
 
