@@ -132,14 +132,19 @@ Electrical characteristics
 --------------------------
 
 Figures are from ``.ci/run`` on a clean clone of commit 1720ac2
-(2026-12-26), from the tables that ``signoff run`` wrote, except the trim
-step and span, the buffer's phase margins in the macro and the supply
-current, which gave no value at one condition there (signoff/pending) and
-are from the run of 452618d, whose blocks differ only in the start-up,
- over the corners tt
+(2026-12-26), from the tables that ``signoff run`` wrote, over the corners tt
 (3.3 V, 27 C), ss_cold (ss MOS, wcs passives and npn13G2) and ff_hot (ff
 MOS, bcs passives and npn13G2), at -40, 27 and 125 C and the supplies that
-each row names, with 20 pF in parallel with 40 kOhm on vref. The core, the
+each row names, with 20 pF in parallel with 40 kOhm on vref. Three groups
+of rows come from other runs: the trim step and span, the buffer's phase
+margins in the macro and the supply current, which gave no value at one
+condition in that run (signoff/pending), from the run of 452618d, whose
+blocks differ only in the start-up; the box-method temperature
+coefficients and the line regulation, which the trim bench prints but
+signoff's tables do not hold, from the CI run of 955320d, before the gain
+divider was centred; and the part's untrimmed sigma, from the model with
+its spread fitted from 100 mismatch samples (``make model-spread``, below
+the table). The core, the
 OTA and the buffer are simulated from their extracted layouts (the core and
 the OTA with parallel fingers merged and dummies dropped) and the start-up,
 the trim ladder and the gain network as schematics with estimated wire
@@ -172,28 +177,33 @@ from the Python model, fitted by the model bench at the same corner.
      - V
      - dc
    * - Output sigma over mean, untrimmed
-     - 20 mismatch samples, 27 C, 3.3 V, each corner
+     - model, spread fitted from 100 mismatch samples at tt (seeds 101 to
+       200), 27 C, 3.3 V, each corner
+     - 1.22
+     - 1.23
+     - 1.23
+     - %
+     - model (``make model-spread``)
+   * - Output sigma over mean, untrimmed, of the CI run's samples
+     - the CI run's 20 mismatch samples a corner, 27 C, 3.3 V: 0.788 % at
+       the worst corner (ff_hot); a figure of those samples, not the
+       part's spread
      -
-     - 0.786
-     - 0.787
+     -
+     -
      - %
      - trim
-   * - Output sigma over mean, untrimmed
-     - model spread, each corner
-     -
-     - 0.79
-     -
-     - %
-     - model
    * - Error after the one-temperature trim
-     - 20 samples a corner, -40 to 125 C, 2.7 to 3.6 V
+     - worst of the CI run's 20 samples a corner, -40 to 125 C, 2.7 to
+       3.6 V
      -
      -
      - 0.577
      - %
      - trim
    * - Error after the two-temperature trim
-     - 20 samples a corner, -40 to 125 C, 2.7 to 3.6 V
+     - worst of the CI run's 20 samples a corner, -40 to 125 C, 2.7 to
+       3.6 V
      -
      -
      - 0.171
@@ -365,17 +375,22 @@ Typ is tt at 27 C and 3.3 V, or the median of the 20 samples at tt for the
 trimmed figures; Min and Max are over every corner and condition that the
 row names. The supply current and the noise are specified at tt alone.
 
-The untrimmed sigma and the errors after trim in this table come from 20
+The errors after trim and the sigma of the CI run's samples come from 20
 mismatch samples a corner. A sigma from 20 samples is uncertain by about
-16 % (one sigma), and the worst of 20 parts is no percentile. The model's
-figures for 1,000 parts a corner, with its spread fitted from 100 samples,
-follow under Output error before and after trim.
+16 % (one sigma), and the worst of 20 parts is no percentile. The part's
+untrimmed sigma is the model's, with its spread fitted from 100 mismatch
+samples at tt on seeds that no CI run uses. With that spread, the 99.9th
+percentile of 1,000 model parts a corner after the one-temperature trim is
+1.06 % (tt) to 1.53 % (ss_cold), since a part beyond the PTAT span keeps
+its error, and after the two-temperature trim 0.18 to 0.24 % (Output
+error before and after trim).
 
 Output error before and after trim
 ----------------------------------
 
 The output error is given against 1.200 V, from -40 to 125 C and 2.7 to
-3.6 V, at each corner.
+3.6 V, at each corner, from the CI run named under Electrical
+characteristics, except the sigma, which is the model's.
 
 .. list-table::
    :header-rows: 1
@@ -386,59 +401,34 @@ The output error is given against 1.200 V, from -40 to 125 C and 2.7 to
      - Source
    * - Before trim, nominal parts
      - 16, 16
-     - 0.00 to +1.09 % (1.2000 to 1.2131 V)
+     - -0.47 to +0.63 % (1.1944 to 1.2076 V)
      - dc, every corner and condition
    * - Before trim, mismatch
      - 16, 16
-     - sigma 0.79 % at 27 C and 3.3 V
-     - trim, 20 samples a corner
+     - sigma 1.23 % at tt, 27 C and 3.3 V
+     - model, spread fitted from 100 samples (``make model-spread``)
    * - After the one-temperature trim
      - PTAT code from the 27 C reading, gain 16
-     - 0.738 % (limit 1.5 %)
-     - trim, 20 samples a corner
+     - 0.577 % (limit 1.5 %)
+     - trim, worst of the CI run's 20 samples a corner (ss_cold, sample
+       15)
    * - After the two-temperature trim
      - PTAT and gain codes from the 27 C and 110 C readings
-     - 0.159 % (own limit 0.5 %)
-     - trim2, 20 samples a corner
+     - 0.171 % (own limit 0.5 %)
+     - trim, worst of the CI run's 20 samples a corner (ff_hot, sample 17)
 
 The one-temperature trim leaves each part's constant error and the
 curvature, which is why its worst case sits near the ends of the range. The
 two-temperature trim takes out the constant error with the gain code and
 leaves the curvature and half a step of each code (doc/img/trimmed_vref.png).
 
-The model predicts the trim yield of 1,000 parts a corner (``python3 -m
-doric_ref.trim_yield`` on the model bench's fits at tt, ss_cold and ff_hot
-of the CI run named above, which is what ``make trim-yield`` runs; seed
-2026, the model's spread at each corner, 2.7, 3.3 and 3.6 V, -40 to
-125 C). These are model figures:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - One temperature, within 1.5 %
-     - Worst
-     - Two temperatures, within 0.5 %
-     - Worst
-   * - tt
-     - 100.0 %
-     - 0.727 %
-     - 100.0 %
-     - 0.134 %
-   * - ss_cold
-     - 100.0 %
-     - 0.888 %
-     - 100.0 %
-     - 0.156 %
-   * - ff_hot
-     - 100.0 %
-     - 0.838 %
-     - 100.0 %
-     - 0.144 %
-
-With the model's spread fitted from 100 mismatch samples at tt (seeds 101
-to 200, which no CI run uses; ``make model-spread``) in place of each
-corner's 20-sample spread, the same 1,000 model parts a corner give:
+``make model-spread`` fits the model's spread from 100 mismatch samples
+at tt (seeds 101 to 200, which no CI run uses; core, OTA and buffer
+extracted), runs the model bench at tt, ss_cold and ff_hot for each
+corner's nominal tables, and trims 1,000 model parts a corner drawn from
+that spread (``python3 -m doric_ref.trim_yield --spread``, seed 2026) with
+both procedures, checking each from -40 to 125 C at 2.7, 3.3 and 3.6 V.
+Its last run, recorded in doc/notes.rst (Spread from 100 samples), gave:
 
 .. list-table::
    :header-rows: 1
@@ -470,12 +460,10 @@ corner's 20-sample spread, the same 1,000 model parts a corner give:
 
 These are model figures. After the one-temperature trim 0.2 % of the
 ss_cold parts exceed 1.5 %, because their untrimmed error lies beyond the
-PTAT span; the two-temperature trim holds every part within 0.3 %.
-
-The transistor figures of the two-temperature trim run up to 0.159 %,
-against 0.16 % from the model, whose spread holds only PTAT and constant
-errors. The three worst parts of the trim2 run read 1.1925, 1.1962 and
-1.2072 V at 27 C, against a median of 1.2020 V at tt.
+PTAT span and a part beyond the span keeps its error. After the
+two-temperature trim every one of the model's parts lies within 0.3 %; the
+model's spread holds only PTAT and constant errors, so this is no bound on
+silicon.
 
 Power-down
 ----------
@@ -673,7 +661,7 @@ Curves
 .. image:: img/trimmed_vref.png
 
 Output error against temperature of the 20 mismatch samples at tt after each
-trim, at 3.3 V (trim and trim2 benches, extracted core, OTA and buffer).
+trim, at 3.3 V (trim bench, extracted core, OTA and buffer).
 
 .. image:: img/psrr.png
 
