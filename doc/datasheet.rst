@@ -135,21 +135,20 @@ Figures are from ``.ci/run`` on a clean clone of commit 1720ac2
 (2026-12-26), from the tables that ``signoff run`` wrote, over the corners tt
 (3.3 V, 27 C), ss_cold (ss MOS, wcs passives and npn13G2) and ff_hot (ff
 MOS, bcs passives and npn13G2), at -40, 27 and 125 C and the supplies that
-each row names, with 20 pF in parallel with 40 kOhm on vref. Three groups
-of rows come from other runs: the trim step and span, the buffer's phase
+each row names, with 20 pF in parallel with 40 kOhm on vref. Two groups of
+rows come from other runs: the trim step and span, the buffer's phase
 margins in the macro and the supply current, which gave no value at one
 condition in that run (signoff/pending), from the run of 452618d, whose
-blocks differ only in the start-up; the box-method temperature
+blocks differ only in the start-up; and the box-method temperature
 coefficients and the line regulation, which the trim bench prints but
 signoff's tables do not hold, from the CI run of 955320d, before the gain
-divider was centred; and the part's untrimmed sigma, from the model with
-its spread fitted from 100 mismatch samples (``make model-spread``, below
-the table). The core, the
-OTA and the buffer are simulated from their extracted layouts (the core and
-the OTA with parallel fingers merged and dummies dropped) and the start-up,
-the trim ladder and the gain network as schematics with estimated wire
-loads. Every transistor figure below is of that netlist. Model figures come
-from the Python model, fitted by the model bench at the same corner.
+divider was centred. The core, the OTA and the buffer are simulated from
+their extracted layouts (the core and the OTA with parallel fingers merged
+and dummies dropped) and the start-up, the trim ladder and the gain network
+as schematics with estimated wire loads. Every transistor figure below is
+of that netlist. Model figures come from the Python model, fitted by the
+model bench at the same corner, except the untrimmed sigma, whose spread
+``make model-spread`` fits from 100 mismatch samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -377,13 +376,12 @@ row names. The supply current and the noise are specified at tt alone.
 
 The errors after trim and the sigma of the CI run's samples come from 20
 mismatch samples a corner. A sigma from 20 samples is uncertain by about
-16 % (one sigma), and the worst of 20 parts is no percentile. The part's
-untrimmed sigma is the model's, with its spread fitted from 100 mismatch
-samples at tt on seeds that no CI run uses. With that spread, the 99.9th
-percentile of 1,000 model parts a corner after the one-temperature trim is
-1.06 % (tt) to 1.53 % (ss_cold), since a part beyond the PTAT span keeps
-its error, and after the two-temperature trim 0.18 to 0.24 % (Output
-error before and after trim).
+16 % (one sigma), and the worst of 20 parts is no percentile. With the
+model's spread fitted from 100 samples, the 99.9th percentile of 1,000
+model parts a corner after the one-temperature trim is 1.06 % (tt) to
+1.53 % (ss_cold), since a part beyond the PTAT span keeps its error, and
+after the two-temperature trim 0.18 to 0.24 % (Output error before and
+after trim).
 
 Output error before and after trim
 ----------------------------------
@@ -422,13 +420,11 @@ curvature, which is why its worst case sits near the ends of the range. The
 two-temperature trim takes out the constant error with the gain code and
 leaves the curvature and half a step of each code (doc/img/trimmed_vref.png).
 
-``make model-spread`` fits the model's spread from 100 mismatch samples
-at tt (seeds 101 to 200, which no CI run uses; core, OTA and buffer
-extracted), runs the model bench at tt, ss_cold and ff_hot for each
-corner's nominal tables, and trims 1,000 model parts a corner drawn from
-that spread (``python3 -m doric_ref.trim_yield --spread``, seed 2026) with
-both procedures, checking each from -40 to 125 C at 2.7, 3.3 and 3.6 V.
-Its last run, recorded in doc/notes.rst (Spread from 100 samples), gave:
+With the model's spread fitted from 100 mismatch samples at tt (seeds 101
+to 200, which no CI run uses), 1,000 model parts a corner (seed 2026),
+trimmed by both procedures and checked from -40 to 125 C at 2.7, 3.3 and
+3.6 V, give (the last run of ``make model-spread``, in doc/notes.rst,
+Spread from 100 samples):
 
 .. list-table::
    :header-rows: 1

@@ -1991,3 +1991,14 @@ folders sum to 11,801 s. ``make check`` took 2222 s of wall time on
 8 cores and 11,480 s of user and 105 s of system CPU in all, layout,
 DRC, LVS and extraction included, so CI's CPU time is about 11,585 s. On
 2 cores that is about 97 minutes, against CI's limit of 120.
+
+``.ci/run`` on a clean clone of a6d8d0b, whose circuits and benches are
+those of 1720ac2 and which gave the same figures, took 3415 s of wall time
+on 8 cores and 17,889 s of user and 147 s of system CPU, so CI's CPU time
+was about 18,036 s; its run folders sum to 18,337 s (trim 3475 s,
+op_codes 2352 s, power_down 1567 s, psrr 1191 s). Each bench whose time
+is recorded above for the run of 1720ac2 (trim, power_down, psrr,
+buffer_loop, supply_step, ready_threshold, enable_open, op_codes) took 1.4
+to 1.7 times as long, with the same netlists, so the machine ran slower. On 2 cores at that speed CI would take about
+150 minutes, over CI's limit of 120, and the 30-minute aim is missed on
+8 cores in both runs. Not resolved.
