@@ -898,7 +898,8 @@ doc/img/doric_core_layout.png shows the cell.
   Counted from 0 at the bottom, rows 1, 3 and 5 hold Q2 and rows 2 and 4
   both read D 2 1 3 2 2 3 1 2 D (D a dummy, digits the device), so that
   the centroids of Q1, Q2 and Q3 all fall on the array's centre. Base and
-  collector are joined on Metal1 beside the emitter, the emitters run on
+  collector are joined on Metal1 beside the emitter, 0.22 um from the kit
+  cell's 0.7 um wide emitter Metal1 (M1.e), the emitters run on
   Metal2 rails to vss, and each row's nets run on Metal3 above it. A ptap
   strip lies under every row and above the last, with a column at each
   side, so every collector lies within about 4 um of a tie (LU.b asks
@@ -914,7 +915,10 @@ doc/img/doric_core_layout.png shows the cell.
   finger (MPM one, the others two), and every cascode a 5u/1u finger
   standing over its source unit in the same order. The NMOS driver, its
   cascode and the cascode bias are below them, single fingers as in the
-  schematic (see Failures).
+  schematic (see Failures). The band of MNC and MBN0 has its ptap strip
+  below it and a ptap column at its west end, since the PMOS channel above
+  it holds only an ntap. MBN0 is 16 um wide, and the column keeps its far
+  end within 20 um of a substrate tie (LU.b).
 - CC (cap_cmim, 50 x 50 um) has its top plate on vdrv through TopMetal1
   and its bottom plate on RZ through Metal5. Every port is labelled on a
   Metal4 trunk, bot on Metal3.
@@ -945,7 +949,7 @@ merged``:
 ==================  ===================================================
 Check               Result
 ==================  ===================================================
-drc                 no violation in the kit's KLayout deck, LU.b included
+drc                 no violation in the kit's KLayout deck
 lvs                 66 devices and 9 ports match; 110 devices extracted
 pex                 366.4 fF of wiring (doric_core.wiring_fF), 38.3 fF
                     of it on vpg against the 50 fF estimated before

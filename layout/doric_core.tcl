@@ -188,13 +188,15 @@ for {set row 0} {$row < $rows} {incr row} {
         set role [lindex $array $row $column]
         getcell npn13G2 child 0 0 parent [snap $x] [snap $y]
 
-        # Base and collector joined east of the emitter
+        # Base and collector joined east of the emitter. The kit cell's
+        # emitter Metal1 is 0.7 um wide and 1.555 um long, so the strap
+        # keeps 0.22 um from it (M1.e), not the 0.18 um of M1.b.
         if {$role eq "D"} {
-            rect m1 [expr {$x + 0.55}] [expr {$y - 1.26}] [expr {$x + 0.925}] [expr {$y + 1.25}]
+            rect m1 [expr {$x + 0.57}] [expr {$y - 1.26}] [expr {$x + 0.925}] [expr {$y + 1.25}]
             via 1 [expr {$x + 0.74}] $y
             continue
         }
-        rect m1 [expr {$x + 0.55}] [expr {$y - 1.26}] [expr {$x + 0.925}] [expr {$y + 2.2}]
+        rect m1 [expr {$x + 0.57}] [expr {$y - 1.26}] [expr {$x + 0.925}] [expr {$y + 2.2}]
         via 1 [expr {$x + 0.74}] [expr {$y + 2.0}]
         set net $unit_net($role)
         set bus [expr {$y + [dict get $unit_bus $net]}]
@@ -577,6 +579,20 @@ for {set c 0} {$c <= $band_count} {incr c} {
     lappend trunk_y($net) $tie_y($c)
     foreach offset {-0.5 0.5} {stack [expr {$trunk_x($net) + $offset}] $tie_y($c)}
     set tie_span($c) [list $left [expr {$right + 0.3}]]
+}
+
+# BAND TIE COLUMNS
+# An NMOS band with no ptap in the channel above it gets a ptap column at
+# its west end, joined to the tie below, so that no part of its N+ Activ
+# lies more than 20 um from a substrate tie (LU.b): MBN0 is 16 um wide.
+for {set b 0} {$b < $band_count} {incr b} {
+    set first [lindex $bands $b 0]
+    set above [expr {$b + 1}]
+    if {[lindex $device($first) 0] ne "n" || [lindex $ties $above 0] eq "p"} continue
+    set x [expr {[lindex $band_start $b] - 0.8}]
+    box values [snap [expr {$x - 0.23}]] [snap $tie_y($b)] [snap [expr {$x + 0.23}]] \
+        [snap [expr {$band_y($b) + $band_half($b) - 0.6}]]
+    sg13g2::hvsubconn_draw
 }
 
 # WELLS
