@@ -916,9 +916,7 @@ doc/img/doric_core_layout.png shows the cell.
   standing over its source unit in the same order. The NMOS driver, its
   cascode and the cascode bias are below them, single fingers as in the
   schematic (see Failures). The band of MNC and MBN0 has its ptap strip
-  below it and a ptap column at its west end, since the PMOS channel above
-  it holds only an ntap. MBN0 is 16 um wide, and the column keeps its far
-  end within 20 um of a substrate tie (LU.b).
+  below it and a ptap column at its west end (Failures met, below).
 - CC (cap_cmim, 50 x 50 um) has its top plate on vdrv through TopMetal1
   and its bottom plate on RZ through Metal5. Every port is labelled on a
   Metal4 trunk, bot on Metal3.
@@ -965,6 +963,25 @@ enters the schematic. Magic's extraction keeps them (70 npn13G2 against
 the schematic's 40), and ``make merged`` drops every shorted dummy and
 merges parallel fingers, so the netlist that every bench simulates holds the
 schematic's 40 npn13G2.
+
+Failures met
+^^^^^^^^^^^^
+
+- Metal1 space beside the emitter (M1.e). The base-collector strap of each
+  npn13G2 unit stood 0.20 um from the kit cell's emitter Metal1, which is
+  0.7 um wide over a 1.555 um run, where M1.e asks 0.22 um: 70 spaces, one
+  a unit. The strap now starts 0.57 um east of the unit's centre.
+- Substrate tie reach (LU.b). The band of MNC and MBN0 had a ptap strip
+  only below it, the channel above holding the PMOS ntap, so the far end
+  of MBN0 (16 um wide) lay about 20.3 um from a tie. A ptap column at the
+  band's west end, joined to the strip below, brings it within about 7 um.
+
+The kit's KLayout deck reports neither: its LU.b flags only a transistor
+whose whole Activ lies beyond 20 um of the ties, and its M1.e did not
+report these pairs. A KLayout script run on the GDS outside the
+repository, reading each rule as written, found both on the earlier
+layout and neither after the fix; no check in CI reads these two rules
+beyond the kit deck.
 
 Trim bench on the extracted core
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -2003,6 +2020,11 @@ was about 18,036 s; its run folders sum to 18,337 s (trim 3475 s,
 op_codes 2352 s, power_down 1567 s, psrr 1191 s). Each bench whose time
 is recorded above for the run of 1720ac2 (trim, power_down, psrr,
 buffer_loop, supply_step, ready_threshold, enable_open, op_codes) took 1.4
-to 1.7 times as long, with the same netlists, so the machine ran slower. On 2 cores at that speed CI would take about
-150 minutes, over CI's limit of 120, and the 30-minute aim is missed on
-8 cores in both runs. Not resolved.
+to 1.7 times as long, with the same netlists, so the machine ran slower.
+
+The last clean run, of c6be6b8 (the core's layout changed for M1.e and
+LU.b), took 3417 s of wall time on 8 cores and 18,114 s of user and 151 s
+of system CPU, about 18,265 s in all; its run folders sum to 18,614 s
+(trim 3551 s, op_codes 2125 s, power_down 1569 s, psrr 1327 s). On
+2 cores at that speed CI would take about 152 minutes, over CI's limit of
+120, and the 30-minute aim is missed on 8 cores. Not resolved.

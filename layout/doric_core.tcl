@@ -588,9 +588,9 @@ for {set c 0} {$c <= $band_count} {incr c} {
 for {set b 0} {$b < $band_count} {incr b} {
     set first [lindex $bands $b 0]
     set above [expr {$b + 1}]
-    if {[lindex $device($first) 0] ne "n" || [lindex $ties $above 0] eq "p"} continue
+    if {[lindex $device($first) 0] ne "n" || [lindex $ties $b 0] ne "p" || [lindex $ties $above 0] eq "p"} continue
     set x [expr {[lindex $band_start $b] - 0.8}]
-    box values [snap [expr {$x - 0.23}]] [snap $tie_y($b)] [snap [expr {$x + 0.23}]] \
+    box values [snap [expr {$x - $contact}]] [snap $tie_y($b)] [snap [expr {$x + $contact}]] \
         [snap [expr {$band_y($b) + $band_half($b) - 0.6}]]
     sg13g2::hvsubconn_draw
 }
