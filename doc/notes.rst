@@ -2022,9 +2022,13 @@ is recorded above for the run of 1720ac2 (trim, power_down, psrr,
 buffer_loop, supply_step, ready_threshold, enable_open, op_codes) took 1.4
 to 1.7 times as long, with the same netlists, so the machine ran slower.
 
-The last clean run, of c6be6b8 (the core's layout changed for M1.e and
-LU.b), took 3417 s of wall time on 8 cores and 18,114 s of user and 151 s
-of system CPU, about 18,265 s in all; its run folders sum to 18,614 s
-(trim 3551 s, op_codes 2125 s, power_down 1569 s, psrr 1327 s). On
-2 cores at that speed CI would take about 152 minutes, over CI's limit of
-120, and the 30-minute aim is missed on 8 cores. Not resolved.
+The clean run of c6be6b8 (the core's layout changed for M1.e and LU.b)
+took 3417 s of wall time on 8 cores and about 18,265 s of CPU (18,114 s
+user, 151 s system); its run folders sum to 18,614 s. The last clean run,
+of 9be5c43, whose core GDS has the same shapes, took 2682 s of wall time
+and about 13,840 s of CPU (13,716 s user, 123 s system); its run folders
+sum to 14,111 s (trim 2755 s, op_codes 1741 s, power_down 1031 s, psrr
+901 s). On 2 cores CI would take about 115 minutes at the speed of that
+run and about 152 minutes at that of c6be6b8, against CI's limit of 120,
+and the 30-minute aim is missed on 8 cores in every run since 1720ac2.
+Not resolved.
